@@ -1,0 +1,275 @@
+# ----------------------------------------------------------------------------
+# cells.tcl  gate and output-stage cell layouts
+# ----------------------------------------------------------------------------
+
+# Each generator draws one cell of the device table with its lower-left
+# corner at the origin and returns the x of its straps in cell coordinates.
+
+proc pg::spec {prefix cell key_w key_nf} {
+    return [list $prefix [dict get $cell $key_w] [dict get $cell $key_nf] [dict get $cell l]]
+}
+
+proc pg::strap_x {column key} {
+    set x [dict get $column $key]
+    if {[llength $x] == 2} {
+        return [expr {([lindex $x 0] + [lindex $x 1]) / 2.0}]
+    }
+    return $x
+}
+
+proc pg::strap_pin {name column frame index} {
+    lassign [dict get $column x_gate] x1 x2
+    pin $name metal1 $x1 [dict get $frame channel_bottom] $x2 [dict get $frame channel_top] $index
+}
+
+proc pg::track {frame x1 x2} {
+    set y [dict get $frame track_y]
+    paint metal2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+}
+
+# ----------------------------------------------------------------------------
+# Inverter
+# ----------------------------------------------------------------------------
+
+proc pg::draw_inv {name cell frame gds} {
+    begin $name
+    set column [column $frame 0 1 [spec mn $cell wn nfn] [spec mp $cell wp nfp]]
+    column_gate $column $frame
+    column_source_rail $column $frame n
+    column_source_rail $column $frame p
+    set n_bar [column_drain $column n]
+    set p_bar [column_drain $column p]
+    drain_strap $column [lindex $n_bar 0] [lindex $p_bar 1]
+
+    set width [dict get $column right]
+    well $frame 0 $width
+    rails $frame 0 $width
+    strap_pin A $column $frame 1
+    set x [dict get $column x_drain]
+    pin Y metal2 [expr {$x - 0.13}] [dict get $frame channel_bottom] \
+                 [expr {$x + 0.13}] [dict get $frame channel_top] 2
+    rail_pins $frame 0 $width 3 4
+    finish $name $gds
+    return [dict create width $width a [strap_x $column x_gate] y $x]
+}
+
+# ----------------------------------------------------------------------------
+# NAND2 and NOR2
+# ----------------------------------------------------------------------------
+
+# Two columns with a metal2 jog between them for the series node (n1 below
+# in the NAND, p1 above in the NOR). The output joins on the channel track.
+proc pg::draw_gate2 {name cell frame gds} {
+    variable via
+    begin $name
+    set kind [dict get $cell kind]
+    set first [column $frame 0 1 [spec mna $cell wn nfn] [spec mpa $cell wp nfp]]
+    set x_jog [expr {[dict get $first right] + $via / 2.0}]
+    set second [column $frame [expr {$x_jog + $via / 2.0}] 1 \
+                    [spec mnb $cell wn nfn] [spec mpb $cell wp nfp]]
+    column_gate $first $frame
+    column_gate $second $frame
+    set track [dict get $frame track_y]
+
+    if {$kind eq "nand2"} {
+        # series n1 from the A source to the B drain
+        column_source_rail $first $frame p
+        column_source_rail $second $frame n
+        column_source_rail $second $frame p
+        set low  [fet_bar [dict get $first n] s lower [expr {$x_jog + 0.13}]]
+        set high [fet_bar [dict get $second n] d upper [expr {$x_jog - 0.13}]]
+        paint metal2 [expr {$x_jog - 0.13}] [lindex $low 0] [expr {$x_jog + 0.13}] [lindex $high 1]
+
+        set n_bar [column_drain $first n]
+        set p_bar [column_drain $first p]
+        drain_strap $first [lindex $n_bar 0] [lindex $p_bar 1]
+        set p_bar [column_drain $second p]
+        drain_strap $second [expr {$track - 0.13}] [lindex $p_bar 1]
+    } else {
+        # series p1 from the A drain to the B source
+        column_source_rail $first $frame n
+        column_source_rail $first $frame p
+        column_source_rail $second $frame n
+        set high [fet_bar [dict get $first p] d lower [expr {$x_jog + 0.13}]]
+        set low  [fet_bar [dict get $second p] s upper [expr {$x_jog - 0.13}]]
+        paint metal2 [expr {$x_jog - 0.13}] [lindex $high 0] [expr {$x_jog + 0.13}] [lindex $low 1]
+
+        set n_bar [column_drain $first n]
+        drain_strap $first [lindex $n_bar 0] [expr {$track + 0.13}]
+        set n_bar [column_drain $second n]
+        set p_bar [column_drain $second p]
+        drain_strap $second [lindex $n_bar 0] [lindex $p_bar 1]
+    }
+    set x_first  [dict get $first x_drain]
+    set x_second [dict get $second x_drain]
+    track $frame [expr {$x_first - 0.13}] [expr {$x_second + 0.13}]
+
+    set width [dict get $second right]
+    well $frame 0 $width
+    rails $frame 0 $width
+    strap_pin A $first $frame 1
+    strap_pin B $second $frame 2
+    pin Y metal2 [expr {$x_first - 0.13}] [expr {$track - 0.13}] \
+                 [expr {$x_second + 0.13}] [expr {$track + 0.13}] 3
+    rail_pins $frame 0 $width 4 5
+    finish $name $gds
+    return [dict create width $width a [strap_x $first x_gate] b [strap_x $second x_gate] \
+                y_first $x_first y_second $x_second]
+}
+
+# ----------------------------------------------------------------------------
+# Output stage
+# ----------------------------------------------------------------------------
+
+proc pg::place {cell x name {mirror 0}} {
+    box values [i $x] 0 [i $x] 0
+    getcell $cell
+    identify $name
+    if {$mirror} {
+        sideways
+    }
+    select clear
+}
+
+proc pg::resistor {name l cx} {
+    variable ring_inset
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 $name l $l guard 1 viagb 100
+    set fixed [cellname property [instance list celldef $name] FIXED_BBOX]
+    set half_x [expr {[lindex $fixed 2] / 200.0}]
+    set half_y [expr {[lindex $fixed 3] / 200.0}]
+    set cy [expr {$ring_inset + $half_y}]
+    select cell $name
+    shift [expr {[i $cx] + [lindex $fixed 0]}] [expr {[i $cy] + [lindex $fixed 1]}]
+    select clear
+
+    # terminal pads of the generator, measured from the centre
+    set pad_far  [expr {$half_y - 0.595}]
+    set pad_near [expr {$half_y - 2.700}]
+    return [dict create cx $cx cy $cy half_x $half_x half_y $half_y \
+                top_via [expr {$cy + $pad_far - 0.16}] \
+                bottom_via [expr {$cy - $pad_far + 0.16}] \
+                pad_far $pad_far pad_near $pad_near]
+}
+
+# The row runs NOR2, inverter, p driver, divider, n driver, inverter and
+# NAND2, the last three mirrored, so that both drivers face the divider and
+# OUT stays short. FRE crosses the row under the ground rail.
+proc pg::draw_outstage {name cell cells frame gds} {
+    variable via
+    variable margin
+    variable ring_half
+    begin $name
+    set height  [dict get $frame height]
+    set track   [dict get $frame track_y]
+    set bottom  [dict get $frame channel_bottom]
+    set driver  {strap 0.80 bar 0.80 feed 0.60}
+    set out_y   [list [expr {$bottom + 0.25}] [expr {$bottom + 1.25}]]
+    set fre_y   {-0.74 -0.30}
+
+    # NOR2 and the p-side inverter
+    set x 0.0
+    set nor [dict get $cells [dict get $cell nor]]
+    place [dict get $cell nor] $x xnor
+    set nor_a [expr {$x + [dict get $nor a]}]
+    set nor_b [expr {$x + [dict get $nor b]}]
+    set nor_y [expr {$x + [dict get $nor y_second]}]
+    set x [expr {$x + [dict get $nor width]}]
+
+    set invp [dict get $cells [dict get $cell invp]]
+    place [dict get $cell invp] $x xinvp
+    set invp_a [expr {$x + [dict get $invp a]}]
+    set invp_y [expr {$x + [dict get $invp y]}]
+    set x [expr {$x + [dict get $invp width]}]
+
+    # p driver
+    set drive_p [column $frame $x 1 "" [spec mdp $cell wdp nfdp] {*}$driver]
+    column_gate $drive_p $frame
+    column_source_rail $drive_p $frame p
+    set p_bar [column_drain $drive_p p]
+    drain_strap $drive_p [lindex $out_y 0] [lindex $p_bar 1]
+    set well_end [expr {[outer [dict get $drive_p p] right] + 0.18}]
+    set x [dict get $drive_p right]
+
+    # divider, both resistors standing on the ground rail
+    set rl [dict get $cell rl]
+    set upper [resistor rtop $rl 0]
+    set ring [expr {[dict get $upper half_x] + $ring_half}]
+    set x_top [expr {$x + $margin + $ring}]
+    select cell rtop
+    shift [i $x_top] 0
+    select clear
+    set x_bottom [expr {$x_top + 2 * $ring + 0.6}]
+    set lower [resistor rbot $rl $x_bottom]
+    set x [expr {$x_bottom + $ring}]
+
+    set cy  [dict get $upper cy]
+    set far [dict get $upper pad_far]
+    paint metal1 [expr {$x_top - 0.125}] [expr {$cy + $far - 0.5}] [expr {$x_top + 0.125}] $height
+    via1 $x_top [dict get $upper bottom_via]
+    paint metal2 [expr {$x_top - 0.13}] [dict get $upper bottom_via] [expr {$x_top + 0.13}] [lindex $out_y 1]
+    paint metal1 [expr {$x_bottom - 0.125}] 0 [expr {$x_bottom + 0.125}] [expr {$cy - $far + 0.5}]
+    set pad_low [expr {$cy + [dict get $lower pad_near]}]
+    set y_via [expr {(max($pad_low, [lindex $out_y 0]) + [lindex $out_y 1]) / 2.0}]
+    via1 $x_bottom $y_via
+
+    # n driver, mirrored so that its drain faces the divider
+    set width_n [column_width $frame -1 [spec mdn $cell wdn nfdn] "" {*}$driver]
+    set x [expr {$x + $width_n}]
+    set drive_n [column $frame $x -1 [spec mdn $cell wdn nfdn] "" {*}$driver]
+    column_gate $drive_n $frame
+    column_source_rail $drive_n $frame n
+    set n_bar [column_drain $drive_n n]
+    drain_strap $drive_n [lindex $n_bar 0] [lindex $out_y 1]
+
+    # n-side inverter and NAND2, mirrored
+    set invn [dict get $cells [dict get $cell invn]]
+    place [dict get $cell invn] $x xinvn 1
+    set invn_a [expr {$x + [dict get $invn width] - [dict get $invn a]}]
+    set invn_y [expr {$x + [dict get $invn width] - [dict get $invn y]}]
+    set x [expr {$x + [dict get $invn width]}]
+
+    set nand [dict get $cells [dict get $cell nand]]
+    place [dict get $cell nand] $x xnand 1
+    set nand_a [expr {$x + [dict get $nand width] - [dict get $nand a]}]
+    set nand_b [expr {$x + [dict get $nand width] - [dict get $nand b]}]
+    set nand_y [expr {$x + [dict get $nand width] - [dict get $nand y_second]}]
+    set right  [expr {$x + [dict get $nand width]}]
+
+    # channel wiring
+    set gate_p [strap_x $drive_p x_gate]
+    set gate_n [strap_x $drive_n x_gate]
+    track $frame [expr {$nor_y - 0.13}] [expr {$invp_a + 0.16}]
+    via1 $invp_a $track
+    track $frame [expr {$invp_y - 0.13}] [expr {$gate_p + 0.16}]
+    via1 $gate_p $track
+    track $frame [expr {$gate_n - 0.16}] [expr {$invn_y + 0.13}]
+    via1 $gate_n $track
+    track $frame [expr {$invn_a - 0.16}] [expr {$nand_y + 0.13}]
+    via1 $invn_a $track
+
+    # OUT between the drivers, over the divider
+    set out_left  [expr {[dict get $drive_p x_drain] - 0.4}]
+    set out_right [expr {[dict get $drive_n x_drain] + 0.4}]
+    pin OUT metal2 $out_left [lindex $out_y 0] $out_right [lindex $out_y 1] 4
+
+    # FRE under the ground rail, dropped from the gate bars of NOR2 B and
+    # NAND2 A below the channel, where no other metal2 runs
+    set drop [expr {[dict get $frame channel_bottom] - 0.5}]
+    foreach x_fre [list $nor_b $nand_a] {
+        via1 $x_fre $drop
+        paint metal2 [expr {$x_fre - 0.13}] [lindex $fre_y 0] [expr {$x_fre + 0.13}] $drop
+    }
+    pin FRE metal2 [expr {$nor_b - 0.13}] [lindex $fre_y 0] [expr {$nand_a + 0.13}] [lindex $fre_y 1] 2
+
+    # wells, rails and the remaining pins
+    well $frame 0 $well_end
+    rails $frame 0 $right
+    pin FFE metal1 [expr {$nor_a - 0.16}] [dict get $frame channel_bottom] \
+                   [expr {$nor_a + 0.16}] [dict get $frame channel_top] 1
+    pin SFE metal1 [expr {$nand_b - 0.16}] [dict get $frame channel_bottom] \
+                   [expr {$nand_b + 0.16}] [dict get $frame channel_top] 3
+    rail_pins $frame 0 $right 5 6
+    finish $name $gds
+    return [dict create width $right]
+}

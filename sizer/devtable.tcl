@@ -1,0 +1,265 @@
+# ----------------------------------------------------------------------------
+# devtable.tcl  device table reader and checker
+# ----------------------------------------------------------------------------
+
+namespace eval devtable {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # keys of each cell kind, and what each key holds
+    variable kinds {
+        inv      {wn width nfn count wp width nfp count l length}
+        nand2    {wn width nfn count wp width nfp count l length}
+        nor2     {wn width nfn count wp width nfp count l length}
+        outstage {nor cell:nor2 nand cell:nand2 invp cell:inv invn cell:inv
+                  wdp width nfdp count wdn width nfdn count l length
+                  rl rlength}
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Kit files
+# ----------------------------------------------------------------------------
+
+proc devtable::kits {} {
+    variable root
+    set names {}
+    foreach path [lsort [glob -nocomplain -directory $root/sizer/kits *.tcl]] {
+        lappend names [file rootname [file tail $path]]
+    }
+    return $names
+}
+
+proc devtable::kit {name} {
+    variable root
+    if {$name ni [kits]} {
+        error "unknown kit '$name' (kits: [join [kits] {, }])"
+    }
+    return [source $root/sizer/kits/$name.tcl]
+}
+
+# ----------------------------------------------------------------------------
+# Value checks
+# ----------------------------------------------------------------------------
+
+proc devtable::on_grid {value grid} {
+    set steps [expr {$value / $grid}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+# Plain decimals only, because Tcl would read 0x1 as hex and 012 as octal
+# while ngspice and Magic read them otherwise.
+proc devtable::number {where key text} {
+    if {![regexp {^-?([0-9]+(\.[0-9]*)?|\.[0-9]+)$} $text]} {
+        error "$where: $key '$text' is not a number"
+    }
+    scan $text %f value
+    return $value
+}
+
+proc devtable::check_value {where key type text kit} {
+    set grid [dict get $kit grid]
+    switch -- $type {
+        count {
+            if {![regexp {^[1-9][0-9]*$} $text]} {
+                error "$where: $key '$text' must be a whole number of at least 1"
+            }
+            return $text
+        }
+        width - length - rlength {
+            set value [number $where $key $text]
+            if {$value <= 0} {
+                error "$where: $key $text must be positive"
+            }
+            if {![on_grid $value $grid]} {
+                error "$where: $key $text is off the $grid um grid"
+            }
+            if {$type eq "length" && $value < [dict get $kit lmin] - 1e-9} {
+                error "$where: $key $text is below the kit minimum [dict get $kit lmin] um"
+            }
+            if {$type eq "rlength" && $value < [dict get $kit rlmin] - 1e-9} {
+                error "$where: $key $text is below the resistor minimum [dict get $kit rlmin] um"
+            }
+            return $text
+        }
+        default {
+            return $text
+        }
+    }
+}
+
+# A finger must be on grid and no narrower than the kit allows.
+proc devtable::check_fingers {where cell width_key count_key kit} {
+    set width [dict get $cell $width_key]
+    set count [dict get $cell $count_key]
+    set finger [expr {$width / $count}]
+    if {![on_grid $finger [dict get $kit grid]]} {
+        error "$where: $width_key $width over $count_key $count gives an off-grid finger of $finger um"
+    }
+    if {$finger < [dict get $kit wmin] - 1e-9} {
+        error "$where: finger width $finger um is below the kit minimum [dict get $kit wmin] um"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Reader
+# ----------------------------------------------------------------------------
+
+# Returns a dict: kit (the kit dict), cells (name -> dict with kind and keys),
+# order (cell names as listed).
+proc devtable::read {path} {
+    variable kinds
+    if {![file exists $path]} {
+        error "device table '$path' does not exist"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+
+    set kit {}
+    set cells [dict create]
+    set order {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set where "$path:$number"
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count < 2} {
+            error "$where: cannot parse '$line'"
+        }
+        set words $line
+        set head [lindex $words 0]
+
+        # kit line
+        if {$head eq "kit"} {
+            if {$count != 2} {
+                error "$where: a kit line holds exactly one kit name"
+            }
+            if {$kit ne ""} {
+                error "$where: the kit is given twice"
+            }
+            if {[catch {kit [lindex $words 1]} kit]} {
+                error "$where: $kit"
+            }
+            continue
+        }
+        if {$kit eq ""} {
+            error "$where: the first entry must be the kit line"
+        }
+        if {![dict exists $kinds $head]} {
+            error "$where: unknown cell kind '$head'"
+        }
+        if {$count % 2 != 0} {
+            error "$where: '$line' does not pair every key with a value"
+        }
+
+        # cell line
+        set name [lindex $words 1]
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            error "$where: cell name '$name' is not a plain lower-case name"
+        }
+        if {[dict exists $cells $name]} {
+            error "$where: cell '$name' is listed twice"
+        }
+        set spec [dict get $kinds $head]
+        set cell [dict create kind $head]
+        foreach {key text} [lrange $words 2 end] {
+            if {![dict exists $spec $key]} {
+                error "$where: kind $head has no key '$key'"
+            }
+            if {[dict exists $cell $key]} {
+                error "$where: key '$key' is given twice"
+            }
+            dict set cell $key [check_value $where $key [dict get $spec $key] $text $kit]
+        }
+        foreach key [dict keys $spec] {
+            if {![dict exists $cell $key]} {
+                error "$where: cell '$name' lacks key '$key'"
+            }
+        }
+        switch -- $head {
+            inv - nand2 - nor2 {
+                check_fingers $where $cell wn nfn $kit
+                check_fingers $where $cell wp nfp $kit
+            }
+            outstage {
+                check_fingers $where $cell wdp nfdp $kit
+                check_fingers $where $cell wdn nfdn $kit
+            }
+        }
+        dict set cell line $number
+        dict set cells $name $cell
+        lappend order $name
+    }
+    if {$kit eq ""} {
+        error "$path: no kit line and no cells"
+    }
+
+    # references between cells
+    foreach name $order {
+        set cell [dict get $cells $name]
+        set spec [dict get $kinds [dict get $cell kind]]
+        dict for {key type} $spec {
+            if {![string match cell:* $type]} {
+                continue
+            }
+            set target [dict get $cell $key]
+            set want [string range $type 5 end]
+            if {![dict exists $cells $target]} {
+                error "$path:[dict get $cell line]: $key names '$target', which the table does not list"
+            }
+            if {[dict get $cells $target kind] ne $want} {
+                error "$path:[dict get $cell line]: $key names '$target', which is not a $want"
+            }
+        }
+    }
+    return [dict create kit $kit cells $cells order $order]
+}
+
+# Cells that a cell instantiates, in a fixed order.
+proc devtable::children {table name} {
+    set cell [dict get $table cells $name]
+    switch -- [dict get $cell kind] {
+        outstage {
+            return [list [dict get $cell nor] [dict get $cell invp] \
+                        [dict get $cell nand] [dict get $cell invn]]
+        }
+        default {
+            return {}
+        }
+    }
+}
+
+# Port order of each kind, shared by the schematic and layout writers.
+proc devtable::ports {kind} {
+    switch -- $kind {
+        inv      { return {A Y VDD VSS} }
+        nand2    -
+        nor2     { return {A B Y VDD VSS} }
+        outstage { return {FFE FRE SFE OUT VDD VSS} }
+    }
+    error "unknown cell kind '$kind'"
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set command [lindex $argv 0]
+    if {[llength $argv] != 2 || $command ni {check cells}} {
+        puts stderr "usage: tclsh sizer/devtable.tcl check|cells TABLE"
+        exit 2
+    }
+    if {[catch {devtable::read [lindex $argv 1]} table]} {
+        puts stderr "devtable: $table"
+        exit 1
+    }
+    if {$command eq "cells"} {
+        puts [dict get $table order]
+    } else {
+        puts "[lindex $argv 1]: kit [dict get $table kit name], [llength [dict get $table order]] cells"
+    }
+}

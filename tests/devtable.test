@@ -1,0 +1,182 @@
+# ----------------------------------------------------------------------------
+# devtable.test  tests of the device table reader
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set tclsh [info nameofexecutable]
+source [file join $root sizer devtable.tcl]
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+# Messages are compared with the folder of each table taken out.
+proc shorten {text} {
+    string map [list $::cases/ {} $::root/ {}] $text
+}
+
+proc banner {name} {
+    set handle [open [file join $::cases $name]]
+    gets $handle line
+    close $handle
+    regsub {^#\s*\S+\s+} $line {} line
+    return $line
+}
+
+proc read_table {path} {
+    if {[catch {devtable::read $path} table]} {
+        return "error: [shorten $table]"
+    }
+    return "kit [dict get $table kit name], [llength [dict get $table order]] cells"
+}
+
+# Returns the exit code, stdout and stderr of the checker.
+proc run_checker {args} {
+    lassign [chan pipe] stderr_in stderr_out
+    set status [catch {
+        exec $::tclsh [file join $::root sizer devtable.tcl] {*}$args 2>@ $stderr_out
+    } stdout options]
+    close $stderr_out
+    set stderr [string trim [::read $stderr_in]]
+    close $stderr_in
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $stdout {} stdout
+    }
+    return [list $code [shorten $stdout] [shorten $stderr]]
+}
+
+# Each expected field is a glob pattern for the same field of the result.
+proc match_fields {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach pattern $expected value $actual {
+        if {![string match $pattern $value]} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch fields match_fields
+
+# ----------------------------------------------------------------------------
+# Committed table
+# ----------------------------------------------------------------------------
+
+test devtable-committed-read {the committed SKY130 table reads} -body {
+    read_table [file join $root sizer sky130.devices]
+} -result {kit sky130, 5 cells}
+
+test devtable-committed-order {cells come back in table order} -body {
+    dict get [devtable::read [file join $root sizer sky130.devices]] order
+} -result {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn pulsegen_outstage}
+
+test devtable-committed-outstage {the output stage keeps its cells and driver} -body {
+    set stage [dict get [devtable::read [file join $root sizer sky130.devices]] cells pulsegen_outstage]
+    dict filter $stage key nor nand invp invn wdn nfdn
+} -result {nor pulsegen_nor2_os nand pulsegen_nand2_os invp pulsegen_inv_osp invn pulsegen_inv_osn wdn 5.4 nfdn 3}
+
+test devtable-committed-check {the checker passes the committed table} -body {
+    run_checker check [file join $root sizer sky130.devices]
+} -match fields -result {0 {sizer/sky130.devices: kit sky130, 5 cells} {}}
+
+# ----------------------------------------------------------------------------
+# Tables that must pass
+# ----------------------------------------------------------------------------
+
+foreach name {
+    ongrid_width
+    minimum_finger
+    minimum_length
+} {
+    set path [file join $cases $name.devices]
+
+    test devtable-read-$name [banner $name.devices] -body [list read_table $path] \
+        -result {kit sky130, 1 cells}
+
+    test devtable-check-$name [banner $name.devices] -body [list run_checker check $path] \
+        -match fields -result [list 0 "$name.devices: kit sky130, 1 cells" {}]
+}
+
+# ----------------------------------------------------------------------------
+# Tables that must fail at a line
+# ----------------------------------------------------------------------------
+
+# The last four rows hold text that Tcl reads as a number but ngspice reads
+# differently or not at all.
+foreach {name line message} {
+    unbalanced_brace    5   {cannot parse 'inv  pulsegen_inv_a  wn \{1.2*'}
+    key_without_value   5   {'inv *  l' does not pair every key with a value}
+    text_width          5   {wn 'wide' is not a number}
+    zero_width          5   {wn 0 must be positive}
+    negative_width      5   {wn -1.2 must be positive}
+    offgrid_width       5   {wn 1.2025 is off the 0.005 um grid}
+    offgrid_finger      5   {wn 1.205 over nfn 2 gives an off-grid finger of 0.6025 um}
+    narrow_finger       5   {finger width 0.4 um is below the kit minimum 0.42 um}
+    short_length        5   {l 0.145 is below the kit minimum 0.15 um}
+    zero_fingers        5   {nfn '0' must be a whole number of at least 1}
+    fractional_fingers  5   {nfn '1.5' must be a whole number of at least 1}
+    unknown_kit         3   {unknown kit 'nokit'*}
+    missing_kit         3   {the first entry must be the kit line}
+    repeated_kit        4   {the kit is given twice}
+    duplicate_cell      6   {cell 'pulsegen_inv_a' is listed twice}
+    unknown_kind        5   {unknown cell kind 'buf'}
+    unknown_key         5   {kind inv has no key 'wx'}
+    repeated_key        5   {key 'wn' is given twice}
+    missing_key         5   {cell 'pulsegen_inv_a' lacks key 'l'}
+    short_resistor      10  {rl 0.45 is below the resistor minimum 0.50 um}
+    unlisted_nor        10  {nor names 'pulsegen_nor2_spare', which the table does not list}
+    nor_names_inv       10  {nor names 'pulsegen_inv_osp', which is not a nor2}
+    nan_width           5   {wn *}
+    infinite_width      5   {wn *}
+    hex_width           5   {wn *}
+    octal_fingers       5   {nfn *}
+} {
+    set path [file join $cases $name.devices]
+
+    test devtable-read-$name [banner $name.devices] -body [list read_table $path] \
+        -match glob -result "error: $name.devices:$line: $message"
+
+    test devtable-check-$name [banner $name.devices] -body [list run_checker check $path] \
+        -match fields -result [list 1 {} "devtable: $name.devices:$line: $message"]
+}
+
+# ----------------------------------------------------------------------------
+# Tables that fail as a whole
+# ----------------------------------------------------------------------------
+
+test devtable-read-missing_table {a table that does not exist} -body {
+    read_table [file join $cases no_such_table.devices]
+} -result {error: device table 'no_such_table.devices' does not exist}
+
+test devtable-check-missing_table {a table that does not exist} -body {
+    run_checker check [file join $cases no_such_table.devices]
+} -match fields -result {1 {} {devtable: device table 'no_such_table.devices' does not exist}}
+
+test devtable-read-empty_table {a table holding only comments} -body {
+    read_table [file join $cases empty_table.devices]
+} -result {error: empty_table.devices: no kit line and no cells}
+
+test devtable-check-empty_table {a table holding only comments} -body {
+    run_checker check [file join $cases empty_table.devices]
+} -match fields -result {1 {} {devtable: empty_table.devices: no kit line and no cells}}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+test devtable-check-usage {the checker without a table prints its usage} -body {
+    run_checker check
+} -match fields -result {2 {} {usage: tclsh sizer/devtable.tcl check|cells TABLE}}
+
+test devtable-cells {the cells command lists the committed cells} -body {
+    run_checker cells [file join $root sizer sky130.devices]
+} -match fields -result {0 {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn pulsegen_outstage} {}}
+
+cleanupTests

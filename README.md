@@ -1,0 +1,53 @@
+# imaging-pulse-sizer
+
+imaging-pulse-sizer is an on-chip impulse source for near-field ultra-wideband radar imaging, together with the Tcl tools that size and draw it for each process kit. The circuit is a CMOS monocycle generator. A tapered inverter chain sharpens the square-wave trigger, three edge paths produce a first falling edge (FFE), a first rising edge (FRE) and a second falling edge (SFE), two differential-pair delay cells set the timing of the movable edges from a DC tuning voltage, and a NAND/NOR output stage merges the three edges into one DC-free monocycle. SKY130 at 1.8 V is signed off first, SG13G2 at 1.2 V follows.
+
+## 1 Status
+
+The output stage and its gate cells are drawn from a hand-written device table, and pass DRC, LVS and parasitic extraction under sign-off. The characterisation benches, the sizer, the delay cells, the edge chains and the whole generator are not built yet. Every part that is not built, and every specification row that is not met, is listed in `signoff/pending`.
+
+The cells that exist are listed in the following table.
+
+| Cell                | Function                                                  | Ports                          |
+|---------------------|-----------------------------------------------------------|--------------------------------|
+| pulsegen_nor2_os    | NOR2 that opens the positive window                       | A B Y VDD VSS                  |
+| pulsegen_nand2_os   | NAND2 that opens the negative window                      | A B Y VDD VSS                  |
+| pulsegen_inv_osp    | inverter from the NOR2 to the driver PMOS                 | A Y VDD VSS                    |
+| pulsegen_inv_osn    | inverter from the NAND2 to the driver NMOS                | A Y VDD VSS                    |
+| pulsegen_outstage   | output stage with drivers and the mid-rail divider        | FFE FRE SFE OUT VDD VSS        |
+
+## 2 Use
+
+On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the process kits, two commands are needed.
+
+    make         # builds the SKY130 netlists and layouts and signs them off
+    make test    # the project's own tests, then the same build and sign-off, exactly as CI runs them
+
+`make` writes everything it builds under `build/`. The output-stage bench runs on the extracted cell with `signoff sim signoff/pulsegen.toml outstage --corner tt` (or ss, ff).
+
+## 3 Tools
+
+The flow needs the following programs. `.ci/run` stops with a message naming any that is missing, and installs the Tcl and make packages from Debian where they are absent.
+
+| Program  | Use                                                        |
+|----------|------------------------------------------------------------|
+| signoff  | the project's sign-off command (DRC, LVS, extraction, benches against the specification) |
+| magic    | layout generation through the kit's device generators      |
+| netgen   | LVS, called by signoff                                     |
+| xschem   | schematics and netlists in batch mode                      |
+| ngspice  | simulation, called by signoff and the benches              |
+| openvaf  | the behavioural model, once it exists                      |
+| tclsh    | the sizer, the writers and the tests (tcltest)             |
+
+Sign-off is the machine's `signoff` command, configured by `signoff/pulsegen.toml`, which includes the specification's locked limits in `signoff/pulsegen.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows that stand in `signoff/pending`, which CI prints at the end of every run.
+
+## 4 Layout of the repository
+
+| Folder   | Contents                                                         |
+|----------|------------------------------------------------------------------|
+| sizer/   | device table, its reader, kit files, xschem writer and netlister |
+| layout/  | Magic Tcl generator of the cells                                 |
+| benches/ | bench decks                                                      |
+| signoff/ | sign-off configuration, locked limits and the pending list       |
+| doc/     | datasheet sections and the design review table                   |
+| tests/   | tests, with own inputs in tests/cases and patches in tests/faults |
