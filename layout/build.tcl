@@ -8,6 +8,12 @@ set status [catch {
     source $here/pulsegen.tcl
     source $here/cells.tcl
 
+    foreach name {TABLE GDS} {
+        if {![info exists env($name)]} {
+            error "set $name to the device table and the GDS folder"
+        }
+    }
+
     set table [devtable::read $env(TABLE)]
     if {[dict get $table kit name] ne "sky130"} {
         error "the layout generator draws sky130 only, not [dict get $table kit name]"

@@ -389,8 +389,15 @@ proc pg::rail_pins {frame x1 x2 vdd_index vss_index} {
     pin VSS metal1 $x1 0 $x2 $rail $vss_index
 }
 
+# Magic only prints a warning when it cannot open the stream file, so the
+# written file is checked here.
 proc pg::finish {name gds} {
     select top cell
     save $name
-    gds write $gds/$name.gds
+    set path [file join $gds $name.gds]
+    file delete -force $path
+    gds write $path
+    if {![file isfile $path] || [file size $path] == 0} {
+        error "could not write $path"
+    }
 }

@@ -1,0 +1,194 @@
+# ----------------------------------------------------------------------------
+# layout.test  tests of the layout generator's drawings and refusals
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval layout {
+    variable root     [file dirname [file dirname [file normalize [info script]]]]
+    variable cases    [file join $root tests cases]
+    variable table    [file join $root sizer sky130.devices]
+    variable build    [file join $root layout build.tcl]
+    variable finger   {under the 0.80 um that its source and drain bars need}
+
+    variable scratch  {}
+    variable folders  0
+}
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+# Each run gets a fresh work folder, since Magic reads any .mag it finds
+# there in place of the cell being drawn.
+proc layout::folder {} {
+    variable scratch
+    variable folders
+    if {$scratch eq ""} {
+        set base /tmp
+        if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
+            set base $::env(TMPDIR)
+        }
+        set scratch [file normalize [file join $base layout.[pid]]]
+        file delete -force $scratch
+    }
+    set path [file join $scratch [incr folders]]
+    file mkdir $path
+    return $path
+}
+
+proc layout::slurp {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc layout::magicrc {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+}
+
+# exit, refusal, cells, GDS files, empty ones
+proc layout::draw {table {make_gds 1}} {
+    variable root
+    variable cases
+    variable build
+
+    # fresh folders
+    set folder [folder]
+    set work [file join $folder work]
+    set gds  [file join $folder gds]
+    file mkdir $work
+    if {$make_gds} {
+        file mkdir $gds
+    }
+
+    # run
+    set command [list env TABLE=$table GDS=$gds \
+                     magic -dnull -noconsole -rcfile [magicrc] $build]
+    set here [pwd]
+    cd $work
+    try {
+        set status [catch {
+            exec {*}$command < /dev/null > [file join $folder stdout] 2> [file join $folder stderr]
+        } message options]
+    } finally {
+        cd $here
+    }
+    set code 0
+    if {$status} {
+        set errorcode [dict get $options -errorcode]
+        if {[lindex $errorcode 0] ne "CHILDSTATUS"} {
+            return -code error $message
+        }
+        set code [lindex $errorcode 2]
+    }
+
+    # outcome
+    set refusal {}
+    foreach line [split [slurp [file join $folder stderr]] \n] {
+        if {[string match layout:* $line]} {
+            set refusal [string map [list $cases/ {} $root/ {} $folder/ {}] $line]
+            break
+        }
+    }
+    set drawn {}
+    foreach line [split [slurp [file join $folder stdout]] \n] {
+        if {[regexp {^layout: drew (\S+)$} $line -> name]} {
+            lappend drawn $name
+        }
+    }
+
+    # GDS files
+    set written [lsort [glob -nocomplain -tails -directory $gds *.gds]]
+    set empty {}
+    foreach name $written {
+        if {[file size [file join $gds $name]] == 0} {
+            lappend empty $name
+        }
+    }
+    return [list $code $refusal $drawn $written $empty]
+}
+
+# glob per field
+proc layout::match_fields {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach pattern $expected value $actual {
+        if {![string match $pattern $value]} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch layout_fields layout::match_fields
+
+# ----------------------------------------------------------------------------
+# Committed table
+# ----------------------------------------------------------------------------
+
+test layout-committed {the committed table draws every cell to a GDS file} -body {
+    layout::draw $layout::table
+} -result {0 {} {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn pulsegen_outstage} {pulsegen_inv_osn.gds pulsegen_inv_osp.gds pulsegen_nand2_os.gds pulsegen_nor2_os.gds pulsegen_outstage.gds} {}}
+
+# ----------------------------------------------------------------------------
+# Finger limit
+# ----------------------------------------------------------------------------
+
+# These fingers all pass the table's 0.42 um kit minimum; only the layout
+# generator's 0.8 um limit tells them apart.
+test layout-narrow_finger {an nfet finger of 0.6 um is refused} -body {
+    layout::draw [file join $layout::cases layout_narrow_finger.devices]
+} -result [list 1 "layout: device mn has a finger of 0.6 um, $layout::finger" {} {} {}]
+
+test layout-narrow_pfet_finger {pfet fingers of 0.6 um from a split width are refused} -body {
+    layout::draw [file join $layout::cases layout_narrow_pfet_finger.devices]
+} -result [list 1 "layout: device mp has a finger of 0.6 um, $layout::finger" {} {} {}]
+
+test layout-minimum_finger {an nfet finger of exactly 0.8 um draws} -body {
+    layout::draw [file join $layout::cases layout_minimum_finger.devices]
+} -result {0 {} pulsegen_inv_a pulsegen_inv_a.gds {}}
+
+test layout-split_finger {three fingers of 0.8 um from 2.4 um draw despite rounding} -body {
+    layout::draw [file join $layout::cases layout_split_finger.devices]
+} -result {0 {} pulsegen_inv_a pulsegen_inv_a.gds {}}
+
+# ----------------------------------------------------------------------------
+# Tables that fail
+# ----------------------------------------------------------------------------
+
+test layout-garbled_table {a table that does not parse fails with the table's message} -body {
+    layout::draw [file join $layout::cases unbalanced_brace.devices]
+} -result [list 1 "layout: unbalanced_brace.devices:5: cannot parse 'inv  pulsegen_inv_a  wn \{1.2  nfn 1  wp 2.4  nfp 1  l 0.15'" {} {} {}]
+
+test layout-unknown_kit {a table naming a kit without a kit file} -body {
+    layout::draw [file join $layout::cases unknown_kit.devices]
+} -result {1 {layout: unknown_kit.devices:3: unknown kit 'nokit' (kits: sky130)} {} {} {}}
+
+test layout-missing_table {a table that does not exist} -body {
+    layout::draw [file join $layout::cases no_such_table.devices]
+} -result {1 {layout: device table 'no_such_table.devices' does not exist} {} {} {}}
+
+# ----------------------------------------------------------------------------
+# Output folder
+# ----------------------------------------------------------------------------
+
+# Magic's gds write only prints when it cannot open its file, so a run into
+# a folder that does not exist must be caught by the generator itself.
+test layout-missing_gds_folder {a GDS folder that does not exist fails the run} -body {
+    layout::draw [file join $layout::cases layout_minimum_finger.devices] 0
+} -match layout_fields -result {1 layout:* * {} {}}
+
+# ----------------------------------------------------------------------------
+# Clean-up
+# ----------------------------------------------------------------------------
+
+if {$layout::scratch ne ""} {
+    file delete -force $layout::scratch
+}
+cleanupTests
