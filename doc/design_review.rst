@@ -32,8 +32,9 @@ failing case, severity, fix and the test or run that covers it.
      - Fix
      - Covered by
    * - R1
-     - The plan drove the driver NMOS straight from NAND(FRE, SFE), which is
-       high outside the negative window, so the NMOS pulled OUT from 0.9 V
+     - The first architecture drove the driver NMOS straight from
+       NAND(FRE, SFE), which is high outside the negative window, so the
+       NMOS pulled OUT from 0.9 V
        down to a few mV at idle and fought the PMOS in the positive window
        (about 70 mV to 84 mV at the load). The swing was about 90 mV to
        120 mV against the 150 mV minimum, and the negative window gave
@@ -52,7 +53,7 @@ failing case, severity, fix and the test or run that covers it.
        nothing to cancel them. With a delay of K + R V, a ratio of 1.5 needs
        R of at least 5K/3 and a delay at 1.2 V of at least 3K, a two-stage
        chain alone gives about 0.25 ns at tt and 1.6 ns at ss with 1.2 V,
-       and the plan's own figures gave 0.92/0.62 = 1.48 at tt with no chain.
+       and the first budget table gave 0.92/0.62 = 1.48 at tt with no chain.
      - High
      - Cell 2 starts from the restored output of cell 1, ahead of the FRE
        chain, and the fixed delays are matched in pairs so that each lobe is

@@ -39,17 +39,18 @@ of about 2.3 so that both driver gates switch with the same delay.
 The devices are listed in the following table. Widths are totals over the
 fingers, and every length is 0.15 um.
 
-=================== ============================ =========== ===========
-Cell                Devices                      n width     p width
-=================== ============================ =========== ===========
-pulsegen_nor2_os    NOR2, p in series            1.2 um      4.8 um, 2 fingers
-pulsegen_nand2_os   NAND2, n in series           1.6 um      1.6 um
-pulsegen_inv_osp    inverter to the p driver     2.2 um      4.4 um, 2 fingers
-pulsegen_inv_osn    inverter to the n driver     0.8 um      1.6 um
-pulsegen_outstage   p driver                                 15.0 um, 6 fingers
+=================== ============================ ================== ==================
+Cell                Devices                      n width            p width
+=================== ============================ ================== ==================
+pulsegen_nor2_os    NOR2, p in series            1.2 um             4.8 um, 2 fingers
+pulsegen_nand2_os   NAND2, n in series           1.6 um             1.6 um
+pulsegen_inv_osp    inverter to the p driver     2.2 um             4.4 um, 2 fingers
+pulsegen_inv_osn    inverter to the n driver     0.8 um             1.6 um
+pulsegen_outstage   p driver                                        15.0 um, 6 fingers
 pulsegen_outstage   n driver                     5.4 um, 3 fingers
-pulsegen_outstage   divider, res_xhigh_po_0p35   L 1.6 um, two in series
-=================== ============================ =========== ===========
+=================== ============================ ================== ==================
+
+The divider is two res_xhigh_po_0p35 resistors of L 1.6 um in series.
 
 3 Layout
 --------
@@ -69,7 +70,7 @@ same table as the schematics.
 
 The figures below come from the window bench ``benches/outstage.sp``, run by
 ``signoff sim signoff/pulsegen.toml outstage --corner tt,ss,ff`` on the
-extracted output stage (Magic extraction with coupling capacitance, the
+extracted output stage (Magic extraction with wire capacitance and no wire resistance, the
 sign-off default). The bench drives FFE low at 10 ns, FRE high 0.4 ns later
 and SFE low 0.4 ns after that, with 50 ps edges, and returns the edges in the
 same order 100 ps apart at 20 ns. OUT feeds a 1 nF DC block into 50 Ohm in
