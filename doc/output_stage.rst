@@ -70,8 +70,8 @@ same table as the schematics.
 
 The figures below come from the window bench ``benches/outstage.sp``, run by
 ``signoff sim signoff/pulsegen.toml outstage --corner tt,ss,ff`` on the
-extracted output stage (Magic extraction with wire capacitance and no wire resistance, the
-sign-off default). The bench drives FFE low at 10 ns, FRE high 0.4 ns later
+extracted output stage (Magic extraction with wire capacitance and no wire
+resistance, the sign-off default). The bench drives FFE low at 10 ns, FRE high 0.4 ns later
 and SFE low 0.4 ns after that, with 50 ps edges, and returns the edges in the
 same order 100 ps apart at 20 ns. OUT feeds a 1 nF DC block into 50 Ohm in
 parallel with 1 pF. The peaks are taken on the load after the DC block.

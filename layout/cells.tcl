@@ -147,7 +147,6 @@ proc pg::resistor {name l cx} {
     set pad_far  [expr {$half_y - 0.595}]
     set pad_near [expr {$half_y - 2.700}]
     return [dict create cx $cx cy $cy half_x $half_x half_y $half_y \
-                top_via [expr {$cy + $pad_far - 0.16}] \
                 bottom_via [expr {$cy - $pad_far + 0.16}] \
                 pad_far $pad_far pad_near $pad_near]
 }
@@ -156,7 +155,6 @@ proc pg::resistor {name l cx} {
 # NAND2, the last three mirrored, so that both drivers face the divider and
 # OUT stays short. FRE crosses the row under the ground rail.
 proc pg::draw_outstage {name cell cells frame gds} {
-    variable via
     variable margin
     variable ring_half
     begin $name

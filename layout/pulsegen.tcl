@@ -253,7 +253,6 @@ proc pg::p_centre_y {frame finger} {
 # which the output drivers widen to keep their series resistance low.
 proc pg::column {frame x0 direction n_spec p_spec args} {
     variable margin
-    variable via
     variable gate_gap
     variable ring_half
     set options [dict merge {strap 0.26 bar 0.26 feed 0.26} $args]
