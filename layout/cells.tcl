@@ -131,10 +131,12 @@ proc pg::place {cell x name {mirror 0}} {
     select clear
 }
 
-proc pg::resistor {name l cx} {
+# One divider segment from the kit generator, standing on the ground rail and
+# centred on cx. Returns its centre and the y ranges of its terminal pads.
+proc pg::resistor {device name l cx} {
     variable ring_inset
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 $name l $l guard 1 viagb 100
+    magic::gencell sky130::$device $name l $l guard 1 viagb 100
     set fixed [cellname property [instance list celldef $name] FIXED_BBOX]
     set half_x [expr {[lindex $fixed 2] / 200.0}]
     set half_y [expr {[lindex $fixed 3] / 200.0}]
@@ -144,11 +146,102 @@ proc pg::resistor {name l cx} {
     select clear
 
     # terminal pads of the generator, measured from the centre
-    set pad_far  [expr {$half_y - 0.595}]
-    set pad_near [expr {$half_y - 2.700}]
-    return [dict create cx $cx cy $cy half_x $half_x half_y $half_y \
-                bottom_via [expr {$cy - $pad_far + 0.16}] \
-                pad_far $pad_far pad_near $pad_near]
+    set far  [expr {$half_y - 0.595}]
+    set near [expr {$half_y - 2.700}]
+    return [dict create cx $cx cy $cy half_x $half_x \
+                top [list [expr {$cy + $near}] [expr {$cy + $far}]] \
+                bottom [list [expr {$cy - $far}] [expr {$cy - $near}]]]
+}
+
+# Via1 on a segment's top or bottom pad, towards the pad's outer end for a
+# junction and towards the OUT plate otherwise. Returns the via's y.
+proc pg::pad_via {segment end use} {
+    lassign [dict get $segment $end] low high
+    if {($end eq "top") == ($use eq "junction")} {
+        set y [expr {$high - 0.3}]
+    } else {
+        set y [expr {$low + 0.3}]
+    }
+    via1 [dict get $segment cx] $y
+    return $y
+}
+
+# Both divider legs, every segment standing on the ground rail, the upper
+# leg from VDD at the top of its first segment and the lower leg ending on
+# VSS at the bottom of its last. Neighbouring segments of a leg are joined on
+# metal2 at alternate ends, and each leg reaches the OUT plate from the end
+# it has left over. Returns the right edge and the x of each leg's OUT end.
+proc pg::divider {cell frame x out_y} {
+    variable margin
+    variable ring_half
+    set height [dict get $frame height]
+    set count  [dict get $cell nrl]
+    set device [dict get $frame divider]
+
+    set segments {}
+    foreach leg {rtop rbot} {
+        for {set k 1} {$k <= $count} {incr k} {
+            set segment [resistor $device $leg$k [dict get $cell rl] 0]
+            if {[llength $segments] == 0} {
+                set ring  [expr {[dict get $segment half_x] + $ring_half}]
+                set pitch [expr {2 * $ring + 0.6}]
+            }
+            set cx [expr {$x + $margin + $ring + $pitch * [llength $segments]}]
+            select cell $leg$k
+            shift [i $cx] 0
+            select clear
+            dict set segment cx $cx
+            lappend segments $segment
+        }
+    }
+    set upper [lrange $segments 0 [expr {$count - 1}]]
+    set lower [lrange $segments $count end]
+
+    # supplies
+    set first [lindex $upper 0]
+    set cx [dict get $first cx]
+    paint metal1 [expr {$cx - 0.125}] [expr {[lindex [dict get $first top] 1] - 0.5}] \
+                 [expr {$cx + 0.125}] $height
+    set last [lindex $lower end]
+    set cx [dict get $last cx]
+    paint metal1 [expr {$cx - 0.125}] 0 [expr {$cx + 0.125}] [expr {[lindex [dict get $last bottom] 0] + 0.5}]
+
+    # junctions, at the bottom after an odd segment of the upper leg, and
+    # counted from VSS in the lower leg so that its last segment ends low
+    set ends [dict create]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        dict set ends upper $k [expr {$k % 2 == 0 ? "bottom" : "top"}]
+        dict set ends lower $k [expr {($count - 1 - $k) % 2 == 0 ? "bottom" : "top"}]
+    }
+    foreach leg {upper lower} {
+        set list [set $leg]
+        for {set k 0} {$k < $count - 1} {incr k} {
+            set end  [dict get $ends $leg $k]
+            set here [lindex $list $k]
+            set next [lindex $list [expr {$k + 1}]]
+            set y [pad_via $here $end junction]
+            pad_via $next $end junction
+            if {$y + 0.13 + 0.14 > [lindex $out_y 0] && $y - 0.13 - 0.14 < [lindex $out_y 1]} {
+                error "divider segments of l [dict get $cell rl] um put a junction on the OUT plate"
+            }
+            paint metal2 [expr {[dict get $here cx] - 0.13}] [expr {$y - 0.13}] \
+                         [expr {[dict get $next cx] + 0.13}] [expr {$y + 0.13}]
+        }
+    }
+
+    # OUT ends, the upper leg's last segment and the lower leg's first
+    set odd [expr {$count % 2}]
+    foreach segment [list [lindex $upper end] [lindex $lower 0]] \
+            end [list [expr {$odd ? "bottom" : "top"}] [expr {$odd ? "top" : "bottom"}]] {
+        set y [pad_via $segment $end out]
+        set cx [dict get $segment cx]
+        set plate [expr {$end eq "top" ? [lindex $out_y 1] : [lindex $out_y 0]}]
+        paint metal2 [expr {$cx - 0.13}] $y [expr {$cx + 0.13}] $plate
+    }
+
+    return [dict create right [expr {[dict get $last cx] + $ring}] \
+                out_upper [dict get [lindex $upper end] cx] \
+                out_lower [dict get [lindex $lower 0] cx]]
 }
 
 # The row runs NOR2, inverter, p driver, divider, n driver, inverter and
@@ -189,27 +282,9 @@ proc pg::draw_outstage {name cell cells frame gds} {
     set well_end [expr {[outer [dict get $drive_p p] right] + 0.18}]
     set x [dict get $drive_p right]
 
-    # divider, both resistors standing on the ground rail
-    set rl [dict get $cell rl]
-    set upper [resistor rtop $rl 0]
-    set ring [expr {[dict get $upper half_x] + $ring_half}]
-    set x_top [expr {$x + $margin + $ring}]
-    select cell rtop
-    shift [i $x_top] 0
-    select clear
-    set x_bottom [expr {$x_top + 2 * $ring + 0.6}]
-    set lower [resistor rbot $rl $x_bottom]
-    set x [expr {$x_bottom + $ring}]
-
-    set cy  [dict get $upper cy]
-    set far [dict get $upper pad_far]
-    paint metal1 [expr {$x_top - 0.125}] [expr {$cy + $far - 0.5}] [expr {$x_top + 0.125}] $height
-    via1 $x_top [dict get $upper bottom_via]
-    paint metal2 [expr {$x_top - 0.13}] [dict get $upper bottom_via] [expr {$x_top + 0.13}] [lindex $out_y 1]
-    paint metal1 [expr {$x_bottom - 0.125}] 0 [expr {$x_bottom + 0.125}] [expr {$cy - $far + 0.5}]
-    set pad_low [expr {$cy + [dict get $lower pad_near]}]
-    set y_via [expr {(max($pad_low, [lindex $out_y 0]) + [lindex $out_y 1]) / 2.0}]
-    via1 $x_bottom $y_via
+    # divider
+    set divider [divider $cell $frame $x $out_y]
+    set x [dict get $divider right]
 
     # n driver, mirrored so that its drain faces the divider
     set width_n [column_width $frame -1 [spec mdn $cell wdn nfdn] "" {*}$driver]

@@ -216,7 +216,7 @@ proc pg::frame {table} {
     set channel_top    [expr {$channel_bottom + $channel}]
     set height [expr {$channel_top + 0.2 + $well_over + 2 * $ring_p + $ring_inset}]
     set height [expr {ceil($height / 0.01) * 0.01}]
-    return [dict create height $height rail $rail \
+    return [dict create height $height rail $rail divider [dict get $table kit divider] \
                 ring_n_bottom $ring_inset ring_p_top [expr {$height - $ring_inset}] \
                 well_bottom [expr {$channel_top + 0.2}] \
                 channel_bottom $channel_bottom channel_top $channel_top \

@@ -12,7 +12,7 @@ namespace eval devtable {
         nor2     {wn width nfn count wp width nfp count l length}
         outstage {nor cell:nor2 nand cell:nand2 invp cell:inv invn cell:inv
                   wdp width nfdp count wdn width nfdn count l length
-                  rl rlength}
+                  rl rlength nrl count}
     }
 }
 
@@ -76,8 +76,8 @@ proc devtable::check_value {where key type text kit} {
             if {$type eq "length" && $value < [dict get $kit lmin] - 1e-9} {
                 error "$where: $key $text is below the kit minimum [dict get $kit lmin] um"
             }
-            if {$type eq "rlength" && $value < [dict get $kit rlmin] - 1e-9} {
-                error "$where: $key $text is below the resistor minimum [dict get $kit rlmin] um"
+            if {$type eq "rlength" && $value < [dict get $kit divider_lmin] - 1e-9} {
+                error "$where: $key $text is below the resistor minimum [dict get $kit divider_lmin] um"
             }
             return $text
         }

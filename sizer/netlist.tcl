@@ -40,7 +40,7 @@ proc netlist::kit_devices {} {
     set names {}
     foreach kit [devtable::kits] {
         set values [devtable::kit $kit]
-        foreach key {nfet pfet resistor} {
+        foreach key {nfet pfet divider} {
             lappend names [dict get $values $key]
         }
     }

@@ -204,11 +204,23 @@ proc xschem_writer::fet {type name x y width fingers length nets} {
 proc xschem_writer::resistor {name x y length nets} {
     variable kit
     variable kit_pins
-    instance [dict get $kit res_symbol] $x $y 0 [join [list \
-        name=$name W=[dict get $kit rwidth] L=$length mult=1 \
-        model=[dict get $kit res_model] spiceprefix=X {}] \n]
+    instance [dict get $kit divider_symbol] $x $y 0 [join [list \
+        name=$name W=[dict get $kit divider_width] L=$length mult=1 \
+        model=[dict get $kit divider_model] spiceprefix=X {}] \n]
     dict for {terminal pin} [dict get $kit_pins res] {
         label $x $y $pin [dict get $nets $terminal]
+    }
+}
+
+# A divider leg of count segments in series from one net to another, the
+# inner nodes named after the leg. One segment keeps the leg's own name.
+proc xschem_writer::resistor_leg {name x y length count from to} {
+    set net $from
+    for {set k 1} {$k <= $count} {incr k} {
+        set next [expr {$k == $count ? $to : "[string tolower $name]_$k"}]
+        set instance [expr {$count == 1 ? $name : "$name$k"}]
+        resistor $instance [expr {$x + 120 * ($k - 1)}] $y $length [list P $net M $next B VSS]
+        set net $next
     }
 }
 
@@ -268,8 +280,8 @@ proc xschem_writer::schematic {table table_name name} {
             subcell $table $nand  xnand    0  160  [list A FRE       B SFE  Y nand_out  {*}$rails]
             subcell $table $invn  xinvn  320  160  [list A nand_out         Y gate_n    {*}$rails]
             fet nfet MDN  600  160  $wdn $nfdn $l {D OUT  G gate_n  S VSS  B VSS}
-            resistor RTOP  840 -100  $rl {P VDD  M OUT  B VSS}
-            resistor RBOT  840  100  $rl {P OUT  M VSS  B VSS}
+            resistor_leg RTOP  840 -100  $rl $nrl VDD OUT
+            resistor_leg RBOT  840  100  $rl $nrl OUT VSS
         }
     }
     return [finish]

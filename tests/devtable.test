@@ -80,7 +80,7 @@ test devtable-committed-order {cells come back in table order} -body {
 test devtable-committed-outstage {the output stage keeps its cells and driver} -body {
     set stage [dict get [devtable::read [file join $root sizer sky130.devices]] cells pulsegen_outstage]
     dict filter $stage key nor nand invp invn wdn nfdn
-} -result {nor pulsegen_nor2_os nand pulsegen_nand2_os invp pulsegen_inv_osp invn pulsegen_inv_osn wdn 5.4 nfdn 3}
+} -result {nor pulsegen_nor2_os nand pulsegen_nand2_os invp pulsegen_inv_osp invn pulsegen_inv_osn wdn 6.3 nfdn 3}
 
 test devtable-committed-check {the checker passes the committed table} -body {
     run_checker check [file join $root sizer sky130.devices]

@@ -159,6 +159,14 @@ test layout-split_finger {three fingers of 0.8 um from 2.4 um draw despite round
 } -result {0 {} pulsegen_inv_a pulsegen_inv_a.gds {}}
 
 # ----------------------------------------------------------------------------
+# Divider
+# ----------------------------------------------------------------------------
+
+test layout-short_segment {divider segments so short that a junction meets the OUT plate are refused} -body {
+    layout::draw [file join $layout::cases layout_short_segment.devices]
+} -result {1 {layout: divider segments of l 1.0 um put a junction on the OUT plate} {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn} {pulsegen_inv_osn.gds pulsegen_inv_osp.gds pulsegen_nand2_os.gds pulsegen_nor2_os.gds} {}}
+
+# ----------------------------------------------------------------------------
 # Tables that fail
 # ----------------------------------------------------------------------------
 
