@@ -12,20 +12,28 @@ namespace eval outstage {
     variable isat_n_ua   505.0
     variable isat_p_ua   191.0
 
+    # two divider legs of 11.78 kOhm each, by an ngspice operating point at tt
     variable load_ohm    50.0
-    variable divider_ohm 5000.0
+    variable divider_ohm 5890.0
 
     # The hand figure takes |Vds| at 1.8 V, but a driver sees about 0.8 V, where
     # the short pfet keeps about two thirds of its current and the nfet four fifths;
     # the lobe still reaches its plateau inside the 0.4 ns window. The floor of 0.6
-    # leaves room below the pfet's two thirds and fails a driver at half width.
-    # Only the gate kick at the window's end, a few per cent, lifts a lobe above
-    # the full-Vds figure, so the ceiling is 1.1.
+    # leaves room below the pfet's two thirds. Only the gate kick at the window's
+    # end, a few per cent, lifts a lobe above the full-Vds figure, so the ceiling
+    # is 1.1.
     variable low  0.6
     variable high 1.1
 
+    # The driver is sized for 1.3 times the specification's 150 mV at ss on the
+    # extraction with wire resistance, and no more. The band above the target
+    # is 10 %, so that a finger step or a wiring change fits, while a driver a
+    # fifth too wide fails.
+    variable band_low  195.0
+    variable band_high 214.5
+
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    variable simulated {}
+    variable simulated [dict create]
 }
 
 source [file join $outstage::root sizer devtable.tcl]
@@ -78,14 +86,25 @@ proc outstage::judge {sense simulated hand} {
     return ""
 }
 
+# Returns an empty string for an amplitude inside the sizing band.
+proc outstage::band_problem {amplitude} {
+    variable band_low
+    variable band_high
+    if {$amplitude < $band_low || $amplitude > $band_high} {
+        return [format "amplitude %.1f mV at ss lies outside the sizing band %.1f to %.1f mV" \
+                    $amplitude $band_low $band_high]
+    }
+    return ""
+}
+
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
 
-proc outstage::figure {text name} {
+proc outstage::figure {text corner name} {
     variable number
-    if {![regexp -line "^outstage tt: .*\\m${name}=(\\S*?)(?:,|\$)" $text -> value]} {
-        error "signoff printed no $name"
+    if {![regexp -line "^outstage ${corner}: .*\\m${name}=(\\S*?)(?:,|\$)" $text -> value]} {
+        error "signoff printed no $name at $corner"
     }
     if {![regexp "^${number}\$" $value]} {
         error "signoff printed $name as '$value', which is no number"
@@ -102,15 +121,16 @@ proc outstage::view_switches {} {
     error "OUTSTAGE_VIEW is '$view'; it takes schematic or extracted"
 }
 
-# One signoff run serves every case, so its outcome is kept, a failure too. It
-# writes to a folder of its own, since signoff refuses a folder in use and the
-# bench may be running by hand at the same time.
-proc outstage::simulate {} {
+# One signoff run of each view serves every case, so its outcome is kept, a
+# failure too. It writes to a folder of its own, since signoff refuses a
+# folder in use and the bench may be running by hand at the same time.
+proc outstage::simulate {switches} {
     variable root
     variable simulated
-    if {$simulated eq ""} {
-        set command [list signoff sim signoff/pulsegen.toml outstage --corner tt \
-                         {*}[view_switches] --out build/signoff/outstage_hand]
+    if {![dict exists $simulated $switches]} {
+        set folder build/signoff/outstage_hand[join $switches {}]
+        set command [list signoff sim signoff/pulsegen.toml outstage --corner tt,ss \
+                         --samples 0 {*}$switches --out $folder]
         set here [pwd]
         cd $root
         set failed [catch {exec {*}$command 2>@1} output]
@@ -118,20 +138,27 @@ proc outstage::simulate {} {
         if {$failed} {
             set output "'[join $command]' failed:\n$output"
         }
-        set simulated [list $failed $output]
+        dict set simulated $switches [list $failed $output]
     }
-    lassign $simulated failed output
+    lassign [dict get $simulated $switches] failed output
     if {$failed} {
         error $output
     }
     return $output
 }
 
+# The first lobe of the load must be the positive one.
 proc outstage::check_lobe {sense name} {
     variable root
     lassign [hand_peaks {*}[driver_widths [file join $root sizer sky130.devices]]] positive negative
     set hand [expr {$sense eq "positive" ? $positive : $negative}]
-    return [judge $sense [figure [simulate] $name] $hand]
+    return [judge $sense [figure [simulate [view_switches]] tt $name] $hand]
+}
+
+# The band holds in the view that the driver is sized for, whatever view the
+# hand comparison runs in.
+proc outstage::check_band {} {
+    return [band_problem [figure [simulate {}] ss amplitude_mv]]
 }
 
 # ----------------------------------------------------------------------------
@@ -139,13 +166,13 @@ proc outstage::check_lobe {sense name} {
 # ----------------------------------------------------------------------------
 
 test outstage_hand-1.1 {load seen by a driver is 50 Ohm beside the divider} -body {
-    format %.3f [outstage::parallel 50.0 5000.0]
-} -result 49.505
+    format %.3f [outstage::parallel 50.0 5890.0]
+} -result 49.579
 
 test outstage_hand-1.2 {hand peaks of a 15 um pfet and a 5.4 um nfet} -body {
     lassign [outstage::hand_peaks 15.0 5.4] positive negative
     format "%.1f %.1f" $positive $negative
-} -result {141.8 -135.0}
+} -result {142.0 -135.2}
 
 test outstage_hand-1.3 {driver widths come from the device table} -body {
     lassign [outstage::driver_widths [file join $outstage::root sizer sky130.devices]] wdp wdn
@@ -172,11 +199,11 @@ test outstage_hand-2.4 {just past the ceiling fails} -body {
     expr {[outstage::judge negative [expr {1.11 * -135.0}] -135.0] ne ""}
 } -result 1
 
-test outstage_hand-2.5 {a driver twice as strong fails} -body {
+test outstage_hand-2.5 {a lobe twice its usual share of the hand figure fails} -body {
     expr {[outstage::judge positive [expr {2 * 0.7 * 141.8}] 141.8] ne ""}
 } -result 1
 
-test outstage_hand-2.6 {a driver half as strong fails} -body {
+test outstage_hand-2.6 {a lobe half its usual share of the hand figure fails} -body {
     expr {[outstage::judge negative [expr {0.5 * 0.8 * -135.0}] -135.0] ne ""}
 } -result 1
 
@@ -189,36 +216,76 @@ test outstage_hand-2.8 {a negative lobe that swings up fails} -body {
 } -result {negative lobe peak is 112.7 mV, not below 0}
 
 # ----------------------------------------------------------------------------
+# Sizing band
+# ----------------------------------------------------------------------------
+
+test outstage_hand-2.9 {just under the target fails} -body {
+    expr {[outstage::band_problem 194.9] ne ""}
+} -result 1
+
+test outstage_hand-2.10 {just over the target passes} -body {
+    outstage::band_problem 195.1
+} -result {}
+
+test outstage_hand-2.11 {just inside the top of the band passes} -body {
+    outstage::band_problem 214.4
+} -result {}
+
+test outstage_hand-2.12 {just past the top of the band fails} -body {
+    outstage::band_problem 214.6
+} -result {amplitude 214.6 mV at ss lies outside the sizing band 195.0 to 214.5 mV}
+
+test outstage_hand-2.13 {a driver of twice the width fails the band} -body {
+    expr {[outstage::band_problem [expr {2 * 200.1}]] ne ""}
+} -result 1
+
+test outstage_hand-2.14 {a driver of half the width fails the band} -body {
+    expr {[outstage::band_problem [expr {0.5 * 200.1}]] ne ""}
+} -result 1
+
+# ----------------------------------------------------------------------------
 # Reading signoff's output
 # ----------------------------------------------------------------------------
 
-test outstage_hand-3.1 {figures are read by name} -body {
-    set printed "outstage tt: idle_mv=900.21, pos_peak_mv=97.568, neg_peak_mv=-112.7\nNot a sign-off."
-    list [outstage::figure $printed pos_peak_mv] [outstage::figure $printed neg_peak_mv]
-} -result {97.568 -112.7}
+test outstage_hand-3.1 {figures are read by name and corner} -body {
+    set printed [join {
+        "outstage tt: idle_mv=900.21, first_lobe_mv=97.568, second_lobe_mv=-112.7"
+        "outstage ss: idle_mv=900.22, first_lobe_mv=91.2, amplitude_mv=200.11"
+        "Not a sign-off."} \n]
+    list [outstage::figure $printed tt first_lobe_mv] [outstage::figure $printed tt second_lobe_mv] \
+         [outstage::figure $printed ss first_lobe_mv] [outstage::figure $printed ss amplitude_mv]
+} -result {97.568 -112.7 91.2 200.11}
 
 test outstage_hand-3.2 {a missing figure is an error} -body {
-    outstage::figure "outstage tt: idle_mv=900.21, neg_peak_mv=-112.7" pos_peak_mv
-} -returnCodes error -result {signoff printed no pos_peak_mv}
+    outstage::figure "outstage tt: idle_mv=900.21, second_lobe_mv=-112.7" tt first_lobe_mv
+} -returnCodes error -result {signoff printed no first_lobe_mv at tt}
 
 test outstage_hand-3.3 {a figure that is no number is an error} -body {
-    outstage::figure "outstage tt: pos_peak_mv=nan, neg_peak_mv=-112.7" pos_peak_mv
-} -returnCodes error -result {signoff printed pos_peak_mv as 'nan', which is no number}
+    outstage::figure "outstage tt: first_lobe_mv=nan, second_lobe_mv=-112.7" tt first_lobe_mv
+} -returnCodes error -result {signoff printed first_lobe_mv as 'nan', which is no number}
 
 test outstage_hand-3.4 {a failed run prints no figure} -body {
-    outstage::figure "outstage tt: layout of pulsegen_outstage: there is no file build/gds/pulsegen_outstage.gds" neg_peak_mv
-} -returnCodes error -result {signoff printed no neg_peak_mv}
+    outstage::figure "outstage tt: layout of pulsegen_outstage: there is no file build/gds/pulsegen_outstage.gds" tt second_lobe_mv
+} -returnCodes error -result {signoff printed no second_lobe_mv at tt}
+
+test outstage_hand-3.5 {a figure of another corner is not taken} -body {
+    outstage::figure "outstage tt: amplitude_mv=225.4" ss amplitude_mv
+} -returnCodes error -result {signoff printed no amplitude_mv at ss}
 
 # ----------------------------------------------------------------------------
-# Simulated peaks
+# Simulated lobes
 # ----------------------------------------------------------------------------
 
-test outstage_hand-4.1 {simulated positive lobe against the hand figure} -body {
-    outstage::check_lobe positive pos_peak_mv
+test outstage_hand-4.1 {simulated first lobe is the positive one, against the hand figure} -body {
+    outstage::check_lobe positive first_lobe_mv
 } -result {}
 
-test outstage_hand-4.2 {simulated negative lobe against the hand figure} -body {
-    outstage::check_lobe negative neg_peak_mv
+test outstage_hand-4.2 {simulated second lobe is the negative one, against the hand figure} -body {
+    outstage::check_lobe negative second_lobe_mv
+} -result {}
+
+test outstage_hand-4.3 {simulated slow-corner amplitude lies in the sizing band} -body {
+    outstage::check_band
 } -result {}
 
 cleanupTests
