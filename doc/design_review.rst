@@ -44,9 +44,13 @@ failing case, severity, fix and the test or run that covers it.
        delay to the inverter between the NOR and the PMOS. Both driver
        devices are then off at idle, and OUT must rest within 50 mV of
        VDD/2 (the architecture, section 1.2).
-     - The outstage bench, which reports the idle level of OUT and both lobe
-       peaks at tt, ss and ff on the extracted output stage. The monocycle
-       bench (amplitude and net area at every corner) is not built yet.
+     - The outstage bench on the output stage extracted with wire
+       resistance, at tt, ss and ff, with the own rows outstage_idle (OUT
+       within 50 mV of VDD/2), outstage_idle_mc (mean and three sigma of 10
+       mismatch samples) and outstage_lobe_order (positive lobe first), and
+       tests/outstage_hand.test, which requires the first lobe positive and
+       the second negative. The monocycle bench (amplitude and net area at
+       every corner) is not built yet.
    * - R2
      - Ramp 2 was started from the FRE chain output, so the decision time of
        pair 2 and the whole SFE chain sat inside the negative lobe with
@@ -124,3 +128,142 @@ failing case, severity, fix and the test or run that covers it.
      - The tail-short fault entry (must fail spec:tuning_ratio, run once on
        the patched copy before it is committed) and a metrics test on a
        waveform with one lobe missing are not built yet.
+   * - R7
+     - A level-shift divider of about 12 kOhm from VTUNE to VDD draws its
+       current out of the pin. Through a 10 kOhm source, settings of 0.6 V
+       and 1.2 V become 1.15 V and 1.47 V at the pin, and the duration ratio
+       falls to about 1.28 while every row still passes on a bench that
+       holds VTUNE with an ideal source.
+     - High
+     - VTUNE is a high-impedance input. The divider is about 2 MOhm of
+       res_xhigh_po with its tap decoupled by a MIM capacitor, every bench
+       drives VTUNE through 10 kOhm, and the pin error must stay within
+       10 mV (the architecture, section 1.3).
+     - None yet. The delay cells, the monocycle bench and its vtune_error
+       row are not built.
+   * - R8
+     - On the falling trigger edge a FRE that falls 20 ps before FFE rises
+       opens a window too short to move OUT by 10 %, so no row sees it,
+       while mismatch can widen it into a second pulse.
+     - High
+     - The monocycle and mismatch benches measure the return spacing at the
+       NOR and NAND inputs, and an own row fails below 50 ps. A return edge
+       that never comes gives minus one trigger period, never an exit (the
+       architecture, sections 1.1 and 6).
+     - The outstage bench plays returns in order 50 ps apart (row
+       outstage_return_quiet, at most 10 % of peak) and reversed by 50 ps to
+       150 ps (Output stage, section 5: a 50 ps reversal moves OUT by
+       0.16 mV, a 100 ps one gives a second pulse). The return_spacing row
+       and the metrics test with a flat FRE are not built yet.
+   * - R9
+     - The body of res_xhigh_po loses resistance at tens of volts, and
+       ngspice settled on false operating points in whole-generator mismatch
+       runs, with every figure wrong but plausible.
+     - High
+     - Pair loads and the output divider are drawn in res_high_po, every
+       configuration sets noopiter, and an own row holds the largest node
+       excursion outside the supplies (the architecture, section 3.1).
+     - The output divider is drawn in res_high_po (Output stage,
+       section 2). The noopiter option and the op_excursion row are not in
+       the configuration yet, since no bench of the built cells uses
+       res_xhigh_po.
+   * - R10
+     - Under a layout fault only nets labelled in the top cell can be
+       probed, so the return-spacing and stage-delay probes would void every
+       fault run as a crash.
+     - High
+     - Every probed inner net carries a plain label on metal in the top
+       cell, and a missing return edge gives a failing value (the
+       architecture, section 7).
+     - None yet. The top layout is not drawn.
+   * - R11
+     - A narrow-lobe amplitude predicted from the delay model moves with the
+       Reff swap, so the faulted copy would trip the sizer's refusal and
+       exit non-zero.
+     - High
+     - The narrowest allowed window comes from a measured window table of
+       the output stage per corner, never from the delay model (the
+       architecture, section 3).
+     - None yet. The window table and the Reff-swap fault are not built.
+   * - R12
+     - The narrow-lobe guard rested on a schematic figure, while wire
+       resistance in the output stage lowers the ss plateau to about 0.9 of
+       the schematic value.
+     - High
+     - The driver target and the window table are both taken on the
+       extraction with wire resistance (the architecture, sections 1.2 and
+       3).
+     - The driver is sized on that extraction, and tests/outstage_hand.test
+       holds the ss amplitude between 195.0 mV and 214.5 mV in it (200.1 mV,
+       Output stage, section 4). The monocycle bench on the
+       extracted block is not built yet.
+   * - R13
+     - A target short enough to test the ratio limit of 1.7 meets the
+       amplitude guard first, so a test through a target passes for the
+       wrong reason.
+     - Medium
+     - The window check is one procedure over predicted figures, each limit
+       is tested alone just inside and just past, and a refusal names every
+       limit that failed (the architecture, section 3).
+     - None yet. The sizer's window check is not built.
+   * - R14
+     - Sized from the smallest of three measured idle sigmas, the divider
+       would leave three sigma near 62 mV in the whole generator.
+     - Medium
+     - The divider is sized from the largest sigma of the judged views with
+       room for a 10-sample estimate, and the three-sigma row is judged on
+       the mismatch bench too (the architecture, section 1.2).
+     - The row outstage_idle_mc on the extracted output stage (24.3 mV) and
+       the 10-sample runs of both views (sigma 7.8 mV extracted, 8.2 mV on
+       the schematic, Output stage, section 6). The mismatch bench
+       is not built yet.
+   * - R15
+     - The mismatch bench had no operating-point row, so a sample on a false
+       operating point would pass and enter the 200-sample distribution.
+     - Medium
+     - The mismatch bench prints all four own figures for every sample, and
+       the study reports a failed operating point as a failed sample (the
+       architecture, section 6).
+     - None yet. The mismatch bench is not built.
+   * - R16
+     - A window table from the extraction with wire resistance exists only
+       where there is a layout, so the SG13G2 build would stop on a missing
+       table.
+     - High
+     - One window table per kit, each in the view where that kit's rows are
+       judged (the architecture, section 3).
+     - None yet. The window tables and the SG13G2 configuration are not
+       built.
+   * - R17
+     - A window table rebuilt by every build would move with the
+       quarter-width and Reff-swap faults, and a random draw would be caught
+       by a stale table.
+     - High
+     - Characterisation and window tables are committed inputs with their
+       own make targets, and CI compares them on the unpatched tree only
+       (the architecture, section 9).
+     - None yet. The tables and both faults are not built.
+   * - R18
+     - A target-level test of the short side meets the narrow-lobe limit
+       before the ratio limit.
+     - Medium
+     - The ratio limit is tested on the window procedure, and a target just
+       too short is refused naming the narrow-lobe limit (the architecture,
+       section 3).
+     - None yet. The sizer's window check is not built.
+   * - R19
+     - The mismatch bench's own rows were in no work order.
+     - Medium
+     - The window-table work adds the op_excursion and vtune_error rows on
+       every mismatch sample and the three-sigma idle row (the
+       architecture, section 6).
+     - None yet on the mismatch bench, which is not built. The output
+       stage's own three-sigma idle row is outstage_idle_mc.
+   * - R20
+     - The crossover of the two driver paths is a difference of two paths
+       of about 90 ps, so a hand estimate cannot tell -8 ps from +8 ps.
+     - Medium
+     - Each path's delay is checked by hand, and the sign and scale are
+       checked on a copy with a gap of +159 ps.
+     - None yet. The crossover figure of the output-stage bench is not
+       built.

@@ -8,11 +8,11 @@ The output stage merges the three edges into the monocycle. NOR2(FFE, FRE)
 drives an inverter that drives the p driver from VDD to OUT, and NAND2(FRE,
 SFE) drives an inverter of the same fan-out that drives the n driver from OUT
 to VSS. At idle FFE and SFE are high and FRE is low, so both driver gates are
-off and OUT rests at VDD/2 on a divider of two res_xhigh_po resistors of about
-10 kOhm each. The positive lobe is drawn while FFE has fallen and FRE has not
-yet risen, and the negative lobe while FRE is high and SFE has not yet fallen.
-During a lobe the driver works as a current source into the 50 Ohm load, so
-the lobe height is its saturation current times about 50 Ohm.
+off and OUT rests at VDD/2 on a divider of two res_high_po legs of about
+11.6 kOhm each. The positive lobe is drawn while FFE has fallen and FRE has
+not yet risen, and the negative lobe while FRE is high and SFE has not yet
+fallen. During a lobe the driver works as a current source into the 50 Ohm
+load, so the lobe height is its saturation current times about 50 Ohm.
 
 The block has the ports listed in the following table.
 
@@ -32,9 +32,10 @@ VSS    ground    substrate and the taps of every device
 
 The sizes come from the hand-written device table ``sizer/sky130.devices``,
 which the sizer will replace. The driver is sized for 1.3 times the 150 mV
-minimum at the slow corner and no more, since a wider driver loads the gates
-and raises the switching current. Each inverter drives its driver at a fan-out
-of about 2.3 so that both driver gates switch with the same delay.
+minimum at the slow corner, on the extraction with wire resistance in which
+the block is signed off, and no more, since a wider driver loads the gates
+and raises the switching current. Each inverter drives its driver at a
+fan-out of about 2.3 so that both driver gates switch with the same delay.
 
 The devices are listed in the following table. Widths are totals over the
 fingers, and every length is 0.15 um.
@@ -44,13 +45,19 @@ Cell                Devices                      n width            p width
 =================== ============================ ================== ==================
 pulsegen_nor2_os    NOR2, p in series            1.2 um             4.8 um, 2 fingers
 pulsegen_nand2_os   NAND2, n in series           1.6 um             1.6 um
-pulsegen_inv_osp    inverter to the p driver     2.2 um             4.4 um, 2 fingers
-pulsegen_inv_osn    inverter to the n driver     0.8 um             1.6 um
-pulsegen_outstage   p driver                                        15.0 um, 6 fingers
-pulsegen_outstage   n driver                     5.4 um, 3 fingers
+pulsegen_inv_osp    inverter to the p driver     2.55 um            5.0 um, 2 fingers
+pulsegen_inv_osn    inverter to the n driver     0.95 um            1.9 um
+pulsegen_outstage   p driver                                        17.5 um, 7 fingers
+pulsegen_outstage   n driver                     6.3 um, 3 fingers
 =================== ============================ ================== ==================
 
-The divider is two res_xhigh_po_0p35 resistors of L 1.6 um in series.
+Each divider leg is two res_high_po_0p35 segments of L 4.85 um in series.
+The linear res_high_po model is used because the voltage-dependent body of
+res_xhigh_po lets ngspice settle on false operating points (architecture,
+section 3.1). The legs are long for matching. Two segments of 4.85 um give the
+same leg resistance as the earlier single res_xhigh_po of L 1.6 um (11.78 kOhm
+against 11.55 kOhm at tt, by a direct ngspice operating point), with far more
+area, and fit in the row height.
 
 3 Layout
 --------
@@ -60,49 +67,127 @@ The n device of each column stands on the ground rail and the p device hangs
 from the supply rail, and all gate cells share one row height so that they
 abut. The row holds NOR2, inverter, p driver, divider, n driver, inverter and
 NAND2, the last three mirrored, so that both driver drains meet on a short
-metal2 plate over the divider. FRE crosses the row under the ground rail. The
-driver source and drain bars are 0.8 um tall via1 arrays, to keep their
-series resistance low. The layout is written by ``layout/build.tcl`` from the
-same table as the schematics.
+metal2 plate over the divider. The four divider segments stand side by side
+on the ground rail, each in its own guard ring. The segments of a leg are
+joined on metal2 at alternate ends, the upper leg starting from the supply
+rail and the lower leg ending on the ground rail. FRE crosses the row under
+the ground rail. The driver source and drain bars are 0.8 um tall via1 arrays,
+to keep their series resistance low. The layout is written by
+``layout/build.tcl`` from the same table as the schematics.
 
 4 Results
 ---------
 
 The figures below come from the window bench ``benches/outstage.sp``, run by
-``signoff sim signoff/pulsegen.toml outstage --corner tt,ss,ff`` on the
-extracted output stage (Magic extraction with wire capacitance and no wire
-resistance, the sign-off default). The bench drives FFE low at 10 ns, FRE high 0.4 ns later
-and SFE low 0.4 ns after that, with 50 ps edges, and returns the edges in the
-same order 100 ps apart at 20 ns. OUT feeds a 1 nF DC block into 50 Ohm in
-parallel with 1 pF. The peaks are taken on the load after the DC block.
+``signoff sim signoff/pulsegen.toml outstage --corner tt,ss,ff --samples 0``
+on the output stage extracted with wire resistance (``parasitics = "rc"``,
+the configuration's default). The bench drives FFE low at 10 ns, FRE high
+0.4 ns later and SFE low 0.4 ns after that, with 50 ps edges. OUT feeds a
+1 nF DC block into 50 Ohm in parallel with 1 pF, and the lobes are taken on
+the load after the DC block. The lobe lead is the time of the load minimum
+less the time of its maximum, so it is positive when the positive lobe comes
+first.
 
 The results per corner are listed in the following table.
 
-====== ========= ========== ========== ========== =========== ============
-Corner Idle OUT  Idle error Positive   Negative   Peak to     Return peak
-                            peak       peak       peak
-====== ========= ========== ========== ========== =========== ============
-tt     900.2 mV  0.21 mV    104.7 mV   -118.4 mV  223.0 mV    0.12 mV
-ss     900.2 mV  0.22 mV    97.9 mV    -97.1 mV   195.1 mV    0.12 mV
-ff     900.2 mV  0.21 mV    106.6 mV   -143.6 mV  250.2 mV    0.12 mV
-====== ========= ========== ========== ========== =========== ============
+====== ========== ========== ========== =========== =========== ============
+Corner Idle error Lobe lead  First lobe Second lobe Peak to     Driver
+                                                    peak        current
+====== ========== ========== ========== =========== =========== ============
+tt     0.03 mV    422 ps     104.5 mV   -120.9 mV   225.4 mV    2.16 / -2.48 mA
+ss     0.03 mV    422 ps     98.6 mV    -101.5 mV   200.1 mV    2.02 / -2.08 mA
+ff     0.03 mV    428 ps     106.3 mV   -143.3 mV   249.7 mV    2.21 / -2.94 mA
+====== ========== ========== ========== =========== =========== ============
 
-OUT idles within 0.3 mV of VDD/2, against the 50 mV that the architecture
-allows, and both lobes are present at every corner. The return peak is the
-largest excursion after the return edges, and shows that the falling trigger
-edge opens no second window. The slow-corner amplitude meets the 1.3 times
-target of section 2.
+The slow-corner amplitude is 1.33 times the 150 mV minimum, inside the
+sizing band of section 7.
 
-5 Hand calculation
-------------------
+5 Return edges
+--------------
 
-Each lobe peak is checked against the driver width times its saturation
+On the falling trigger edge the edges return, and the bench plays two
+orders. After the first monocycle FFE rises, FRE falls 50 ps later and SFE
+rises 50 ps after that, which is the order and the least spacing that the
+generator must keep. After the second monocycle the order is reversed: SFE
+rises first, FRE falls 50 ps later and FFE rises last, so that both windows
+open for about 50 ps. The largest load excursion from 0.1 ns before each
+return to 4 ns after it is taken against the level just before it, and also
+given as a share of the larger lobe peak.
+
+The excursion per corner and return spacing is listed in the following
+table, from ``signoff sim signoff/pulsegen.toml outstage --corner tt,ss,ff
+--at tspace=50p,75p,100p,150p``. The spacing in order gave the same
+excursion at every spacing of that run.
+
+====== ========== ================ ================ ================ ================
+Corner In order,  Reversed by      Reversed by      Reversed by      Reversed by
+       50 ps      50 ps            75 ps            100 ps           150 ps
+====== ========== ================ ================ ================ ================
+tt     0.13 %     0.16 mV, 0.13 %  1.0 mV, 0.86 %   38.4 mV, 31.8 %  90.1 mV, 74.5 %
+ss     0.15 %     0.15 mV, 0.15 %  0.4 mV, 0.41 %   6.2 mV, 6.1 %    66.0 mV, 65.0 %
+ff     0.11 %     0.16 mV, 0.11 %  20.0 mV, 14.0 %  70.4 mV, 49.1 %  115.2 mV, 80.3 %
+====== ========== ================ ================ ================ ================
+
+Edges that return in order 50 ps apart leave the load within 0.15 % of the
+peak. A reversal of 50 ps moves it no more than that, because the gates and
+the driver do not respond to so short an overlap, while a reversal of 75 ps
+already gives 14 % at ff and one of 100 ps a second pulse at every corner.
+OUT therefore cannot show whether the return spacing holds. The spacing must
+be measured at the NOR and NAND inputs, as the return_spacing row of the
+monocycle bench does, and a reversal that grows under mismatch becomes a
+second pulse long before the ringing row sees it.
+
+6 Own rows
+----------
+
+The configuration ``signoff/pulsegen.toml`` holds the output stage to the
+rows listed in the following table, on the extracted cell at tt, ss and ff.
+
+====================== ================================================ ==================
+Row                    Figure                                           Limit
+====================== ================================================ ==================
+outstage_lobe_order    lobe lead (section 4)                            at least 0 ps
+outstage_idle          OUT before the first edge, less VDD/2            within 50 mV
+outstage_idle_mc       the same, mean and three sigma of 10 samples     within 50 mV
+outstage_return_quiet  excursion after edges in order 50 ps apart       at most 10 % of peak
+====================== ================================================ ==================
+
+The 10 % limit of the last row is the ringing limit of the specification,
+which holds every excursion after the monocycle's peak.
+
+The idle level under mismatch comes from ten fixed-seed samples at tt. The
+figures are given in the following table, from ``signoff sim
+signoff/pulsegen.toml outstage --samples 10`` and the same run with
+``--schematic``. The last column is the worst of mean and three sigma, as
+the outstage_idle_mc row of a ``signoff run`` reported it.
+
+============================ ====================== ======= =====================
+View                         Idle error, 10 samples Sigma   Mean and three sigma
+============================ ====================== ======= =====================
+extracted with resistance    -10.2 to 13.8 mV       7.8 mV  24.3 mV
+schematic                    -9.8 to 12.6 mV        8.2 mV
+============================ ====================== ======= =====================
+
+The larger sigma, 8.2 mV on the schematic, gives three sigma of 24.5 mV,
+which leaves room for the spread of a 10-sample estimate below 50 mV.
+
+7 Sizing band and hand calculation
+----------------------------------
+
+The test ``tests/outstage_hand.test`` holds the slow-corner amplitude on the
+extraction with wire resistance between 195.0 mV (1.3 times the 150 mV
+minimum) and 214.5 mV (10 % above that). In a copy with both driver widths
+doubled (wdp 35.0, wdn 12.6) the test failed the band at 370.6 mV.
+
+Each lobe is also compared with the driver width times its saturation
 current per um at full gate and drain drive (Field notes, section 2: 191 uA/um
 for pfet_01v8 and 505 uA/um for nfet_01v8 at tt), into 50 Ohm in parallel with
-the 5 kOhm divider. The test ``tests/outstage_hand.test`` runs the bench at tt
-on the extracted cell and requires the simulated peak to lie between 0.6 and
-1.1 times the hand figure, with the right sign. A halved or doubled driver, or
-a swapped sense, fails that window.
+the 5.9 kOhm that the two legs present to OUT. The same test runs the bench at
+tt and requires the first lobe to be positive and the second negative, each
+between 0.6 and 1.1 times its hand figure. The hand figure reads the widths
+from the same table that builds the cell, so this check ties the model to the
+simulation at one point and does not judge the size. The size is judged by
+the band.
 
 The comparison at tt is given in the following table, from the tt run of
 section 4.
@@ -110,22 +195,27 @@ section 4.
 ====== ============ =========== =======
 Lobe   Hand figure  Simulated   Ratio
 ====== ============ =========== =======
-pos    141.8 mV     104.7 mV    0.74
-neg    -135.0 mV    -118.4 mV   0.88
+first  165.7 mV     104.5 mV    0.63
+second -157.7 mV    -120.9 mV   0.77
 ====== ============ =========== =======
 
 The simulated lobes fall short of the hand figures because the drivers see
 about 0.8 V across them during a lobe, not the 1.8 V at which the saturation
 currents were taken, and the p driver loses more to that than the n driver.
 
-6 Extraction
+8 Extraction
 ------------
 
-Sign-off extracts the cells with coupling capacitance and no wire resistance.
-A run of the same command with ``parasitics = "rc"`` set for the output stage
-gave 197.6 mV at tt, 174.7 mV at ss and 219.8 mV at ff. That extraction places
-about 190 Ohm of local interconnect between each driver finger and its metal1
-strap, although the generator contacts the whole length of every strap, so it
-overstates the series resistance of wide fingers. The slow-corner amplitude
-still clears the 150 mV minimum by 16 % in that view. The row that will hold
-the amplitude is measured on the whole generator, which is not built yet.
+The output stage is extracted with wire resistance, and ``-D parasitics=c``
+on the same command gives the capacitance-only view for comparison. That run
+gave 259.2 mV at tt, 227.0 mV at ss and 290.4 mV at ff, so wire resistance
+costs 12 % of the amplitude at ss.
+
+Most of that resistance sits in the driver fingers. The extracted netlist
+places about 188 Ohm between each p driver finger's terminal and its metal
+path, which is the whole li1 strip of a 2.5 um finger at Magic's 12.8 Ohm per
+square (2.5 um over 0.17 um is 14.7 squares). The kit generator covers that
+strip with contacts and metal1 along the whole finger, and a distributed
+finger current would see far less than the full strip. No run here has
+measured the distributed case, so the driver is sized on the extraction as
+it stands.

@@ -4,7 +4,7 @@ imaging-pulse-sizer is an on-chip impulse source for near-field ultra-wideband r
 
 ## 1 Status
 
-The output stage and its gate cells are drawn from a hand-written device table, and pass DRC, LVS and parasitic extraction under sign-off. The characterisation benches, the sizer, the delay cells, the edge chains and the whole generator are not built yet. Every part that is not built, and every specification row that is not met, is listed in `signoff/pending`.
+The output stage and its gate cells are drawn from a hand-written device table, and pass DRC, LVS and parasitic extraction under sign-off. The output stage is extracted with wire resistance and held by own rows of the sign-off configuration: the positive lobe comes first, OUT idles within 50 mV of VDD/2 (also at three sigma of ten mismatch samples), and edges that return in order 50 ps apart leave the load quiet. The characterisation benches, the sizer, the delay cells, the edge chains and the whole generator are not built yet. Every part that is not built, and every specification row that is not met, is listed in `signoff/pending`.
 
 The cells that exist are listed in the following table.
 
@@ -23,7 +23,7 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the p
     make         # builds the SKY130 netlists and layouts and signs them off
     make test    # the project's own tests, then the same build and sign-off, exactly as CI runs them
 
-`make` writes everything it builds under `build/`. The output-stage bench runs on the extracted cell with `signoff sim signoff/pulsegen.toml outstage --corner tt` (or ss, ff).
+`make` writes everything it builds under `build/`. The output-stage bench runs on the extracted cell with `signoff sim signoff/pulsegen.toml outstage --corner tt` (or ss, ff), with wire resistance by default and without it when `-D parasitics=c` is added.
 
 ## 3 Tools
 
