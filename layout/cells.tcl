@@ -170,7 +170,8 @@ proc pg::pad_via {segment end use} {
 # leg from VDD at the top of its first segment and the lower leg ending on
 # VSS at the bottom of its last. Neighbouring segments of a leg are joined on
 # metal2 at alternate ends, and each leg reaches the OUT plate from the end
-# it has left over. Returns the right edge and the x of each leg's OUT end.
+# it has left over. Returns the right edge and the x of the lower leg's OUT
+# end.
 proc pg::divider {cell frame x out_y} {
     variable margin
     variable ring_half
@@ -240,7 +241,6 @@ proc pg::divider {cell frame x out_y} {
     }
 
     return [dict create right [expr {[dict get $last cx] + $ring}] \
-                out_upper [dict get [lindex $upper end] cx] \
                 out_lower [dict get [lindex $lower 0] cx]]
 }
 
@@ -248,10 +248,7 @@ proc pg::divider {cell frame x out_y} {
 # NAND2, the last three mirrored, so that both drivers face the divider and
 # OUT stays short. FRE crosses the row under the ground rail.
 proc pg::draw_outstage {name cell cells frame gds} {
-    variable margin
-    variable ring_half
     begin $name
-    set height  [dict get $frame height]
     set track   [dict get $frame track_y]
     set bottom  [dict get $frame channel_bottom]
     set driver  {strap 0.80 bar 0.80 feed 0.60}
