@@ -54,10 +54,16 @@ pulsegen_outstage   n driver                     6.3 um, 3 fingers
 Each divider leg is two res_high_po_0p35 segments of L 4.85 um in series.
 The linear res_high_po model is used because the voltage-dependent body of
 res_xhigh_po lets ngspice settle on false operating points (architecture,
-section 3.1). The legs are long for matching. Two segments of 4.85 um give the
-same leg resistance as the earlier single res_xhigh_po of L 1.6 um (11.78 kOhm
-against 11.55 kOhm at tt, by a direct ngspice operating point), with far more
-area, and fit in the row height.
+section 3.1). The legs are long for matching. Two segments of 4.85 um fit in
+the row height and give about the resistance of the earlier single
+res_xhigh_po_0p35 leg of L 1.6 um, which the kit model's equations put at
+11.6 kOhm at tt, with 6.1 times its area.
+
+The divider bench ``benches/divider.sp`` sweeps a current of plus and minus
+10 uA into OUT with both drivers off and gives the divider resistance at OUT.
+Run by ``signoff sim signoff/pulsegen.toml divider --corner tt,ss,ff`` on the
+extracted cell, it gave 5.83 kOhm at tt, 6.60 kOhm at ss and 5.03 kOhm at ff,
+so each leg is 11.66 kOhm at tt and the divider draws 77 uA.
 
 3 Layout
 --------
@@ -182,7 +188,7 @@ doubled (wdp 35.0, wdn 12.6) the test failed the band at 370.6 mV.
 Each lobe is also compared with the driver width times its saturation
 current per um at full gate and drain drive (Field notes, section 2: 191 uA/um
 for pfet_01v8 and 505 uA/um for nfet_01v8 at tt), into 50 Ohm in parallel with
-the 5.9 kOhm that the two legs present to OUT. The same test runs the bench at
+the 5.83 kOhm divider of section 2. The same test runs the bench at
 tt and requires the first lobe to be positive and the second negative, each
 between 0.6 and 1.1 times its hand figure. The hand figure reads the widths
 from the same table that builds the cell, so this check ties the model to the

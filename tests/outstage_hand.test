@@ -12,9 +12,9 @@ namespace eval outstage {
     variable isat_n_ua   505.0
     variable isat_p_ua   191.0
 
-    # two divider legs of 11.78 kOhm each, by an ngspice operating point at tt
+    # divider at OUT, from the divider bench at tt on the extracted cell
     variable load_ohm    50.0
-    variable divider_ohm 5890.0
+    variable divider_ohm 5830.0
 
     # The hand figure takes |Vds| at 1.8 V, but a driver sees about 0.8 V, where
     # the short pfet keeps about two thirds of its current and the nfet four fifths;
@@ -166,8 +166,8 @@ proc outstage::check_band {} {
 # ----------------------------------------------------------------------------
 
 test outstage_hand-1.1 {load seen by a driver is 50 Ohm beside the divider} -body {
-    format %.3f [outstage::parallel 50.0 5890.0]
-} -result 49.579
+    format %.3f [outstage::parallel 50.0 5830.0]
+} -result 49.575
 
 test outstage_hand-1.2 {hand peaks of a 15 um pfet and a 5.4 um nfet} -body {
     lassign [outstage::hand_peaks 15.0 5.4] positive negative
