@@ -11,8 +11,9 @@ namespace eval deck {
     variable stub   [file join $root tests cases outstage stub.sp]
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
-    variable scratch {}
-    variable runs    0
+    variable scratch   {}
+    variable runs      0
+    variable stub_runs [dict create]
 
     # 2 mA into 50 Ohm beside the stand-in's 5 kOhm
     variable hand_lobe_mv [expr {2.0 * 50.0 * 5000.0 / 5050.0}]
@@ -82,10 +83,16 @@ proc deck::simulate {extra} {
     return [figures $output]
 }
 
+# Several cases read the same run, so each setting is simulated once.
 proc deck::with_stub {sense offset} {
     variable stub
-    return [simulate [join [list ".include $stub" \
-                                 ".param stub_sense=$sense stub_offset=$offset"] \n]]
+    variable stub_runs
+    set key [list $sense $offset]
+    if {![dict exists $stub_runs $key]} {
+        dict set stub_runs $key [simulate [join [list ".include $stub" \
+                                    ".param stub_sense=$sense stub_offset=$offset"] \n]]
+    }
+    return [dict get $stub_runs $key]
 }
 
 proc deck::near {value expected tolerance} {
