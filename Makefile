@@ -8,10 +8,23 @@ BUILD    ?= build
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(shell tclsh sizer/devtable.tcl cells $(TABLE))
+CHARKITS := sky130 ihp-sg13g2
 
-.PHONY: all schematics netlists views layout signoff check test clean
+.PHONY: all char char-check schematics netlists views layout signoff check test clean
 
 all: signoff
+
+# ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+
+# committed tables, renewed only on request
+char:
+	tclsh char/char.tcl -out char $(CHARKITS)
+
+char-check:
+	tclsh char/char.tcl -out $(BUILD)/char -runs $(BUILD)/char/runs $(CHARKITS)
+	tclsh char/compare.tcl char $(BUILD)/char $(CHARKITS)
 
 # ----------------------------------------------------------------------------
 # Schematics and netlists
@@ -51,7 +64,7 @@ signoff: netlists layout
 check: netlists layout
 	tclsh tests/all.tcl
 
-test: check
+test: check char-check
 	signoff run signoff/pulsegen.toml
 
 clean:
