@@ -13,8 +13,9 @@ the positive window, a NAND gate opens the negative window, and a push-pull
 driver turns the two windows into one DC-free monocycle on OUT.
 
 Of the parts that the findings touch, the output stage with both driver
-inverters and the device table are built in the current work. The rest of
-the block, the other benches and the sizer are not built yet.
+inverters, the device table and the characterisation benches with their
+tables are built in the current work. The rest of the block, the other
+benches and the sizer are not built yet.
 
 2 Findings
 ==========
@@ -79,8 +80,13 @@ failing case, severity, fix and the test or run that covers it.
        the pair's current density per corner, and the sizer refuses a design
        whose common-mode range misses VDD/3 to 2 VDD/3 at any corner (the
        architecture, section 1.3).
-     - The monocycle bench at both ends of the span at ss and ff and a
-       sizer test of the common-mode refusal are not built yet.
+     - The pair table of the characterisation (``char/*/pair.tab``, from
+       ``make char``) gives the gate-source voltage of nfet_01v8,
+       nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and the SG13G2 low-voltage
+       pair at every corner, and ``tests/char_methods.test`` holds one nfet
+       and one pfet point of it to a diode-connected run. The monocycle bench
+       at both ends of the span at ss and ff and a sizer test of the
+       common-mode refusal are not built yet.
    * - R4
      - Fed by the 5 ns trigger edge, a first stage of Wn 1 um and Wp 2 um
        switches in 200 ps on the rising trigger and 397 ps on the falling
@@ -96,9 +102,14 @@ failing case, severity, fix and the test or run that covers it.
        transition on to the next stage, keeps delays signed and takes the
        error as \|predicted - simulated\| / \|simulated\| (the architecture,
        section 4).
-     - The stagedelay bench (delay_agreement at tt), the characterisation
-       tables and a sizer test of the first two taper stages against one
-       ngspice run are not built yet.
+     - The transition and threshold tables of the characterisation
+       (``make char``) are built for both kits, and
+       ``tests/char_methods.test`` holds the table at the 5 ns trigger edge
+       to a direct run of the Wn 1 um, Wp 2 um stage (212 ps against 218 ps
+       on the rising trigger, 423 ps against 417 ps on the falling one, 621
+       ps against 623 ps output fall). The stagedelay bench
+       (delay_agreement at tt) and a sizer test of the first two taper
+       stages against one ngspice run are not built yet.
    * - R5
      - Planted in the sizing step, the quarter-width driver NMOS makes the
        sizer's own prediction at ss (about 122 mV) trip its refusal, so the

@@ -4,7 +4,7 @@ imaging-pulse-sizer is an on-chip impulse source for near-field ultra-wideband r
 
 ## 1 Status
 
-The output stage and its gate cells are drawn from a hand-written device table, and pass DRC, LVS and parasitic extraction under sign-off. The output stage is extracted with wire resistance and held by own rows of the sign-off configuration: the positive lobe comes first, OUT idles within 50 mV of VDD/2 (also at three sigma of ten mismatch samples), and edges that return in order 50 ps apart leave the load quiet. The characterisation benches, the sizer, the delay cells, the edge chains and the whole generator are not built yet. Every part that is not built, and every specification row that is not met, is listed in `signoff/pending`.
+The output stage and its gate cells are drawn from a hand-written device table, and pass DRC, LVS and parasitic extraction under sign-off. The output stage is extracted with wire resistance and held by own rows of the sign-off configuration: the positive lobe comes first, OUT idles within 50 mV of VDD/2 (also at three sigma of ten mismatch samples), and edges that return in order 50 ps apart leave the load quiet. The characterisation benches measure the device figures of both kits at tt, ss and ff into committed tables under `char/`, which CI measures again and compares within 1 % (`doc/characterisation.rst`). The sizer, the delay cells, the edge chains and the whole generator are not built yet. Every part that is not built, and every specification row that is not met, is listed in `signoff/pending`.
 
 The cells that exist are listed in the following table.
 
@@ -21,7 +21,8 @@ The cells that exist are listed in the following table.
 On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the process kits, two commands are needed.
 
     make         # builds the SKY130 netlists and layouts and signs them off
-    make test    # the project's own tests, then the same build and sign-off, exactly as CI runs them
+    make test    # the project's own tests, the characterisation compare, then the same build and sign-off, exactly as CI runs them
+    make char    # runs the characterisation benches again and replaces the committed tables
 
 `make` writes everything it builds under `build/`. The output-stage bench runs on the extracted cell with `signoff sim signoff/pulsegen.toml outstage --corner tt` (or ss, ff), with wire resistance by default and without it when `-D parasitics=c` is added.
 
@@ -35,9 +36,9 @@ The flow needs the following programs. `.ci/run` stops with a message naming any
 | magic    | layout generation through the kit's device generators      |
 | netgen   | LVS, called by signoff                                     |
 | xschem   | schematics and netlists in batch mode                      |
-| ngspice  | simulation, called by signoff and the benches              |
+| ngspice  | simulation, called by signoff, the benches and the characterisation |
 | openvaf  | the behavioural model, once it exists                      |
-| tclsh    | the sizer, the writers and the tests (tcltest)             |
+| tclsh    | the characterisation driver, the sizer, the writers and the tests (tcltest) |
 
 Sign-off is the machine's `signoff` command, configured by `signoff/pulsegen.toml`, which includes the specification's locked limits in `signoff/pulsegen.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows that stand in `signoff/pending`, which CI prints at the end of every run.
 
@@ -45,6 +46,7 @@ Sign-off is the machine's `signoff` command, configured by `signoff/pulsegen.tom
 
 | Folder   | Contents                                                         |
 |----------|------------------------------------------------------------------|
+| char/    | characterisation benches, their driver and the tables per kit    |
 | sizer/   | device table, its reader, kit files, xschem writer and netlister |
 | layout/  | Magic Tcl generator of the cells                                 |
 | benches/ | bench decks                                                      |
