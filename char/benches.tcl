@@ -99,64 +99,79 @@ proc bench::stages {kit} {
 # Resistance, charges and saturation current of the unit devices, and the
 # gate-source voltage of the pair candidates, at one corner.
 proc bench::main {kit corner} {
-    set vdd  [dict get $kit vdd]
-    set half [num [expr {$vdd / 2.0}]]
-    lassign [widths $kit] wn wp
-    set nfet [dict get $kit nfet]
-    set pfet [dict get $kit pfet]
+    set vdd    [dict get $kit vdd]
+    set half   [num [expr {$vdd / 2.0}]]
+    set nfet   [dict get $kit nfet]
+    set pfet   [dict get $kit pfet]
     set length [dict get $kit length]
-    set lines   [header $kit $corner "main bench"]
-    set control {}
-    set figures {}
+    lassign [widths $kit] unit_wn unit_wp
+    set lines     [header $kit $corner "main bench"]
+    set operating {}
+    set control   {}
+    set figures   {}
 
-    # resistance: unit inverter driven by a copy of itself into each load
-    lappend lines "" "* pull-down and pull-up resistance" \
+    # Each figure is taken at the unit widths and at every scale of them,
+    # because the current per um of a narrow device is a few % lower.
+    lappend lines "" "* input of the resistance chains" \
             "Vin in 0 pulse(0 $vdd 200p 50p 50p 2n 4n)"
-    set index 0
-    foreach load [dict get $kit loads_ff] {
-        incr index
-        lappend lines {*}[inverter $kit shape$index in a$index $wn $wp]
-        lappend lines {*}[inverter $kit copy$index a$index b$index $wn $wp]
-        lappend lines {*}[inverter $kit dut$index b$index y$index $wn $wp]
-        lappend lines "Cload$index y$index 0 ${load}f"
-        lappend control \
-            "meas tran tf$index trig v(b$index) val=$half rise=1 targ v(y$index) val=$half fall=1" \
-            "meas tran tr$index trig v(b$index) val=$half fall=1 targ v(y$index) val=$half rise=1"
-        lappend figures tf$index tr$index
-    }
+    set scale_index 0
+    foreach scale [dict get $kit scales] {
+        incr scale_index
+        set wn [expr {$scale * $unit_wn}]
+        set wp [expr {$scale * $unit_wp}]
+        set s  $scale_index
 
-    # gate and drain charge over half the swing, each from the state that a
-    # stage holds before its input or output moves
-    lappend lines "" "* gate and drain charge"
-    set steps [list \
-        qgr_n $nfet $wn gate 0     vdd \
-        qgf_n $nfet $wn gate $vdd  0 \
-        qgr_p $pfet $wp gate 0     vdd \
-        qgf_p $pfet $wp gate $vdd  0 \
-        qdr_n $nfet $wn drain 0    0 \
-        qdf_n $nfet $wn drain $vdd 0 \
-        qdr_p $pfet $wp drain 0    vdd \
-        qdf_p $pfet $wp drain $vdd vdd]
-    foreach {name model width terminal start other} $steps {
-        set type [string index $name end]
-        set rail [expr {$type eq "n" ? 0 : "vdd"}]
-        lappend lines "V$name $name 0 pwl(0 $start 1n $start 1.1n $half)"
-        if {$terminal eq "gate"} {
-            lappend lines [device $kit $name $other $name $rail $rail $model $width $length]
-        } else {
-            lappend lines [device $kit $name $name $other $rail $rail $model $width $length]
+        # resistance: inverter driven by a copy of itself into each load
+        lappend lines "" "* pull-down and pull-up resistance, scale $scale"
+        set index 0
+        foreach load [dict get $kit loads_ff] {
+            incr index
+            set tag ${s}_$index
+            lappend lines {*}[inverter $kit shape$tag in a$tag $wn $wp]
+            lappend lines {*}[inverter $kit copy$tag a$tag b$tag $wn $wp]
+            lappend lines {*}[inverter $kit dut$tag b$tag y$tag $wn $wp]
+            lappend lines "Cload$tag y$tag 0 [num [expr {$scale * $load}]]f"
+            lappend control \
+                "meas tran tf$tag trig v(b$tag) val=$half rise=1 targ v(y$tag) val=$half fall=1" \
+                "meas tran tr$tag trig v(b$tag) val=$half fall=1 targ v(y$tag) val=$half rise=1"
+            lappend figures tf$tag tr$tag
         }
-        lappend control "meas tran $name integ i(v$name) from=0.9n to=1.5n"
-        lappend figures $name
-    }
 
-    # saturation current at full gate drive
-    lappend lines "" "* saturation current" \
-        "Visat_n sn 0 $vdd" \
-        [device $kit isat_n sn sn 0 0 $nfet $wn $length] \
-        "Visat_p sp 0 0" \
-        [device $kit isat_p sp sp vdd vdd $pfet $wp $length]
-    lappend figures isat_n isat_p
+        # gate and drain charge over half the swing, each from the state
+        # that a stage holds before its input or output moves
+        lappend lines "" "* gate and drain charge, scale $scale"
+        set steps [list \
+            qgr_n $nfet $wn gate 0     vdd \
+            qgf_n $nfet $wn gate $vdd  0 \
+            qgr_p $pfet $wp gate 0     vdd \
+            qgf_p $pfet $wp gate $vdd  0 \
+            qdr_n $nfet $wn drain 0    0 \
+            qdf_n $nfet $wn drain $vdd 0 \
+            qdr_p $pfet $wp drain 0    vdd \
+            qdf_p $pfet $wp drain $vdd vdd]
+        foreach {name model width terminal start other} $steps {
+            set rail [expr {[string index $name end] eq "n" ? 0 : "vdd"}]
+            set node ${name}_$s
+            lappend lines "V$node $node 0 pwl(0 $start 1n $start 1.1n $half)"
+            if {$terminal eq "gate"} {
+                lappend lines [device $kit $node $other $node $rail $rail $model $width $length]
+            } else {
+                lappend lines [device $kit $node $node $other $rail $rail $model $width $length]
+            }
+            lappend control "meas tran $node integ i(v$node) from=0.9n to=1.5n"
+            lappend figures $node
+        }
+
+        # saturation current at full gate drive
+        lappend lines "" "* saturation current, scale $scale" \
+            "Visat_n_$s sn$s 0 $vdd" \
+            [device $kit isat_n_$s sn$s sn$s 0 0 $nfet $wn $length] \
+            "Visat_p_$s sp$s 0 0" \
+            [device $kit isat_p_$s sp$s sp$s vdd vdd $pfet $wp $length]
+        lappend operating "let isat_n_$s = abs(i(visat_n_$s))" \
+            "let isat_p_$s = abs(i(visat_p_$s))" "print isat_n_$s isat_p_$s"
+        lappend figures isat_n_$s isat_p_$s
+    }
 
     # pair candidates: gate swept against the source, drain at mid-supply
     lappend lines "" "* pair gate-source voltage" "Vsweep sweep 0 0"
@@ -184,10 +199,7 @@ proc bench::main {kit corner} {
         }
     }
 
-    lappend lines "" ".control" "op" \
-        "let isat_n = abs(i(visat_n))" \
-        "let isat_p = abs(i(visat_p))" \
-        "print isat_n isat_p" \
+    lappend lines "" ".control" "op" {*}$operating \
         "tran 1p 4.5n" {*}$control \
         "dc vsweep 0 $vdd 1m" {*}$pair_control \
         ".endc" ".end"

@@ -193,29 +193,33 @@ proc char::slope {xs ys} {
 
 proc char::main_rows {kit corner values} {
     set half [expr {[dict get $kit vdd] / 2.0}]
-    lassign [bench::widths $kit] wn wp
-    set loads {}
-    set falls {}
-    set rises {}
-    set index 0
-    foreach load [dict get $kit loads_ff] {
-        incr index
-        lappend loads [expr {$load * 1e-15}]
-        lappend falls [dict get $values tf$index]
-        lappend rises [dict get $values tr$index]
-    }
+    lassign [bench::widths $kit] unit_wn unit_wp
     set rows {}
     foreach type {n p} model [list [dict get $kit nfet] [dict get $kit pfet]] \
-            width [list $wn $wp] delays [list $falls $rises] {
-        set charge {}
-        foreach name {qgr qgf qdr qdf} {
-            lappend charge [table::sig4 \
-                    [expr {abs([dict get $values ${name}_$type]) / $half / $width * 1e15}]]
+            unit [list $unit_wn $unit_wp] edge {tf tr} {
+        set scale_index 0
+        foreach scale [dict get $kit scales] {
+            incr scale_index
+            set s $scale_index
+            set width [expr {$scale * $unit}]
+            set loads  {}
+            set delays {}
+            set index 0
+            foreach load [dict get $kit loads_ff] {
+                incr index
+                lappend loads [expr {$scale * $load * 1e-15}]
+                lappend delays [dict get $values $edge${s}_$index]
+            }
+            set charge {}
+            foreach name {qgr qgf qdr qdf} {
+                lappend charge [table::sig4 [expr {abs([dict get $values ${name}_${type}_$s])
+                        / $half / $width * 1e15}]]
+            }
+            lappend rows [list $model $corner [table::sig4 $width] \
+                [table::sig4 [expr {[slope $loads $delays] * $width}]] \
+                {*}$charge \
+                [table::sig4 [expr {[dict get $values isat_${type}_$s] / $width * 1e6}]]]
         }
-        lappend rows [list $model $corner [table::sig4 $width] \
-            [table::sig4 [expr {[slope $loads $delays] * $width}]] \
-            {*}$charge \
-            [table::sig4 [expr {[dict get $values isat_$type] / $width * 1e6}]]]
     }
     return $rows
 }

@@ -25,7 +25,8 @@ ff     section ff, -40 C              section mos_ff, -40 C
 ====== ============================== ==============================
 
 The unit inverter has Wn 1 um and Wp 2 um at the minimum length (0.15 um on
-SKY130, 0.13 um on SG13G2). Every SKY130 instance carries the junction areas
+SKY130, 0.13 um on SG13G2). The main figures are also taken on an inverter
+five times as wide, with every load scaled by five. Every SKY130 instance carries the junction areas
 of the kit's symbols (0.29 um of diffusion), and the SG13G2 models work them
 out from w and ng.
 
@@ -64,30 +65,46 @@ The figures are defined as follows.
 The main figures of both kits are listed in the following table, copied from
 the tables of ``make char`` (``tclsh char/char.tcl -out char sky130
 ihp-sg13g2``) as committed in ``char/sky130/main.tab`` and
-``char/ihp-sg13g2/main.tab``. Reff is in Ohm um, the charges in fF/um and
-Isat in uA/um. The test ``doc-1`` of ``tests/char_doc.test`` holds every row
-here to the committed tables.
+``char/ihp-sg13g2/main.tab``. W is the width of the device in um, Reff is in
+Ohm um, the charges in fF/um and Isat in uA/um. The test ``doc-1`` of
+``tests/char_doc.test`` holds every row here to the committed tables.
 
-============================ ====== ====== ======= ======= ======= ======= ======
-Device                       Corner Reff   CG rise CG fall CD rise CD fall Isat
-============================ ====== ====== ======= ======= ======= ======= ======
-sky130_fd_pr__nfet_01v8      tt     2051   0.9766  1.487   0.8056  0.671   475.6
-sky130_fd_pr__pfet_01v8      tt     5512   1.322   0.8831  0.4377  0.553   185.5
-sky130_fd_pr__nfet_01v8      ss     2574   0.9678  1.461   0.8911  0.7297  376.4
-sky130_fd_pr__pfet_01v8      ss     5968   1.314   0.867   0.4624  0.5919  169.2
-sky130_fd_pr__nfet_01v8      ff     1635   0.9851  1.515   0.7129  0.6056  600.5
-sky130_fd_pr__pfet_01v8      ff     5434   1.325   0.9018  0.4079  0.5091  191
-sg13_lv_nmos                 tt     1652   1.31    1.939   0.9584  0.865   400.5
-sg13_lv_pmos                 tt     3231   1.632   1.11    0.6911  0.7912  208.8
-sg13_lv_nmos                 ss     2171   1.265   1.859   0.9855  0.8868  301.1
-sg13_lv_pmos                 ss     4141   1.564   1.064   0.7123  0.8161  161.7
-sg13_lv_nmos                 ff     1303   1.364   2.035   0.9363  0.8446  512.8
-sg13_lv_pmos                 ff     2407   1.709   1.161   0.6709  0.7707  282.2
-============================ ====== ====== ======= ======= ======= ======= ======
+============================ ====== ==== ====== ======= ======= ======= ======= ======
+Device                       Corner W    Reff   CG rise CG fall CD rise CD fall Isat
+============================ ====== ==== ====== ======= ======= ======= ======= ======
+sky130_fd_pr__nfet_01v8      tt     1    2051   0.9766  1.487   0.8056  0.671   475.6
+sky130_fd_pr__nfet_01v8      tt     5    1927   1.004   1.492   0.7887  0.6539  506.4
+sky130_fd_pr__pfet_01v8      tt     2    5512   1.322   0.8831  0.4377  0.553   185.5
+sky130_fd_pr__pfet_01v8      tt     10   5323   1.315   0.8624  0.4211  0.5328  191.3
+sky130_fd_pr__nfet_01v8      ss     1    2574   0.9678  1.461   0.8911  0.7297  376.4
+sky130_fd_pr__nfet_01v8      ss     5    2280   1.003   1.465   0.8722  0.71    424.4
+sky130_fd_pr__pfet_01v8      ss     2    5968   1.314   0.867   0.4624  0.5919  169.2
+sky130_fd_pr__pfet_01v8      ss     10   5753   1.307   0.8345  0.4449  0.5701  174.4
+sky130_fd_pr__nfet_01v8      ff     1    1635   0.9851  1.515   0.7129  0.6056  600.5
+sky130_fd_pr__nfet_01v8      ff     5    1469   1.007   1.521   0.6987  0.5914  695.2
+sky130_fd_pr__pfet_01v8      ff     2    5434   1.325   0.9018  0.4079  0.5091  191
+sky130_fd_pr__pfet_01v8      ff     10   4945   1.315   0.8987  0.3923  0.4906  210.6
+sg13_lv_nmos                 tt     1    1652   1.31    1.939   0.9584  0.865   400.5
+sg13_lv_nmos                 tt     5    1455   1.312   1.934   0.9441  0.8525  454.4
+sg13_lv_pmos                 tt     2    3231   1.632   1.11    0.6911  0.7912  208.8
+sg13_lv_pmos                 tt     10   3320   1.638   1.115   0.6844  0.7842  203.1
+sg13_lv_nmos                 ss     1    2171   1.265   1.859   0.9855  0.8868  301.1
+sg13_lv_nmos                 ss     5    1912   1.267   1.856   0.9697  0.8732  341.3
+sg13_lv_pmos                 ss     2    4141   1.564   1.064   0.7123  0.8161  161.7
+sg13_lv_pmos                 ss     10   4323   1.57    1.068   0.7051  0.8086  154.6
+sg13_lv_nmos                 ff     1    1303   1.364   2.035   0.9363  0.8446  512.8
+sg13_lv_nmos                 ff     5    1149   1.366   2.027   0.9232  0.8332  581.2
+sg13_lv_pmos                 ff     2    2407   1.709   1.161   0.6709  0.7707  282.2
+sg13_lv_pmos                 ff     10   2464   1.716   1.165   0.6648  0.7643  275.4
+============================ ====== ==== ====== ======= ======= ======= ======= ======
 
-The SKY130 pfet is barely faster at ff than at tt, because the ff corner is
-taken at -40 C, where its higher threshold cancels most of the higher
-mobility.
+Each figure is taken at the unit widths and at five times them, because the
+figures per um depend on the width. A narrow SKY130 nfet carries 6 % less
+current per um at tt than a wide one and 11 % less at ss, so a wide driver
+must be sized from the wide rows. The SG13G2 pmos goes the other way, by 3 %
+to 4 %. The SKY130 pfet is barely faster at ff than at
+tt, because the ff corner is taken at -40 C, where its higher threshold
+cancels most of the higher mobility.
 
 3 Second methods
 ----------------
@@ -117,7 +134,7 @@ delay on falling trigger       direct run, 5 ns edge, fan-out 4     423 ps    41
 output fall time               direct run, 5 ns edge, fan-out 4     621 ps    623 ps    5 %
 ============================== ==================================== ========= ========= =========
 
-The Reff of each row lies 8 % to 15 % above VDD/(2 Isat), because the input
+The Reff of each row lies 8 % to 16 % above VDD/(2 Isat), because the input
 of the inverter is a real edge rather than a step and the drain current falls
 with the drain voltage. The trigger edge
 of 5 ns from rail to rail has a 10 % to 90 % time of 4 ns, so the table
@@ -140,4 +157,4 @@ prints no figure each stop the run with a message and exit status 1.
 figure with the committed tables. A figure more than 1 % away from its
 committed value, a missing or extra table, column or row, a changed key and a
 field that is no number each fail the comparison. Both kits at every corner
-took 35 s on two cores (``taskset -c 0,1 make char-check``).
+took 49 s on two cores (``taskset -c 0,1 make char-check``).

@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 namespace eval chardoc {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable columns {corner reff_ohm_um cg_rise_ff_um cg_fall_ff_um
+    variable columns {corner w_um reff_ohm_um cg_rise_ff_um cg_fall_ff_um
                       cd_rise_ff_um cd_fall_ff_um isat_ua_um}
 }
 
@@ -44,6 +44,6 @@ test doc-1 {every row of the datasheet's main table is in the committed tables} 
         }
     }
     list [llength $rows] $differ
-} {12 {}}
+} {24 {}}
 
 cleanupTests

@@ -250,7 +250,7 @@ foreach {name model column width} {
         }
         set ac [expr {$sum / 12.0 / $width * 1e15}]
         methods::within [methods::committed sky130 main $column \
-            device sky130_fd_pr__${model}_01v8 corner tt] $ac 0.05
+            device sky130_fd_pr__${model}_01v8 corner tt w_um $width] $ac 0.05
     } ok
 }
 
@@ -261,13 +261,13 @@ foreach {name model column width} {
 test cd-card-1 {cd_rise of the nfet against the junction and overlap terms} {
     set hand [expr {[methods::card_charge 0 0.9] / 0.9 / 1.0 * 1e15}]
     methods::within [methods::committed sky130 main cd_rise_ff_um \
-        device sky130_fd_pr__nfet_01v8 corner tt] $hand 0.10
+        device sky130_fd_pr__nfet_01v8 corner tt w_um 1] $hand 0.10
 } ok
 
 test cd-card-2 {cd_fall of the nfet against the junction and overlap terms} {
     set hand [expr {[methods::card_charge 0.9 1.8] / 0.9 / 1.0 * 1e15}]
     methods::within [methods::committed sky130 main cd_fall_ff_um \
-        device sky130_fd_pr__nfet_01v8 corner tt] $hand 0.10
+        device sky130_fd_pr__nfet_01v8 corner tt w_um 1] $hand 0.10
 } ok
 
 # ----------------------------------------------------------------------------
@@ -277,13 +277,13 @@ test cd-card-2 {cd_fall of the nfet against the junction and overlap terms} {
 test isat-tran-1 {nfet current from the slope of a 1 pF discharge} {
     set current [expr {1e-12 * 0.05 / [methods::figure dis_n] / 1.0 * 1e6}]
     methods::within [methods::committed sky130 main isat_ua_um \
-        device sky130_fd_pr__nfet_01v8 corner tt] $current 0.03
+        device sky130_fd_pr__nfet_01v8 corner tt w_um 1] $current 0.03
 } ok
 
 test isat-tran-2 {pfet current from the slope of a 1 pF charge} {
     set current [expr {1e-12 * 0.05 / [methods::figure dis_p] / 2.0 * 1e6}]
     methods::within [methods::committed sky130 main isat_ua_um \
-        device sky130_fd_pr__pfet_01v8 corner tt] $current 0.03
+        device sky130_fd_pr__pfet_01v8 corner tt w_um 2] $current 0.03
 } ok
 
 # ----------------------------------------------------------------------------

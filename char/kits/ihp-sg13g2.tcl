@@ -24,6 +24,7 @@ return [dict create \
     length          0.13 \
     unit_wn         1 \
     unit_ratio      2 \
+    scales          {1 5} \
     loads_ff        {4 8 16 32} \
     ratios          {1.5 2 2.5 3} \
     fanouts         {1 2 4 8} \
