@@ -139,9 +139,9 @@ of the inverter is a real edge rather than a step and the drain current falls
 with the drain voltage. The trigger edge
 of 5 ns from rail to rail has a 10 % to 90 % time of 4 ns, so the table
 figures of the last three rows are interpolated between its rows at 3 ns and
-5 ns. The direct run also agrees within 15 % with the figures measured when
-the plan was written (200 ps, 397 ps and 621 ps), and the test checks that
-as well.
+5 ns. The direct run also agrees within 15 % with the figures given in the
+architecture, section 4.2 (200 ps, 397 ps and 621 ps), and the test checks
+that as well.
 
 4 Regeneration and comparison
 -----------------------------

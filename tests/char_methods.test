@@ -14,7 +14,7 @@ namespace eval methods {
     # SKY130 junction terms read from the model card with showmod
     variable card {cjd mjd pbd cjswd mjswd pbswd cjswgd mjswgd pbswgd cgdo}
 
-    # trigger-edge figures measured when the plan was written (tt, Wn 1 um,
+    # trigger-edge figures of the architecture, section 4.2 (tt, Wn 1 um,
     # Wp 2 um): delay on the rising and the falling edge, and output fall time
     variable noted {rising 200e-12 falling 397e-12 fall 621e-12}
 }
@@ -337,7 +337,7 @@ test transition-direct-3 {output fall time on the rising trigger against the tab
     methods::within [methods::from_table fall tout_ps] [methods::figure fall] 0.05
 } ok
 
-test transition-noted-1 {the direct run against the figures measured with the plan} {
+test transition-noted-1 {the direct run against the figures of the architecture} {
     set off {}
     foreach {name value} $methods::noted {
         set result [methods::within [methods::figure $name] $value 0.15]
