@@ -134,17 +134,11 @@ proc char::run_all {runs jobs} {
 proc char::figures {name output expected} {
     variable number
     set errors {}
+    set values [dict create]
     foreach line [split $output \n] {
         if {[regexp {^\s*Error\M} $line]} {
             lappend errors [string trim $line]
-        }
-    }
-    if {$errors ne ""} {
-        error "$name: ngspice reported [lindex $errors 0]"
-    }
-    set values [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^([a-z_][a-z0-9_]*)\s*=\s*(\S+)} $line -> key value]} {
+        } elseif {[regexp {^([a-z_][a-z0-9_]*)\s*=\s*(\S+)} $line -> key value]} {
             if {[dict exists $values $key]} {
                 continue
             }
@@ -153,6 +147,9 @@ proc char::figures {name output expected} {
             }
             dict set values $key [expr {double($value)}]
         }
+    }
+    if {$errors ne ""} {
+        error "$name: ngspice reported [lindex $errors 0]"
     }
     set missing {}
     foreach key $expected {
@@ -322,6 +319,7 @@ proc char::main {arguments} {
     set options [dict create -out [file join $root char] \
         -runs [file join $root build char runs] -jobs [cores] -corners {} \
         -kits [file join $here kits]]
+    set command "tclsh char/char.tcl [join $arguments]"
     set names {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
@@ -382,7 +380,6 @@ proc char::main {arguments} {
 
     set results [run_all $runs $jobs]
 
-    set command "tclsh char/char.tcl [join $::argv]"
     set failures {}
     dict for {name kit} $kits {
         if {[catch {
@@ -396,7 +393,8 @@ proc char::main {arguments} {
                     set result [dict get $results $id]
                     set log [file join [dict get $runs $id folder] run.log]
                     if {[dict get $result status] != 0} {
-                        error "$id: ngspice failed (see $log)\n[string trim [dict get $result output]]"
+                        set tail [lrange [split [string trim [dict get $result output]] \n] end-19 end]
+                        error "$id: ngspice failed (see $log)\n[join $tail \n]"
                     }
                     set values [figures $id [dict get $result output] \
                             [dict get $runs $id figures]]

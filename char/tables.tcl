@@ -107,7 +107,7 @@ proc table::read {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[catch {llength $line} count] || [regexp {["\{\}\\]} $line]} {
+        if {[regexp {["\{\}\\]} $line]} {
             error "$path:$number: unreadable line '$line'"
         }
         if {$columns eq ""} {

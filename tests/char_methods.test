@@ -170,12 +170,12 @@ proc methods::figure {name} {
 # One figure of a committed table, found by its key columns.
 proc methods::committed {kit table column args} {
     variable root
-    set found [table::select [table::read [file join $root char $kit $table.tab]] {*}$args]
+    set contents [table::read [file join $root char $kit $table.tab]]
+    set found [table::select $contents {*}$args]
     if {[llength $found] != 1} {
         error "$kit/$table.tab has [llength $found] rows for '$args'"
     }
-    return [table::field [table::read [file join $root char $kit $table.tab]] \
-            [lindex $found 0] $column]
+    return [table::field $contents [lindex $found 0] $column]
 }
 
 proc methods::within {measured reference tolerance} {
