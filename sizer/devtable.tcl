@@ -13,6 +13,7 @@ namespace eval devtable {
         outstage {nor cell:nor2 nand cell:nand2 invp cell:inv invn cell:inv
                   wdp width nfdp count wdn width nfdn count l length
                   rl rlength nrl count}
+        chains   {taper cells:inv ffe cells:inv fre cells:inv sfe cells:inv}
     }
 }
 
@@ -22,19 +23,23 @@ namespace eval devtable {
 
 proc devtable::kits {} {
     variable root
+    variable kit_folder
+    if {![info exists kit_folder]} {
+        set kit_folder [file join $root sizer kits]
+    }
     set names {}
-    foreach path [lsort [glob -nocomplain -directory $root/sizer/kits *.tcl]] {
+    foreach path [lsort [glob -nocomplain -directory $kit_folder *.tcl]] {
         lappend names [file rootname [file tail $path]]
     }
     return $names
 }
 
 proc devtable::kit {name} {
-    variable root
+    variable kit_folder
     if {$name ni [kits]} {
         error "unknown kit '$name' (kits: [join [kits] {, }])"
     }
-    return [source $root/sizer/kits/$name.tcl]
+    return [source [file join $kit_folder $name.tcl]]
 }
 
 # ----------------------------------------------------------------------------
@@ -81,6 +86,17 @@ proc devtable::check_value {where key type text kit} {
             }
             return $text
         }
+        cells:inv {
+            if {[catch {llength $text} count] || $count < 1} {
+                error "$where: $key '$text' is not a list of one or more cells"
+            }
+            foreach name $text {
+                if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+                    error "$where: $key names '$name', which is not a plain lower-case name"
+                }
+            }
+            return $text
+        }
         default {
             return $text
         }
@@ -107,14 +123,18 @@ proc devtable::check_fingers {where cell width_key count_key kit} {
 # Returns a dict: kit (the kit dict), cells (name -> dict with kind and keys),
 # order (cell names as listed).
 proc devtable::read {path} {
-    variable kinds
     if {![file exists $path]} {
         error "device table '$path' does not exist"
     }
     set handle [open $path r]
     set text [::read $handle]
     close $handle
+    return [read_text $text $path]
+}
 
+# The same from text, with path naming it in messages.
+proc devtable::read_text {text path} {
+    variable kinds
     set kit {}
     set cells [dict create]
     set order {}
@@ -202,16 +222,16 @@ proc devtable::read {path} {
         set cell [dict get $cells $name]
         set spec [dict get $kinds [dict get $cell kind]]
         dict for {key type} $spec {
-            if {![string match cell:* $type]} {
+            if {![regexp {^cells?:(.*)$} $type -> want]} {
                 continue
             }
-            set target [dict get $cell $key]
-            set want [string range $type 5 end]
-            if {![dict exists $cells $target]} {
-                error "$path:[dict get $cell line]: $key names '$target', which the table does not list"
-            }
-            if {[dict get $cells $target kind] ne $want} {
-                error "$path:[dict get $cell line]: $key names '$target', which is not a $want"
+            foreach target [dict get $cell $key] {
+                if {![dict exists $cells $target]} {
+                    error "$path:[dict get $cell line]: $key names '$target', which the table does not list"
+                }
+                if {[dict get $cells $target kind] ne $want} {
+                    error "$path:[dict get $cell line]: $key names '$target', which is not a $want"
+                }
             }
         }
     }
@@ -226,10 +246,35 @@ proc devtable::children {table name} {
             return [list [dict get $cell nor] [dict get $cell invp] \
                         [dict get $cell nand] [dict get $cell invn]]
         }
+        chains {
+            set stages {}
+            foreach path {taper ffe fre sfe} {
+                lappend stages {*}[dict get $cell $path]
+            }
+            return [lsort -unique $stages]
+        }
         default {
             return {}
         }
     }
+}
+
+# Stages of a chains cell as path, instance, cell, input net and output
+# net, from TRIG through the taper to AB and on to FFE, and from D1 to FRE
+# and D2 to SFE. The last stage of each path drives the path's port.
+proc devtable::stages {cell} {
+    set stages {}
+    foreach path {taper ffe fre sfe} from {TRIG AB D1 D2} to {AB FFE FRE SFE} {
+        set names [dict get $cell $path]
+        set count [llength $names]
+        set net $from
+        for {set k 1} {$k <= $count} {incr k} {
+            set next [expr {$k == $count ? $to : "${path}_$k"}]
+            lappend stages [list $path x$path$k [lindex $names $k-1] $net $next]
+            set net $next
+        }
+    }
+    return $stages
 }
 
 # Port order of each kind, shared by the schematic and layout writers.
@@ -239,6 +284,7 @@ proc devtable::ports {kind} {
         nand2    -
         nor2     { return {A B Y VDD VSS} }
         outstage { return {FFE FRE SFE OUT VDD VSS} }
+        chains   { return {TRIG D1 D2 AB FFE FRE SFE VDD VSS} }
     }
     error "unknown cell kind '$kind'"
 }

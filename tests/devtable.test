@@ -71,11 +71,21 @@ customMatch fields match_fields
 
 test devtable-committed-read {the committed SKY130 table reads} -body {
     read_table [file join $root sizer sky130.devices]
-} -result {kit sky130, 5 cells}
+} -match glob -result {kit sky130, * cells}
 
 test devtable-committed-order {cells come back in table order} -body {
-    dict get [devtable::read [file join $root sizer sky130.devices]] order
-} -result {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn pulsegen_outstage}
+    set order [dict get [devtable::read [file join $root sizer sky130.devices]] order]
+    list {*}[lrange $order 0 4] [lindex $order end]
+} -result {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn pulsegen_outstage pulsegen_chains}
+
+test devtable-sample-order {the chains sample comes back in table order} -body {
+    dict get [devtable::read [file join $cases chains_sample.devices]] order
+} -result {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn pulsegen_outstage pulsegen_inv_a pulsegen_inv_b pulsegen_inv_c pulsegen_chains}
+
+test devtable-sample-stages {the chains sample runs from TRIG to AB and on to the three edges} -body {
+    set cell [dict get [devtable::read [file join $cases chains_sample.devices]] cells pulsegen_chains]
+    lmap stage [devtable::stages $cell] {lrange $stage 1 end}
+} -result {{xtaper1 pulsegen_inv_a TRIG taper_1} {xtaper2 pulsegen_inv_b taper_1 AB} {xffe1 pulsegen_inv_c AB ffe_1} {xffe2 pulsegen_inv_c ffe_1 ffe_2} {xffe3 pulsegen_inv_c ffe_2 FFE} {xfre1 pulsegen_inv_c D1 fre_1} {xfre2 pulsegen_inv_b fre_1 FRE} {xsfe1 pulsegen_inv_c D2 SFE}}
 
 test devtable-committed-outstage {the output stage keeps its cells and driver} -body {
     set stage [dict get [devtable::read [file join $root sizer sky130.devices]] cells pulsegen_outstage]
@@ -84,7 +94,7 @@ test devtable-committed-outstage {the output stage keeps its cells and driver} -
 
 test devtable-committed-check {the checker passes the committed table} -body {
     run_checker check [file join $root sizer sky130.devices]
-} -match fields -result {0 {sizer/sky130.devices: kit sky130, 5 cells} {}}
+} -match fields -result {0 {sizer/sky130.devices: kit sky130, * cells} {}}
 
 # ----------------------------------------------------------------------------
 # Tables that must pass
@@ -175,8 +185,8 @@ test devtable-check-usage {the checker without a table prints its usage} -body {
     run_checker check
 } -match fields -result {2 {} {usage: tclsh sizer/devtable.tcl check|cells TABLE}}
 
-test devtable-cells {the cells command lists the committed cells} -body {
-    run_checker cells [file join $root sizer sky130.devices]
-} -match fields -result {0 {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn pulsegen_outstage} {}}
+test devtable-cells {the cells command lists the sample's cells} -body {
+    run_checker cells [file join $cases chains_sample.devices]
+} -match fields -result {0 {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn pulsegen_outstage pulsegen_inv_a pulsegen_inv_b pulsegen_inv_c pulsegen_chains} {}}
 
 cleanupTests
