@@ -35,10 +35,13 @@ proc netlist::cell_ports {path} {
     error "symbol $path has pins '$pins', which fit no cell kind"
 }
 
-# full model names of every kit's devices
-proc netlist::kit_devices {} {
+# full model names of the devices of the kits given, or of every kit
+proc netlist::kit_devices {{kits {}}} {
+    if {[llength $kits] == 0} {
+        set kits [devtable::kits]
+    }
     set names {}
-    foreach kit [devtable::kits] {
+    foreach kit $kits {
         set values [devtable::kit $kit]
         foreach key {nfet pfet divider} {
             lappend names [dict get $values $key]
@@ -164,7 +167,8 @@ proc netlist::run {xschem rcfile schdir outdir cell devices} {
     set command [list $xschem -n -s -q -x -r --rcfile $rcfile --tcl $settings \
                      -o $outdir -N $partial $schematic]
 
-    # run
+    # Run, and count an error in the rcfile as a failure, because xschem
+    # goes on to netlist with its library path cut short.
     set how {}
     if {[catch {exec {*}$command < /dev/null 2>@1} log options]} {
         set code [dict get $options -errorcode]
@@ -175,6 +179,8 @@ proc netlist::run {xschem rcfile schdir outdir cell devices} {
         }
     } elseif {![file exists $written] || [file size $written] == 0} {
         set how "wrote no netlist"
+    } elseif {[regexp {Tcl_AppInit\(\) error} $log]} {
+        set how "stopped in its rcfile"
     } elseif {[regexp {Symbol not found} $log]} {
         set how "missed a symbol"
     }
@@ -198,8 +204,9 @@ proc netlist::run {xschem rcfile schdir outdir cell devices} {
     file rename -force $written $target
 }
 
-proc netlist::run_all {schdir outdir cells} {
+proc netlist::run_all {schdir outdir cells {kit sky130}} {
     global env
+    set values [devtable::kit $kit]
     set xschem [auto_execok xschem]
     if {$xschem eq ""} {
         error "xschem is not on the PATH"
@@ -207,7 +214,8 @@ proc netlist::run_all {schdir outdir cells} {
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set"
     }
-    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+    set pdk [dict get $values pdk]
+    set rcfile [file join $env(PDK_ROOT) $pdk libs.tech xschem xschemrc]
     if {![file readable $rcfile]} {
         error "no kit xschemrc at $rcfile"
     }
@@ -219,11 +227,32 @@ proc netlist::run_all {schdir outdir cells} {
     }
     file mkdir [file join $env(HOME) .xschem]
 
+    # Set PDK and PWD for the runs and put them back after. Both kit xschemrc
+    # files build their paths from env(PDK), which names one kit for the
+    # whole machine, and the SG13G2 one stops half way without env(PWD).
+    set saved {}
+    foreach {name value} [list PDK $pdk PWD [pwd]] {
+        if {[info exists env($name)]} {
+            dict set saved $name $env($name)
+        }
+        set env($name) $value
+    }
+
     file mkdir $outdir
-    set devices [kit_devices]
-    foreach cell $cells {
-        run [lindex $xschem 0] $rcfile [file normalize $schdir] [file normalize $outdir] $cell $devices
-        puts "netlist: [file join $outdir $cell.spice]"
+    set devices [kit_devices $kit]
+    try {
+        foreach cell $cells {
+            run [lindex $xschem 0] $rcfile [file normalize $schdir] [file normalize $outdir] $cell $devices
+            puts "netlist: [file join $outdir $cell.spice]"
+        }
+    } finally {
+        foreach name {PDK PWD} {
+            if {[dict exists $saved $name]} {
+                set env($name) [dict get $saved $name]
+            } else {
+                unset env($name)
+            }
+        }
     }
 }
 
@@ -232,12 +261,17 @@ proc netlist::run_all {schdir outdir cells} {
 # ----------------------------------------------------------------------------
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set kit sky130
+    if {[lindex $argv 0] eq "-kit"} {
+        set kit  [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
     if {[llength $argv] < 3} {
-        puts stderr "usage: tclsh sizer/netlist.tcl SCHDIR OUTDIR CELL..."
+        puts stderr "usage: tclsh sizer/netlist.tcl ?-kit KIT? SCHDIR OUTDIR CELL..."
         exit 1
     }
     lassign $argv schdir outdir
-    if {[catch {netlist::run_all $schdir $outdir [lrange $argv 2 end]} result]} {
+    if {[catch {netlist::run_all $schdir $outdir [lrange $argv 2 end] $kit} result]} {
         puts stderr "netlist: [lindex [split $result \n] 0]"
         exit 1
     }

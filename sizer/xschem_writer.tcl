@@ -8,16 +8,51 @@ namespace eval xschem_writer {
     variable generator  sizer/xschem_writer.tcl
     variable version    {xschem version=3.4.7 file_version=1.2}
 
-    # kit symbol pins at rotation 0, then the end of each label stub
-    variable kit_pins {
-        nfet  {D {20 -30 20 -50}  G {-20 0 -20 0}  S {20 30 20 50}    B {20 0 80 0}}
-        pfet  {D {20 30 20 50}    G {-20 0 -20 0}  S {20 -30 20 -50}  B {20 0 80 0}}
-        res   {P {0 -30 0 -50}    M {0 30 0 50}    B {-20 0 -20 0}}
+    # Kit symbols, each with its pins at rotation 0 and the end of each label
+    # stub, then its instance properties with the device values filled in.
+    # rhigh has no body pin, so its body net goes in as a property.
+    variable kit_symbols {
+        sky130_fd_pr/nfet_01v8.sym {
+            pins        {D {20 -30 20 -50}  G {-20 0 -20 0}  S {20 30 20 50}    B {20 0 80 0}}
+            properties  {name=$name  W=$width  L=$length  nf=$fingers  mult=1
+                         model=$model  spiceprefix=X}
+        }
+        sky130_fd_pr/pfet_01v8.sym {
+            pins        {D {20 30 20 50}    G {-20 0 -20 0}  S {20 -30 20 -50}  B {20 0 80 0}}
+            properties  {name=$name  W=$width  L=$length  nf=$fingers  mult=1
+                         model=$model  spiceprefix=X}
+        }
+        sky130_fd_pr/res_high_po_0p35.sym {
+            pins        {P {0 -30 0 -50}    M {0 30 0 50}    B {-20 0 -20 0}}
+            properties  {name=$name  W=$width  L=$length  mult=1
+                         model=$model  spiceprefix=X}
+        }
+        sg13g2_pr/sg13_lv_nmos.sym {
+            pins        {D {20 -30 20 -50}  G {-20 0 -20 0}  S {20 30 20 50}    B {20 0 80 0}}
+            properties  {name=$name  w=${width}u  l=${length}u  ng=$fingers  m=1
+                         model=$model  spiceprefix=X}
+        }
+        sg13g2_pr/sg13_lv_pmos.sym {
+            pins        {D {20 30 20 50}    G {-20 0 -20 0}  S {20 -30 20 -50}  B {20 0 80 0}}
+            properties  {name=$name  w=${width}u  l=${length}u  ng=$fingers  m=1
+                         model=$model  spiceprefix=X}
+        }
+        sg13g2_pr/rhigh.sym {
+            pins        {P {0 -30 0 -50}    M {0 30 0 50}}
+            properties  {name=$name  w=${width}u  l=${length}u  b=0  m=1
+                         model=$model  body=$bulk  spiceprefix=X}
+        }
     }
 
+    # pin directions, with the exceptions of the chains kind, which drives
+    # the edges that the output stage takes in
     variable directions {
         A    in     B    in     FFE  in     FRE  in     SFE  in
         Y    out    OUT  out    VDD  inout  VSS  inout
+        TRIG in     D1   in     D2   in     AB   out
+    }
+    variable kind_directions {
+        chains {FFE out  FRE out  SFE out}
     }
 
     variable pin_symbols {
@@ -101,15 +136,23 @@ proc xschem_writer::label {x y pin net} {
 # Cell symbols
 # ----------------------------------------------------------------------------
 
+proc xschem_writer::direction {kind port} {
+    variable directions
+    variable kind_directions
+    if {[dict exists $kind_directions $kind $port]} {
+        return [dict get $kind_directions $kind $port]
+    }
+    return [dict get $directions $port]
+}
+
 # Returns the body half-height and the pins as {name direction x y} in port
 # order: inputs left, outputs right, VDD on top and VSS at the bottom.
 proc xschem_writer::symbol_pins {kind} {
-    variable directions
     set ports [devtable::ports $kind]
     set inputs  {}
     set outputs {}
     foreach port $ports {
-        switch -- [dict get $directions $port] {
+        switch -- [direction $kind $port] {
             in  { lappend inputs $port }
             out { lappend outputs $port }
         }
@@ -118,7 +161,7 @@ proc xschem_writer::symbol_pins {kind} {
 
     set pins {}
     foreach port $ports {
-        set direction [dict get $directions $port]
+        set direction [direction $kind $port]
         switch -- $port/$direction {
             VDD/inout {
                 set x 0
@@ -190,26 +233,30 @@ proc xschem_writer::symbol {table_name kind} {
 # Cell schematics
 # ----------------------------------------------------------------------------
 
-proc xschem_writer::fet {type name x y width fingers length nets} {
+# kit device by role
+proc xschem_writer::device {role name x y width fingers length nets} {
     variable kit
-    variable kit_pins
-    instance [dict get $kit ${type}_symbol] $x $y 0 [join [list \
-        name=$name W=$width L=$length nf=$fingers mult=1 \
-        model=[dict get $kit ${type}_model] spiceprefix=X {}] \n]
-    dict for {terminal pin} [dict get $kit_pins $type] {
+    variable kit_symbols
+    set symbol [dict get $kit ${role}_symbol]
+    if {![dict exists $kit_symbols $symbol]} {
+        error "the writer does not know the symbol $symbol of kit [dict get $kit name]"
+    }
+    set model [dict get $kit ${role}_model]
+    set bulk  [dict get $nets B]
+
+    set properties {}
+    foreach template [dict get $kit_symbols $symbol properties] {
+        lappend properties [subst -nocommands -nobackslashes $template]
+    }
+    instance $symbol $x $y 0 [join [concat $properties {{}}] \n]
+    dict for {terminal pin} [dict get $kit_symbols $symbol pins] {
         label $x $y $pin [dict get $nets $terminal]
     }
 }
 
 proc xschem_writer::resistor {name x y length nets} {
     variable kit
-    variable kit_pins
-    instance [dict get $kit divider_symbol] $x $y 0 [join [list \
-        name=$name W=[dict get $kit divider_width] L=$length mult=1 \
-        model=[dict get $kit divider_model] spiceprefix=X {}] \n]
-    dict for {terminal pin} [dict get $kit_pins res] {
-        label $x $y $pin [dict get $nets $terminal]
-    }
+    device divider $name $x $y [dict get $kit divider_width] 1 $length $nets
 }
 
 # A divider leg of count segments in series from one net to another, the
@@ -235,7 +282,6 @@ proc xschem_writer::subcell {table child name x y nets} {
 
 proc xschem_writer::schematic {table table_name name} {
     variable kit [dict get $table kit]
-    variable directions
     variable pin_symbols
     set cell [dict get $table cells $name]
     set kind [dict get $cell kind]
@@ -250,38 +296,54 @@ proc xschem_writer::schematic {table table_name name} {
     # cell pins
     set row 0
     foreach port [devtable::ports $kind] {
-        set symbol [dict get $pin_symbols [dict get $directions $port]]
+        set symbol [dict get $pin_symbols [direction $kind $port]]
         instance $symbol -300 [expr {40 * $row - 100}] 0 "name=p[incr row] lab=$port"
     }
 
     # devices
     switch -- $kind {
         inv {
-            fet pfet MP  0 -100  $wp $nfp $l {D Y  G A  S VDD  B VDD}
-            fet nfet MN  0  100  $wn $nfn $l {D Y  G A  S VSS  B VSS}
+            device pfet MP  0 -100  $wp $nfp $l {D Y  G A  S VDD  B VDD}
+            device nfet MN  0  100  $wn $nfn $l {D Y  G A  S VSS  B VSS}
         }
         nand2 {
-            fet pfet MPA    0 -120  $wp $nfp $l {D Y   G A  S VDD  B VDD}
-            fet pfet MPB  240 -120  $wp $nfp $l {D Y   G B  S VDD  B VDD}
-            fet nfet MNA    0   60  $wn $nfn $l {D Y   G A  S n1   B VSS}
-            fet nfet MNB    0  220  $wn $nfn $l {D n1  G B  S VSS  B VSS}
+            device pfet MPA    0 -120  $wp $nfp $l {D Y   G A  S VDD  B VDD}
+            device pfet MPB  240 -120  $wp $nfp $l {D Y   G B  S VDD  B VDD}
+            device nfet MNA    0   60  $wn $nfn $l {D Y   G A  S n1   B VSS}
+            device nfet MNB    0  220  $wn $nfn $l {D n1  G B  S VSS  B VSS}
         }
         nor2 {
-            fet pfet MPA    0 -220  $wp $nfp $l {D p1  G A  S VDD  B VDD}
-            fet pfet MPB    0  -60  $wp $nfp $l {D Y   G B  S p1   B VDD}
-            fet nfet MNA    0  100  $wn $nfn $l {D Y   G A  S VSS  B VSS}
-            fet nfet MNB  240  100  $wn $nfn $l {D Y   G B  S VSS  B VSS}
+            device pfet MPA    0 -220  $wp $nfp $l {D p1  G A  S VDD  B VDD}
+            device pfet MPB    0  -60  $wp $nfp $l {D Y   G B  S p1   B VDD}
+            device nfet MNA    0  100  $wn $nfn $l {D Y   G A  S VSS  B VSS}
+            device nfet MNB  240  100  $wn $nfn $l {D Y   G B  S VSS  B VSS}
         }
         outstage {
             set rails {VDD VDD  VSS VSS}
             subcell $table $nor   xnor     0 -160  [list A FFE       B FRE  Y nor_out   {*}$rails]
             subcell $table $invp  xinvp  320 -160  [list A nor_out          Y gate_p    {*}$rails]
-            fet pfet MDP  600 -160  $wdp $nfdp $l {D OUT  G gate_p  S VDD  B VDD}
+            device pfet MDP  600 -160  $wdp $nfdp $l {D OUT  G gate_p  S VDD  B VDD}
             subcell $table $nand  xnand    0  160  [list A FRE       B SFE  Y nand_out  {*}$rails]
             subcell $table $invn  xinvn  320  160  [list A nand_out         Y gate_n    {*}$rails]
-            fet nfet MDN  600  160  $wdn $nfdn $l {D OUT  G gate_n  S VSS  B VSS}
+            device nfet MDN  600  160  $wdn $nfdn $l {D OUT  G gate_n  S VSS  B VSS}
             resistor_leg RTOP  840 -100  $rl $nrl VDD OUT
             resistor_leg RBOT  840  100  $rl $nrl OUT VSS
+        }
+        chains {
+            set rails {VDD VDD  VSS VSS}
+            set row -1
+            set previous {}
+            foreach stage [devtable::stages $cell] {
+                lassign $stage path instance child from to
+                if {$path ne $previous} {
+                    incr row
+                    set column 0
+                    set previous $path
+                }
+                subcell $table $child $instance [expr {200 * $column}] [expr {240 * $row}] \
+                    [list A $from  Y $to  {*}$rails]
+                incr column
+            }
         }
     }
     return [finish]
