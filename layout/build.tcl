@@ -20,13 +20,25 @@ set status [catch {
     }
     set frame [pg::frame $table]
     set drawn [dict create]
+
+    # gates first, then the cells that place them
+    set gates {}
+    set blocks {}
     foreach name [dict get $table order] {
+        if {[dict get $table cells $name kind] in {outstage chains}} {
+            lappend blocks $name
+        } else {
+            lappend gates $name
+        }
+    }
+    foreach name [concat $gates $blocks] {
         set cell [dict get $table cells $name]
         switch -- [dict get $cell kind] {
             inv      { dict set drawn $name [pg::draw_inv $name $cell $frame $env(GDS)] }
             nand2    -
             nor2     { dict set drawn $name [pg::draw_gate2 $name $cell $frame $env(GDS)] }
             outstage { dict set drawn $name [pg::draw_outstage $name $cell $drawn $frame $env(GDS)] }
+            chains   { dict set drawn $name [pg::draw_chains $name $cell $drawn $frame $env(GDS)] }
         }
         puts "layout: drew $name"
     }

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# cells.tcl  gate and output-stage cell layouts
+# cells.tcl  gate, output-stage and delay-chain cell layouts
 # ----------------------------------------------------------------------------
 
 # Each generator draws one cell of the device table with its lower-left
@@ -342,4 +342,91 @@ proc pg::draw_outstage {name cell cells frame gds} {
     rail_pins $frame 0 $right 5 6
     finish $name $gds
     return [dict create width $right]
+}
+
+# ----------------------------------------------------------------------------
+# Delay chains
+# ----------------------------------------------------------------------------
+
+# The stage inverters abut in one row, the taper and FFE stages first, then
+# the FRE and SFE paths, each after a gap. Each stage output runs on the
+# channel track to the next gate strap. The track of the taper continues
+# into the FFE path as AB, and no track crosses a gap. Every inner net is
+# labelled on its track piece, since probes of an extracted cell find only
+# nets named in the top cell.
+proc pg::draw_chains {name cell cells frame gds} {
+    begin $name
+    set track  [dict get $frame track_y]
+    set bottom [dict get $frame channel_bottom]
+    set top    [dict get $frame channel_top]
+    set gap    1.0
+
+    set index [dict create]
+    set k 0
+    foreach port [devtable::ports chains] {
+        dict set index $port [incr k]
+    }
+
+    # stages
+    set x 0.0
+    set previous ""
+    set placed {}
+    foreach stage [devtable::stages $cell] {
+        lassign $stage path instance stage_cell input output
+        if {$path ne $previous && $path in {fre sfe}} {
+            set x [expr {$x + $gap}]
+        }
+        set inverter [dict get $cells $stage_cell]
+        place $stage_cell $x $instance
+        lappend placed [dict create input $input output $output \
+                            a [expr {$x + [dict get $inverter a]}] \
+                            y [expr {$x + [dict get $inverter y]}]]
+        set x [expr {$x + [dict get $inverter width]}]
+        set previous $path
+    }
+    set right $x
+
+    # stage to stage on the track
+    set ports [dict create]
+    foreach here [lrange $placed 0 end-1] next [lrange $placed 1 end] {
+        set net [dict get $here output]
+        if {$net ne [dict get $next input]} {
+            continue
+        }
+        set x1 [expr {[dict get $here y] - 0.13}]
+        set x2 [expr {[dict get $next a] + 0.16}]
+        track $frame $x1 $x2
+        via1 [dict get $next a] $track
+        if {$net eq "AB"} {
+            pin AB metal2 $x1 [expr {$track - 0.13}] $x2 [expr {$track + 0.13}] [dict get $index AB]
+            dict set ports AB [expr {($x1 + $x2) / 2.0}]
+        } else {
+            net_label $net metal2 $x1 [expr {$track - 0.13}] $x2 [expr {$track + 0.13}]
+        }
+    }
+
+    # path inputs and outputs
+    foreach stage $placed {
+        set input  [dict get $stage input]
+        set output [dict get $stage output]
+        if {$input in {TRIG D1 D2}} {
+            set a [dict get $stage a]
+            pin $input metal1 [expr {$a - 0.16}] $bottom [expr {$a + 0.16}] $top \
+                [dict get $index $input]
+            dict set ports $input $a
+        }
+        if {$output in {FFE FRE SFE}} {
+            set y [dict get $stage y]
+            pin $output metal2 [expr {$y - 0.13}] $bottom [expr {$y + 0.13}] $top \
+                [dict get $index $output]
+            dict set ports $output $y
+        }
+    }
+
+    # wells and rails
+    well $frame 0 $right
+    rails $frame 0 $right
+    rail_pins $frame 0 $right [dict get $index VDD] [dict get $index VSS]
+    finish $name $gds
+    return [dict create width $right ports $ports]
 }

@@ -60,6 +60,12 @@ proc pg::pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
+# A plain label on a net, not a port, for probes of the extracted cell.
+proc pg::net_label {name layer x1 y1 x2 y2} {
+    paint $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
 proc pg::shift {dx dy} {
     if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
     if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
@@ -201,6 +207,10 @@ proc pg::frame {table} {
             outstage {
                 set widest_n [expr {max($widest_n, [dict get $cell wdn] / [dict get $cell nfdn])}]
                 set widest_p [expr {max($widest_p, [dict get $cell wdp] / [dict get $cell nfdp])}]
+            }
+            chains {
+                # no devices of its own
+                continue
             }
             default {
                 set widest_n [expr {max($widest_n, [dict get $cell wn] / [dict get $cell nfn])}]

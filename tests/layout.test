@@ -14,7 +14,10 @@ namespace eval layout {
 
     variable scratch  {}
     variable folders  0
+    variable chains   {}
 }
+
+source [file join $layout::root sizer devtable.tcl]
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -128,13 +131,81 @@ proc layout::match_fields {expected actual} {
 }
 customMatch layout_fields layout::match_fields
 
+# The sample chains table is drawn once and its folder and outcome kept,
+# since every chains test reads the same drawing.
+proc layout::chains {} {
+    variable chains
+    variable cases
+    variable folders
+    variable scratch
+    if {$chains eq ""} {
+        set outcome [draw [file join $cases chains_sample.devices]]
+        set chains [list [file join $scratch $folders] $outcome]
+    }
+    return $chains
+}
+
+# labels of a saved cell as name, layer and port index (empty for a plain label)
+proc layout::labels {mag} {
+    set labels {}
+    set lines [split [slurp $mag] \n]
+    foreach line $lines next [lrange $lines 1 end] {
+        if {[lindex $line 0] ne "rlabel"} {
+            continue
+        }
+        set index ""
+        if {[lindex $next 0] eq "port"} {
+            set index [lindex $next 1]
+        }
+        lappend labels [list [lindex $line end] [lindex $line 1] $index]
+    }
+    return $labels
+}
+
+# Extracts a cell from its GDS keeping the hierarchy and returns its ports
+# and, sorted, each instance with its nets and cell.
+proc layout::extract {gds cell} {
+    set folder [folder]
+    set handle [open [file join $folder extract.tcl] w]
+    puts $handle [join [list "gds read $gds" "load $cell" "extract all" \
+                            "ext2spice hierarchy on" "ext2spice format ngspice" \
+                            "ext2spice -o $cell.spice" "quit -noprompt"] \n]
+    close $handle
+
+    set here [pwd]
+    cd $folder
+    try {
+        exec magic -dnull -noconsole -rcfile [magicrc] extract.tcl < /dev/null > log 2>@1
+    } finally {
+        cd $here
+    }
+
+    set ports {}
+    set instances {}
+    set inside 0
+    foreach line [split [slurp [file join $folder $cell.spice]] \n] {
+        if {[lrange $line 0 1] eq [list .subckt $cell]} {
+            set inside 1
+            set ports [lrange $line 2 end]
+        } elseif {$inside && [lindex $line 0] eq ".ends"} {
+            break
+        } elseif {$inside && [string match X* $line]} {
+            lappend instances [list [string range [lindex $line 0] 1 end] {*}[lrange $line 1 end]]
+        }
+    }
+    return [list $ports [lsort -index 0 $instances]]
+}
+
 # ----------------------------------------------------------------------------
 # Committed table
 # ----------------------------------------------------------------------------
 
+# The committed table comes from the sizer, so its cells are read from it.
 test layout-committed {the committed table draws every cell to a GDS file} -body {
-    layout::draw $layout::table
-} -result {0 {} {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn pulsegen_outstage} {pulsegen_inv_osn.gds pulsegen_inv_osp.gds pulsegen_nand2_os.gds pulsegen_nor2_os.gds pulsegen_outstage.gds} {}}
+    lassign [layout::draw $layout::table] code refusal drawn written empty
+    list $code $refusal [lsort $drawn] $written $empty
+} -result [list 0 {} [lsort [dict get [devtable::read $layout::table] order]] \
+               [lsort [lmap cell [dict get [devtable::read $layout::table] order] {string cat $cell .gds}]] {}]
 
 # ----------------------------------------------------------------------------
 # Finger limit
@@ -176,7 +247,7 @@ test layout-garbled_table {a table that does not parse fails with the table's me
 
 test layout-unknown_kit {a table naming a kit without a kit file} -body {
     layout::draw [file join $layout::cases unknown_kit.devices]
-} -result {1 {layout: unknown_kit.devices:3: unknown kit 'nokit' (kits: sky130)} {} {} {}}
+} -result {1 {layout: unknown_kit.devices:3: unknown kit 'nokit' (kits: ihp-sg13g2, sky130)} {} {} {}}
 
 test layout-missing_table {a table that does not exist} -body {
     layout::draw [file join $layout::cases no_such_table.devices]
@@ -191,6 +262,44 @@ test layout-missing_table {a table that does not exist} -body {
 test layout-missing_gds_folder {a GDS folder that does not exist fails the run} -body {
     layout::draw [file join $layout::cases layout_minimum_finger.devices] 0
 } -match layout_fields -result {1 layout:* * {} {}}
+
+# ----------------------------------------------------------------------------
+# Delay chains
+# ----------------------------------------------------------------------------
+
+test layout-chains {the sample chains table draws its gates first and then both blocks} -body {
+    lindex [layout::chains] 1
+} -result {0 {} {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn pulsegen_inv_a pulsegen_inv_b pulsegen_inv_c pulsegen_outstage pulsegen_chains} {pulsegen_chains.gds pulsegen_inv_a.gds pulsegen_inv_b.gds pulsegen_inv_c.gds pulsegen_inv_osn.gds pulsegen_inv_osp.gds pulsegen_nand2_os.gds pulsegen_nor2_os.gds pulsegen_outstage.gds} {}}
+
+test layout-chains_ports {the chains cell carries its nine ports in order} -body {
+    set ports {}
+    set mag [file join [lindex [layout::chains] 0] work pulsegen_chains.mag]
+    foreach label [lsort -integer -index 2 [lsearch -all -inline -not -index 2 [layout::labels $mag] {}]] {
+        lappend ports [lindex $label 0]
+    }
+    set ports
+} -result {TRIG D1 D2 AB FFE FRE SFE VDD VSS}
+
+test layout-chains_probes {every inner net of the chains carries a plain metal2 label in the top cell} -body {
+    set mag [file join [lindex [layout::chains] 0] work pulsegen_chains.mag]
+    lsort -index 0 [lsearch -all -inline -index 2 [layout::labels $mag] {}]
+} -result {{ffe_1 metal2 {}} {ffe_2 metal2 {}} {fre_1 metal2 {}} {taper_1 metal2 {}}}
+
+# Each stage must come out of extraction between the nets of the schematic,
+# which also shows that no track joins two paths.
+test layout-chains_extracted {the extracted chains cell wires each stage as the schematic does} -body {
+    layout::extract [file join [lindex [layout::chains] 0] gds pulsegen_chains.gds] pulsegen_chains
+} -result {{TRIG D1 D2 AB FFE FRE SFE VDD VSS} {{xffe1 AB ffe_1 VDD VSS pulsegen_inv_c} {xffe2 ffe_1 ffe_2 VDD VSS pulsegen_inv_c} {xffe3 ffe_2 FFE VDD VSS pulsegen_inv_c} {xfre1 D1 fre_1 VDD VSS pulsegen_inv_c} {xfre2 fre_1 FRE VDD VSS pulsegen_inv_b} {xsfe1 D2 SFE VDD VSS pulsegen_inv_c} {xtaper1 TRIG taper_1 VDD VSS pulsegen_inv_a} {xtaper2 taper_1 AB VDD VSS pulsegen_inv_b}}}
+
+test layout-chains_listed_first {a chains cell listed ahead of its inverters still draws after them} -body {
+    set table [file join [layout::folder] chains_first.devices]
+    set handle [open $table w]
+    puts $handle "kit sky130"
+    puts $handle "chains pulsegen_chains taper pulsegen_inv_a ffe pulsegen_inv_a fre pulsegen_inv_a sfe pulsegen_inv_a"
+    puts $handle "inv pulsegen_inv_a wn 1.0 nfn 1 wp 2.0 nfp 1 l 0.15"
+    close $handle
+    layout::draw $table
+} -result {0 {} {pulsegen_inv_a pulsegen_chains} {pulsegen_chains.gds pulsegen_inv_a.gds} {}}
 
 # ----------------------------------------------------------------------------
 # Clean-up
