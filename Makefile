@@ -3,14 +3,26 @@
 # ----------------------------------------------------------------------------
 
 KIT      ?= sky130
-TABLE    ?= sizer/$(KIT).devices
+TARGET   ?= 0.7
 BUILD    ?= build
+SIZED    := $(BUILD)/sizer/$(KIT)
+TABLE    ?= $(SIZED)/$(KIT).devices
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := $(shell tclsh sizer/devtable.tcl cells $(TABLE))
 CHARKITS := sky130 ihp-sg13g2
+KITS     := sky130 ihp-sg13g2
 
-.PHONY: all char char-check schematics netlists views layout signoff check test clean
+# cells that sign-off checks, each netlisted with the cells it holds
+CELLS    := pulsegen_inv_osp pulsegen_inv_osn pulsegen_nand2_os pulsegen_nor2_os \
+            pulsegen_outstage pulsegen_chains
+
+# a table given on the command line is drawn as it is, unsized
+ifeq ($(origin TABLE),command line)
+SIZE     :=
+else
+SIZE     := size
+endif
+
+.PHONY: all char char-check size schematics netlists kits views layout signoff check test clean
 
 all: signoff
 
@@ -30,22 +42,36 @@ char-check:
 # Schematics and netlists
 # ----------------------------------------------------------------------------
 
-schematics:
+# SKY130 netlists stay at the top of the netlist folder, where sign-off reads them
+NETLISTS_sky130 := $(BUILD)/netlist
+NETLISTS        := $(or $(NETLISTS_$(KIT)),$(BUILD)/netlist/$(KIT))
+
+# device table, stage predictions and the stage-delay bench include
+size:
+	tclsh sizer/sizer.tcl -target $(TARGET) -out $(SIZED) $(KIT)
+
+schematics: $(SIZE)
+	rm -rf $(BUILD)/xschem/$(KIT)
 	tclsh sizer/xschem_writer.tcl $(TABLE) $(BUILD)/xschem/$(KIT)
 
 netlists: schematics
-	tclsh sizer/netlist.tcl $(BUILD)/xschem/$(KIT) $(BUILD)/netlist $(CELLS)
+	tclsh sizer/netlist.tcl -kit $(KIT) $(BUILD)/xschem/$(KIT) $(NETLISTS) $(CELLS)
 
-# committed copies, which sign-off compares with the rebuilt ones
-views: schematics
-	mkdir -p xschem/$(KIT)
-	cp $(BUILD)/xschem/$(KIT)/*.sch $(BUILD)/xschem/$(KIT)/*.sym xschem/$(KIT)/
+# every kit, as sign-off compares their views with the committed ones
+kits:
+	$(foreach kit,$(KITS),$(MAKE) --no-print-directory netlists KIT=$(kit) &&) true
+
+# committed copies of the default-target views of every kit
+views: kits
+	$(foreach kit,$(KITS),rm -rf xschem/$(kit) && mkdir -p xschem/$(kit) \
+	    && cp $(BUILD)/xschem/$(kit)/*.sch $(BUILD)/xschem/$(kit)/*.sym xschem/$(kit)/ \
+	    && cp $(BUILD)/sizer/$(kit)/$(kit).devices $(BUILD)/sizer/$(kit)/$(kit).stages sizer/ &&) true
 
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
 
-layout:
+layout: $(SIZE)
 	rm -rf $(BUILD)/mag
 	mkdir -p $(BUILD)/gds $(BUILD)/mag
 	cd $(BUILD)/mag && TABLE=$(CURDIR)/$(TABLE) GDS=$(CURDIR)/$(BUILD)/gds \
@@ -57,11 +83,11 @@ layout:
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
-signoff: netlists layout
+signoff: kits layout
 	signoff run signoff/pulsegen.toml
 
 # the bench test simulates the extracted output stage, so the build comes first
-check: netlists layout
+check: kits layout
 	tclsh tests/all.tcl
 
 test: check char-check

@@ -53,6 +53,14 @@ proc table::is_number {text} {
 
 # Rows are lists in column order. Text is written with its columns aligned.
 proc table::write {path command columns rows} {
+    set text [text $path $command $columns $rows]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# The text of a table, path naming it in messages.
+proc table::text {path command columns rows} {
     set widths {}
     foreach column $columns {
         lappend widths [string length $column]
@@ -78,10 +86,7 @@ proc table::write {path command columns rows} {
         }
         lappend lines [string trimright [join $fields "  "]]
     }
-
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    return "[join $lines \n]\n"
 }
 
 # ----------------------------------------------------------------------------

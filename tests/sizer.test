@@ -1,0 +1,286 @@
+# ----------------------------------------------------------------------------
+# sizer.test  delay model, sizing steps and refusals of the sizer
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval sizing {
+    variable root   [file dirname [file dirname [file normalize [info script]]]]
+    variable cases  [file join $root tests cases sizer]
+    variable tclsh  [info nameofexecutable]
+    variable runs   0
+}
+
+source [file join $sizing::root sizer sizer.tcl]
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+proc sizing::scratch {} {
+    variable runs
+    set base /tmp
+    if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
+        set base $::env(TMPDIR)
+    }
+    set path [file join $base sizer_test.[pid] [incr runs]]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+# Runs the sizer and returns its exit code, its first line of output and
+# the files it left in the output folder.
+proc sizing::run {args} {
+    variable tclsh
+    variable root
+    set out [scratch]
+    set code 0
+    if {[catch {exec $tclsh [file join $root sizer sizer.tcl] -out $out/sized {*}$args 2>@1} output options]} {
+        set code -1
+        set reason [dict get $options -errorcode]
+        if {[lindex $reason 0] eq "CHILDSTATUS"} {
+            set code [lindex $reason 2]
+            regsub {\nchild process exited abnormally$} $output {} output
+        }
+    }
+    set left [lsort [glob -nocomplain -tails -directory $out/sized *]]
+    return [list $code [lindex [split $output \n] 0] $left]
+}
+
+# Loads the committed SKY130 tables, with any figure of the device rows set
+# as given (type figure value ...).
+proc sizing::load {args} {
+    variable root
+    set kit [devtable::kit sky130]
+    model::load $kit [file join $root char]
+    foreach {type figure value} $args {
+        foreach corner {tt ss ff} {
+            set rows {}
+            foreach row [dict get $model::devices $type $corner] {
+                lappend rows [dict replace $row $figure $value]
+            }
+            dict set model::devices $type $corner $rows
+        }
+    }
+    return $kit
+}
+
+proc sizing::near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance * abs($expected)} {
+        return ok
+    }
+    return "$value is not within [expr {100 * $tolerance}] % of $expected"
+}
+
+# ----------------------------------------------------------------------------
+# Delay model against a hand calculation
+# ----------------------------------------------------------------------------
+
+# t_fall = Reff,n / Wn x (CD + CL), with CD the falling-drain charge of both
+# devices, from the committed tt rows at the unit widths.
+test sizer-hand-fall {the step delay of a falling edge by hand} -body {
+    sizing::load
+    set stage [dict create kind inv wn 1.0 nfn 1 wp 2.0 nfp 1]
+    set hand [expr {2051.0 / 1.0 * (0.671 * 1.0 + 0.553 * 2.0 + 10.0) * 1e-3}]
+    sizing::near [model::step_ps tt $stage fall 10.0] $hand 0.001
+} -result ok
+
+test sizer-hand-rise {the step delay of a rising edge by hand} -body {
+    sizing::load
+    set stage [dict create kind inv wn 1.0 nfn 1 wp 2.0 nfp 1]
+    set hand [expr {5512.0 / 2.0 * (0.8056 * 1.0 + 0.4377 * 2.0 + 10.0) * 1e-3}]
+    sizing::near [model::step_ps tt $stage rise 10.0] $hand 0.001
+} -result ok
+
+# With Reff,p = Reff,n the mean of both edges of a stage of equal widths is
+# the reference form CG x Reff x (CD/CG + x) for a fan-out x. At 1 um the n
+# figures are the unit row's and the p figures the nearest row's.
+test sizer-hand-reference {equal Reff gives the reference average delay} -body {
+    sizing::load p reff 2051.0
+    set width 1.0
+    set stage [dict create kind inv wn $width nfn 1 wp $width nfp 1]
+    set cg [model::input_ff tt $stage rise]
+    set cd [expr {((0.671 + 0.553) + (0.8056 + 0.4377)) / 2.0 * $width}]
+    set fanout 4.0
+    set mean [expr {([model::step_ps tt $stage fall [expr {$fanout * $cg}]]
+                     + [model::step_ps tt $stage rise [expr {$fanout * $cg}]]) / 2.0}]
+    set reference [expr {$cg * 2051.0 / $width * ($cd / $cg + $fanout) * 1e-3}]
+    sizing::near $mean $reference 1e-6
+} -result ok
+
+# A unit stage at a table fan-out and input transition comes back near the
+# table's own delay, and the NAND2 falls through two n devices in series.
+test sizer-model-table {a unit stage at a table point near the table} -body {
+    sizing::load
+    set stage [dict create kind inv wn 1.0 nfn 1 wp 2.0 nfp 1]
+    set load [expr {4 * [model::input_ff tt $stage fall]}]
+    set predicted [dict get [model::stage tt $stage fall $load 125.0] delay]
+    sizing::near $predicted [model::lookup delay 2 4 fall 125.0] 0.10
+} -result ok
+
+test sizer-model-series {a NAND2 falls with twice the n resistance} -body {
+    sizing::load
+    set inverter [dict create kind inv wn 2.0 nfn 1 wp 2.0 nfp 1]
+    set nand [dict replace $inverter kind nand2]
+    set ratio [expr {([model::step_ps tt $nand fall 20.0] / [model::step_ps tt $inverter fall 20.0])}]
+    expr {$ratio > 1.9 && $ratio < 2.1}
+} -result 1
+
+test sizer-model-held {a fan-out beyond the table is held at its edge} -body {
+    sizing::load
+    expr {[model::lookup delay 2 8 rise 60.0] == [model::lookup delay 2 20 rise 60.0]}
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Taper
+# ----------------------------------------------------------------------------
+
+proc sizing::taper {ratio} {
+    set kit [load]
+    set first [sizer::inverter $kit 1.0]
+    set load [expr {$ratio * [model::input_ff tt $first rise]}]
+    set taper [sizer::taper $kit $load]
+    return [list [dict get $taper count] [format %.3f [dict get $taper fanout]]]
+}
+
+test sizer-taper-16 {a load 16 times the first stage takes 2 stages at 4} -body {
+    sizing::taper 16
+} -result {2 4.000}
+
+test sizer-taper-64 {a load 64 times the first stage takes 4 stages} -body {
+    sizing::taper 64
+} -result {4 2.828}
+
+test sizer-taper-300 {a load 300 times the first stage takes 4 stages near 4} -body {
+    sizing::taper 300
+} -result {4 4.162}
+
+test sizer-taper-4096 {a load 4096 times the first stage takes 6 stages at 4} -body {
+    sizing::taper 4096
+} -result {6 4.000}
+
+test sizer-taper-small {a load under the first stage still takes 2 stages} -body {
+    sizing::taper 0.5
+} -result {2 1.000}
+
+# ----------------------------------------------------------------------------
+# Window and its worst corner
+# ----------------------------------------------------------------------------
+
+# The least target follows the corner with the least ramp against its tails,
+# whichever corner that is.
+proc sizing::least {scales tails} {
+    set kit [load]
+    dict set kit ramp_scale $scales
+    dict set kit tails_ns $tails
+    return [format %.4f [lindex [sizer::window $kit] 0]]
+}
+
+proc sizing::least_by_hand {scale tail} {
+    set bracket [expr {(1.2 - 0.2) - 1.7 * (0.6 - 0.2)}]
+    set slope [expr {0.7 * $tail / (2 * $scale * $bracket)}]
+    return [format %.4f [expr {0.16 + 2 * $slope * (0.9 - 0.2)}]]
+}
+
+test sizer-window-ff_worst {ff sets the least target when its ramp is the shortest} -body {
+    list [sizing::least {tt 1.0 ss 1.3 ff 0.75} {tt 0.16 ss 0.20 ff 0.14}] \
+         [sizing::least_by_hand 0.75 0.14]
+} -result {0.4458 0.4458}
+
+test sizer-window-ss_worst {ss sets it once its ramp is made the shortest} -body {
+    list [sizing::least {tt 1.0 ss 0.75 ff 1.3} {tt 0.16 ss 0.20 ff 0.14}] \
+         [sizing::least_by_hand 0.75 0.20]
+} -result {0.5683 0.5683}
+
+test sizer-window-greatest {the greatest target holds the duration at ss to 1.3 ns} -body {
+    set kit [sizing::load]
+    set greatest [lindex [sizer::window $kit] 1]
+    set slope [sizer::check_target $kit $greatest]
+    format %.4f [sizer::duration_ns $kit $slope ss 1.2]
+} -result 1.3000
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+test sizer-run-default {the default target writes the three files} -body {
+    sizing::run sky130
+} -match glob -result {0 {sizer: sky130, target 0.700 ns*} {sky130.devices sky130.stages stagedelay.inc}}
+
+test sizer-run-sg13g2 {the SG13G2 kit is sized as well} -body {
+    sizing::run ihp-sg13g2
+} -match glob -result {0 {sizer: ihp-sg13g2, target 0.700 ns*} {ihp-sg13g2.devices ihp-sg13g2.stages stagedelay.inc}}
+
+test sizer-run-above {a target just above the window is refused with its limits} -body {
+    set greatest [lindex [sizer::window [sizing::load]] 1]
+    sizing::run -target [format %.4f [expr {$greatest + 0.001}]] sky130
+} -result {1 {sizer: target 0.753 ns lies outside the reachable window of 0.446 ns to 0.752 ns on sky130} {}}
+
+test sizer-run-below {a target just below the window is refused with its limits} -body {
+    set least [lindex [sizer::window [sizing::load]] 0]
+    sizing::run -target [format %.4f [expr {$least - 0.001}]] sky130
+} -result {1 {sizer: target 0.445 ns lies outside the reachable window of 0.446 ns to 0.752 ns on sky130} {}}
+
+test sizer-run-inside {a target just inside the window is sized} -body {
+    set least [lindex [sizer::window [sizing::load]] 0]
+    lindex [sizing::run -target [format %.4f [expr {$least + 0.001}]] sky130] 0
+} -result 0
+
+test sizer-run-nokit {an unknown kit is refused and nothing is written} -body {
+    sizing::run nokit
+} -result {1 {sizer: unknown kit 'nokit' (kits: ihp-sg13g2, sky130)} {}}
+
+test sizer-run-missing_table {a missing main table is refused} -body {
+    set char [sizing::scratch]
+    file mkdir $char/sky130
+    file copy [file join $sizing::root char sky130 transition.tab] $char/sky130
+    set result [sizing::run -char $char sky130]
+    lset result 1 [string map [list $char/ {}] [lindex $result 1]]
+} -result {1 {sizer: sky130/main.tab: no such table} {}}
+
+test sizer-run-garbled {a garbled field of the main table is refused} -body {
+    set char [sizing::scratch]
+    file mkdir $char/sky130
+    file copy [file join $sizing::root char sky130 transition.tab] $char/sky130
+    file copy [file join $sizing::cases garbled sky130 main.tab] $char/sky130
+    set result [sizing::run -char $char sky130]
+    lset result 1 [string map [list $char/ {}] [lindex $result 1]]
+} -match glob -result {1 {sizer: sky130/main.tab: reff_ohm_um '19x7' is no number in row *} {}}
+
+test sizer-run-offgrid {a kit whose step puts widths off the grid is refused} -body {
+    sizing::run -kits [file join $sizing::cases offgrid] sky130
+} -match glob -result {1 {sizer: a * finger of * um is off the 0.005 um grid} {}}
+
+test sizer-run-bad_target {a target that is no number is refused} -body {
+    sizing::run -target fast sky130
+} -result {1 {sizer: target 'fast' is not a positive number of ns} {}}
+
+test sizer-run-usage {no kit prints the usage} -body {
+    sizing::run
+} -result {1 {sizer: usage: tclsh sizer/sizer.tcl ?-target NS? ?-char DIR? ?-kits DIR? -out DIR KIT} {}}
+
+test sizer-run-directory {an output in the way as a folder stops the run with nothing written} -body {
+    set out [sizing::scratch]
+    file mkdir $out/sky130.stages
+    set code [catch {exec $sizing::tclsh [file join $sizing::root sizer sizer.tcl] -out $out sky130} output]
+    list $code [lsort [glob -nocomplain -tails -directory $out *]]
+} -result {1 sky130.stages}
+
+# ----------------------------------------------------------------------------
+# Bench include
+# ----------------------------------------------------------------------------
+
+test sizer-include-every_stage {one measure and one error for every chain stage} -body {
+    set kit [sizing::load]
+    set design [sizer::design $kit 0.7]
+    set text [sizer::bench_include $design test]
+    set stages [llength [devtable::stages [dict get [devtable::read_text [sizer::device_table $design test] test] cells pulsegen_chains]]]
+    set worst [lindex [regexp -inline -line {^\.meas tran max_error_pct param='(.*)'$} $text] 1]
+    list [expr {[regexp -all -line {^\.meas tran sim_} $text] == $stages}] \
+         [expr {[regexp -all {error_[a-z]+[0-9]+} $worst] == $stages}] \
+         [expr {[llength [lsort -unique [regexp -all -inline {error_[a-z]+[0-9]+} $worst]]] == $stages}]
+} -result {1 1 1}
+
+cleanupTests
