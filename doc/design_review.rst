@@ -13,9 +13,11 @@ the positive window, a NAND gate opens the negative window, and a push-pull
 driver turns the two windows into one DC-free monocycle on OUT.
 
 Of the parts that the findings touch, the output stage with both driver
-inverters, the device table and the characterisation benches with their
-tables are built in the current work. The rest of the block, the other
-benches and the sizer are not built yet.
+inverters, the characterisation benches with their tables, the sizer's delay
+model with the output stage, taper and edge chains it sizes, the chains
+layout and the stage-delay bench are built in the current work. The delay
+cells, the whole generator and its monocycle and mismatch benches are not
+built yet.
 
 2 Findings
 ==========
@@ -65,8 +67,12 @@ failing case, severity, fix and the test or run that covers it.
        one ramp crossing time from a pedestal (the architecture, sections 1
        and 3). The sizer refuses a predicted ratio below 1.7 at any corner
        and a predicted duration above 1.3 ns at ss with 1.2 V.
-     - The monocycle bench (tuning_ratio at ff, duration at ss) and a sizer
-       test that a target outside the window is refused are not built yet.
+     - ``tests/sizer.test`` refuses targets 1 ps past either end of the
+       sizer's window with the computed limits and sizes one 1 ps inside
+       it, and checks the worst corner of the window in both orders. Until
+       the delay cells exist that window rests on a stand-in ramp per lobe
+       (Sizer, section 3.5). The monocycle bench (tuning_ratio at ff,
+       duration at ss) is not built yet.
    * - R3
      - At ss and 85 C an nfet_01v8 needs 0.68 V of gate-source voltage at
        20 uA and 0.89 V at 200 uA, so with VTUNE at 0.6 V the tail node
@@ -107,9 +113,15 @@ failing case, severity, fix and the test or run that covers it.
        ``tests/char_methods.test`` holds the table at the 5 ns trigger edge
        to a direct run of the Wn 1 um, Wp 2 um stage (212 ps against 218 ps
        on the rising trigger, 423 ps against 417 ps on the falling one, 621
-       ps against 623 ps output fall). The stagedelay bench
-       (delay_agreement at tt) and a sizer test of the first two taper
-       stages against one ngspice run are not built yet.
+       ps against 623 ps output fall). The sizer passes each predicted
+       output transition on and corrects each step delay from the table
+       (Sizer, section 2). The stagedelay bench holds every chain stage of
+       the extracted chains cell at tt, and ``signoff run`` met
+       delay_agreement at 19.5 %, worst on the first FFE stage (the first
+       taper stage on the trigger edge 9.1 %). ``tests/sizer_taper.test``
+       holds the first two taper stages to one ngspice run of their own
+       within 25 % (192.8 ps against 177.0 ps and 122.2 ps against
+       132.7 ps).
    * - R5
      - Planted in the sizing step, the quarter-width driver NMOS makes the
        sizer's own prediction at ss (about 122 mV) trip its refusal, so the
@@ -121,9 +133,11 @@ failing case, severity, fix and the test or run that covers it.
        sizer's check, and the fault's build remakes the schematics, netlist
        and layout from that table (the architecture, section 9). Every
        patched copy must build with exit 0.
-     - The device table is built and its reader has its own tcltest cases.
-       The fault entry, which must fail spec:amplitude at tt and ss, and the
-       test that each patched copy builds are not built yet.
+     - The sizer writes the device table only after its own checks, and
+       the Reff-swap fault shows that a patched sizer builds with exit 0
+       and remakes the table, schematics, netlists and layout. The
+       quarter-width fault entry, which must fail spec:amplitude at tt and
+       ss on the monocycle bench, is not built yet.
    * - R6
      - With a mirror-loaded pair whose output is the drain on the VTUNE side,
        a shorted tail still lets the output flip when the ramp reaches VTUNE,
@@ -186,7 +200,10 @@ failing case, severity, fix and the test or run that covers it.
      - Every probed inner net carries a plain label on metal in the top
        cell, and a missing return edge gives a failing value (the
        architecture, section 7).
-     - None yet. The top layout is not drawn.
+     - The chains cell labels every inner net that the stagedelay bench
+       probes, and the Reff-swap fault, whose build remakes the layout, was
+       caught by delay_agreement at 72.2 % rather than voided. The top
+       layout and its return-spacing probes are not drawn yet.
    * - R11
      - A narrow-lobe amplitude predicted from the delay model moves with the
        Reff swap, so the faulted copy would trip the sizer's refusal and
@@ -195,7 +212,9 @@ failing case, severity, fix and the test or run that covers it.
      - The narrowest allowed window comes from a measured window table of
        the output stage per corner, never from the delay model (the
        architecture, section 3).
-     - None yet. The window table and the Reff-swap fault are not built.
+     - The Reff-swap fault is built and its patched copy builds with exit
+       0, since no refusal of the sizer reads Reff. The window table is not
+       built yet.
    * - R12
      - The narrow-lobe guard rested on a schematic figure, while wire
        resistance in the output stage lowers the ss plateau to about 0.9 of
@@ -204,9 +223,10 @@ failing case, severity, fix and the test or run that covers it.
      - The driver target and the window table are both taken on the
        extraction with wire resistance (the architecture, sections 1.2 and
        3).
-     - The driver is sized on that extraction, and tests/outstage_hand.test
-       holds the ss amplitude between 195.0 mV and 214.5 mV in it (200.1 mV,
-       Output stage, section 4). The monocycle bench on the
+     - The sizer sizes the driver from a derating measured on that
+       extraction, and tests/outstage_hand.test holds the ss amplitude
+       between 195.0 mV and 214.5 mV in it (198.8 mV, Output stage,
+       section 4). The monocycle bench on the
        extracted block is not built yet.
    * - R13
      - A target short enough to test the ratio limit of 1.7 meets the
@@ -216,7 +236,10 @@ failing case, severity, fix and the test or run that covers it.
      - The window check is one procedure over predicted figures, each limit
        is tested alone just inside and just past, and a refusal names every
        limit that failed (the architecture, section 3).
-     - None yet. The sizer's window check is not built.
+     - The window procedure exists for the ratio and the ss duration
+       limits, on stand-in lobes until the delay cells are sized, and
+       ``tests/sizer.test`` tests it directly with the worst corner in
+       both orders. The narrow-lobe limit is not built yet.
    * - R14
      - Sized from the smallest of three measured idle sigmas, the divider
        would leave three sigma near 62 mV in the whole generator.
@@ -224,8 +247,8 @@ failing case, severity, fix and the test or run that covers it.
      - The divider is sized from the largest sigma of the judged views with
        room for a 10-sample estimate, and the three-sigma row is judged on
        the mismatch bench too (the architecture, section 1.2).
-     - The row outstage_idle_mc on the extracted output stage (24.3 mV) and
-       the 10-sample runs of both views (sigma 7.8 mV extracted, 8.2 mV on
+     - The row outstage_idle_mc on the extracted output stage (28.2 mV) and
+       the 10-sample runs of both views (sigma 10.9 mV extracted, 8.2 mV on
        the schematic, Output stage, section 6). The mismatch bench
        is not built yet.
    * - R15
@@ -253,7 +276,9 @@ failing case, severity, fix and the test or run that covers it.
      - Characterisation and window tables are committed inputs with their
        own make targets, and CI compares them on the unpatched tree only
        (the architecture, section 9).
-     - None yet. The tables and both faults are not built.
+     - The characterisation tables are committed inputs, compared on the
+       unpatched tree only, and the Reff-swap fault sizes from them. The
+       window tables and the quarter-width fault are not built yet.
    * - R18
      - A target-level test of the short side meets the narrow-lobe limit
        before the ratio limit.
@@ -261,7 +286,8 @@ failing case, severity, fix and the test or run that covers it.
      - The ratio limit is tested on the window procedure, and a target just
        too short is refused naming the narrow-lobe limit (the architecture,
        section 3).
-     - None yet. The sizer's window check is not built.
+     - The ratio limit is tested on the window procedure
+       (``tests/sizer.test``). The narrow-lobe limit is not built yet.
    * - R19
      - The mismatch bench's own rows were in no work order.
      - Medium

@@ -30,12 +30,13 @@ VSS    ground    substrate and the taps of every device
 2 Sizes
 -------
 
-The sizes come from the hand-written device table ``sizer/sky130.devices``,
-which the sizer will replace. The driver is sized for 1.3 times the 150 mV
-minimum at the slow corner, on the extraction with wire resistance in which
-the block is signed off, and no more, since a wider driver loads the gates
-and raises the switching current. Each inverter drives its driver at a
-fan-out of about 2.3 so that both driver gates switch with the same delay.
+The sizes come from the sizer's device table ``sizer/sky130.devices``
+(Sizer, section 3.1). The driver is sized for 1.3 times the 150 mV minimum
+at the slow corner, on the extraction with wire resistance in which the
+block is signed off, and no more, since a wider driver loads the gates and
+raises the switching current. The n-side inverter drives its driver at a
+fan-out of 2, the p-side inverter is sized to turn its driver on in the same
+predicted time, and each gate drives its inverter at a fan-out of 1.5.
 
 The devices are listed in the following table. Widths are totals over the
 fingers, and every length is 0.15 um.
@@ -43,9 +44,9 @@ fingers, and every length is 0.15 um.
 =================== ============================ ================== ==================
 Cell                Devices                      n width            p width
 =================== ============================ ================== ==================
-pulsegen_nor2_os    NOR2, p in series            1.2 um             4.8 um, 2 fingers
-pulsegen_nand2_os   NAND2, n in series           1.6 um             1.6 um
-pulsegen_inv_osp    inverter to the p driver     2.55 um            5.0 um, 2 fingers
+pulsegen_nor2_os    NOR2, p in series            0.8 um             3.2 um, 2 fingers
+pulsegen_nand2_os   NAND2, n in series           0.9 um             0.9 um
+pulsegen_inv_osp    inverter to the p driver     1.4 um             2.8 um, 2 fingers
 pulsegen_inv_osn    inverter to the n driver     0.95 um            1.9 um
 pulsegen_outstage   p driver                                        17.5 um, 7 fingers
 pulsegen_outstage   n driver                     6.3 um, 3 fingers
@@ -100,9 +101,9 @@ The results per corner are listed in the following table.
 Corner Idle error Lobe lead  First lobe Second lobe Peak to     Driver
                                                     peak        current
 ====== ========== ========== ========== =========== =========== ============
-tt     0.03 mV    422 ps     104.5 mV   -120.9 mV   225.4 mV    2.16 / -2.48 mA
-ss     0.03 mV    422 ps     98.6 mV    -101.5 mV   200.1 mV    2.02 / -2.08 mA
-ff     0.03 mV    428 ps     106.3 mV   -143.3 mV   249.7 mV    2.21 / -2.94 mA
+tt     0.03 mV    440 ps     103.7 mV   -120.7 mV   224.4 mV    2.13 / -2.46 mA
+ss     0.03 mV    438 ps     97.6 mV    -101.2 mV   198.8 mV    2.00 / -2.06 mA
+ff     0.03 mV    444 ps     105.7 mV   -143.3 mV   249.0 mV    2.17 / -2.91 mA
 ====== ========== ========== ========== =========== =========== ============
 
 The slow-corner amplitude is 1.33 times the 150 mV minimum, inside the
@@ -129,15 +130,16 @@ excursion at every spacing of that run.
 Corner In order,  Reversed by      Reversed by      Reversed by      Reversed by
        50 ps      50 ps            75 ps            100 ps           150 ps
 ====== ========== ================ ================ ================ ================
-tt     0.13 %     0.16 mV, 0.13 %  1.0 mV, 0.86 %   38.4 mV, 31.8 %  90.1 mV, 74.5 %
-ss     0.15 %     0.15 mV, 0.15 %  0.4 mV, 0.41 %   6.2 mV, 6.1 %    66.0 mV, 65.0 %
-ff     0.11 %     0.16 mV, 0.11 %  20.0 mV, 14.0 %  70.4 mV, 49.1 %  115.2 mV, 80.3 %
+tt     0.13 %     0.14 mV, 0.12 %  0.24 mV, 0.20 %  1.6 mV, 1.35 %   80.7 mV, 66.8 %
+ss     0.15 %     0.15 mV, 0.15 %  0.15 mV, 0.15 %  0.65 mV, 0.65 %  35.2 mV, 34.8 %
+ff     0.11 %     0.14 mV, 0.10 %  0.61 mV, 0.43 %  43.6 mV, 30.5 %  114.4 mV, 79.8 %
 ====== ========== ================ ================ ================ ================
 
 Edges that return in order 50 ps apart leave the load within 0.15 % of the
-peak. A reversal of 50 ps moves it no more than that, because the gates and
-the driver do not respond to so short an overlap, while a reversal of 75 ps
-already gives 14 % at ff and one of 100 ps a second pulse at every corner.
+peak. A reversal of 75 ps moves it by under 1 mV at every corner, because
+the gates and the driver do not respond to so short an overlap, while one of
+100 ps already gives 30 % at ff and one of 150 ps a second pulse at every
+corner.
 OUT therefore cannot show whether the return spacing holds. The spacing must
 be measured at the NOR and NAND inputs, as the return_spacing row of the
 monocycle bench does, and a reversal that grows under mismatch becomes a
@@ -170,12 +172,15 @@ the outstage_idle_mc row of a ``signoff run`` reported it.
 ============================ ====================== ======= =====================
 View                         Idle error, 10 samples Sigma   Mean and three sigma
 ============================ ====================== ======= =====================
-extracted with resistance    -10.2 to 13.8 mV       7.8 mV  24.3 mV
+extracted with resistance    -20.2 to 8.4 mV        10.9 mV 28.2 mV
 schematic                    -9.8 to 12.6 mV        8.2 mV
 ============================ ====================== ======= =====================
 
-The larger sigma, 8.2 mV on the schematic, gives three sigma of 24.5 mV,
-which leaves room for the spread of a 10-sample estimate below 50 mV.
+The larger sigma, 10.9 mV on the extraction, gives three sigma of 32.7 mV,
+which leaves room for the spread of a 10-sample estimate below 50 mV. The
+extracted figures differ from the 7.8 mV sigma of the earlier hand-sized
+gates, although the divider is unchanged. Ten samples give only a rough
+estimate, and the cause of the difference was not looked into.
 
 7 Sizing band and hand calculation
 ----------------------------------
@@ -201,8 +206,8 @@ section 4.
 ====== ============ =========== =======
 Lobe   Hand figure  Simulated   Ratio
 ====== ============ =========== =======
-first  165.7 mV     104.5 mV    0.63
-second -157.7 mV    -120.9 mV   0.77
+first  165.7 mV     103.7 mV    0.63
+second -157.7 mV    -120.7 mV   0.77
 ====== ============ =========== =======
 
 The simulated lobes fall short of the hand figures because the drivers see
@@ -214,7 +219,7 @@ currents were taken, and the p driver loses more to that than the n driver.
 
 The output stage is extracted with wire resistance, and ``-D parasitics=c``
 on the same command gives the capacitance-only view for comparison. That run
-gave 259.2 mV at tt, 227.0 mV at ss and 290.4 mV at ff, so wire resistance
+gave 258.2 mV at tt, 225.8 mV at ss and 289.6 mV at ff, so wire resistance
 costs 12 % of the amplitude at ss.
 
 Most of that resistance sits in the driver fingers. The extracted netlist

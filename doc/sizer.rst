@@ -1,0 +1,268 @@
+Sizer
+=====
+
+1 Design
+--------
+
+The sizer is a tclsh program, ``sizer/sizer.tcl``, that sizes the monocycle
+generator for one kit from the characterisation tables under ``char/`` and a
+target duration at the middle of the tuning span at tt (default 0.7 ns). It
+sizes the output stage, the three edge chains and the trigger taper, checks
+its own prediction, and writes the device table from which the xschem writer
+and the Magic generator build every view.
+
+    tclsh sizer/sizer.tcl ?-target NS? ?-char DIR? ?-kits DIR? -out DIR KIT
+
+The kit file ``sizer/kits/KIT.tcl`` names the devices, their xschem symbols,
+the minimum sizes, the grid and VDD, and holds the sizing constants of
+section 3 with the run that gave each. ``make size`` runs the sizer into
+``build/sizer/KIT``, and ``make kits`` sizes both kits and writes their
+schematics, symbols and netlists. The default-target views are committed
+(``sizer/KIT.devices``, ``sizer/KIT.stages`` and ``xschem/KIT``), each
+opening with the command that generated it, and sign-off compares them with
+the rebuilt ones.
+
+The sizer writes the files listed in the following table.
+
+================== ===========================================================
+File               Contents
+================== ===========================================================
+KIT.devices        device table of every cell, read by both view generators
+KIT.stages         edge, input transition, load, delay and output transition
+                   predicted for every chain stage at tt
+stagedelay.inc     the stage-delay bench's stand-in sources and one measure
+                   with its prediction for every chain stage
+================== ===========================================================
+
+2 Delay model
+-------------
+
+Each chain stage is predicted for its edge of interest, the edge that it
+passes on when the trigger rises. The step delay has the reference form for
+one edge, with Reff of the device that drives it:
+
+    t_fall = Reff,n / Wn x (CD + C_load),  t_rise = Reff,p / Wp x (CD + C_load)
+
+CD is the drain charge of both devices for the edge, and C_load the gate
+charge of the next stage for the same edge plus the wire of section 3.4. A
+series pair in a NAND2 or NOR2 counts twice its Reff. With Reff,p = Reff,n
+the mean of both edges is the reference's CG x (Reff,p + Reff,n)/2 x (CD/CG
++ x).
+
+The transition table of the characterisation corrects the step delay twice.
+The first correction is what a real stage adds at the table's sharpest input
+edge (30 ps), taken as the table's delay at that edge extended to zero
+fan-out by least squares, less the unit inverter's own drain term. The
+second is the change of the table's delay from that sharpest edge to the
+stage's predicted input transition, at the stage's fan-out and P/N ratio.
+The stage's output transition is read from the same table and passed on as
+the next stage's input. Delays are signed. The first taper stage sees the
+trigger edge of 5 ns (4 ns from 10 % to 90 %), so its delay comes almost
+wholly from the table. The table is taken at tt, and at ss and ff both
+corrections are scaled by the driving device's Reff at the corner over its
+Reff at tt.
+
+Only the load term carries Reff in full, since the own drain term of a stage
+and that of the unit inverter nearly cancel. That term is what the Reff-swap
+fault of section 6 moves.
+
+3 Sizing
+--------
+
+3.1 Output stage
+~~~~~~~~~~~~~~~~
+
+Each driver is sized so that its lobe carries half of 1.3 times the
+specification's 150 mV at ss, into 50 Ohm in parallel with the divider. The
+lobe current per um is the saturation current at ss at the driver's finger
+width, times a derating measured on the output stage at ss (the drain sees
+about VDD/2, and the wire resistance of the extracted stage). The width is
+rounded up to the fewest fingers of at most 2.5 um (p) and 2.1 um (n), each
+on a 0.1 um step. The n-side inverter drives the n driver at a fan-out of 2,
+and the p-side inverter is sized so that it turns its driver on in the same
+predicted time. Each gate drives its inverter at a fan-out of 1.5, and the
+NAND2 and NOR2 double the width of their series pair.
+
+The deratings are listed in the following table with the runs that gave
+them.
+
+======== ======= ======= ====================================================
+Kit      p       n       Run
+======== ======= ======= ====================================================
+SKY130   0.6699  0.8334  ``signoff sim signoff/pulsegen.toml outstage --corner
+                         ss`` and the divider bench, hand-sized stage (p 17.5
+                         um, n 6.3 um), extracted with wire resistance
+SG13G2   0.7719  0.9235  the same benches at ss on the SG13G2 schematic of a
+                         stage of p 20 um and n 8.4 um, through a scratch
+                         configuration holding the SG13G2 limits
+======== ======= ======= ====================================================
+
+The sized SG13G2 stage (p 16.1 um, n 7.2 um) gave 204.4 mV at ss in the
+same scratch run, 1.36 times the minimum.
+
+3.2 Edge chains
+~~~~~~~~~~~~~~~
+
+The chains are matched in pairs at tt, as the fixed delays must leave each
+lobe one ramp crossing time. The SFE chain is the shortest odd chain. The FRE
+chain equals the fixed delay of delay cell 2 and the SFE chain, and the FFE
+chain equals the fixed delay of cell 1 and the FRE chain, each corrected for
+the output-stage paths that open and close its lobe (NOR2 and inverter for
+the positive lobe, NAND2 and inverter for the negative one). Each chain
+grows geometrically from its first stage to its load. The sizer takes the
+fewest stages of the path's parity that reach the target from the smallest
+first stage, and then the first stage that meets it, by bisection with a
+bounded count of 50 steps and at most 41 stages. Stage widths are on a
+0.05 um step at a P/N ratio of 2, with fingers from 0.8 um to 2.55 um.
+
+Until the delay cells are sized, each enters as a stand-in in the kit file:
+a fixed delay of 175 ps with its restore stage (the prototype of the
+architecture, section 3, gave 150 ps to 200 ps), a restore output transition
+of 60 ps and 5 fF on AB. The stand-in fixed delay does not move with the
+corner, so the matching holds at tt only. The sizer prints the delay that
+each lobe keeps at every corner.
+
+3.3 Taper
+~~~~~~~~~
+
+The taper runs from a first stage of Wn 1 um and Wp 2 um to the load on AB
+(the first FFE stage, the input of delay cell 1 and the wire). It has an
+even number of stages, so that AB rises with the trigger, with the fan-out F
+= (CL/CG1)^(1/N) nearest to 4.
+
+3.4 Wire estimate
+~~~~~~~~~~~~~~~~~
+
+The wire on a net between neighbouring cells of a row is taken from the
+extracted SKY130 chains and output stage: 3.36 fF, plus 0.57 fF for each
+finger of the driving stage and 0.47 fF for each finger of the driven one.
+FRE also carries 0.24 fF/um of track across the output stage. Wire
+resistance adds about the same delay to every stage whatever its load, 6.0
+ps to a rising and 4.5 ps to a falling edge, which is the difference between
+the chains cell extracted with and without it at tt. SG13G2 has no layout yet
+and uses the SKY130 figures.
+
+3.5 Window and refusals
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Until the delay cells exist, each lobe is a stand-in ramp a (V - V0) that
+grows from a pedestal of VDD/9 with the ramp time of the architecture's
+budget (1.3 times at ss, 0.75 times at ff) and the tails of the driver and
+load. The sizer holds that prediction to a duration ratio of 1.7 at every
+corner and to 1.3 ns at ss at the top of the span. That gives a window of
+0.446 ns to 0.752 ns at mid-span at tt on both kits, where ff sets the least
+target and ss the greatest.
+
+The sizer stops with a message and exit status 1, and writes nothing, for a
+target outside the window (with the computed limits), an unknown kit, a
+missing or garbled table, a width off the kit grid or outside the finger
+limits, and an output path that is a folder. Its files are written under
+partial names and renamed only when all are complete.
+
+4 Sized design
+--------------
+
+The sized cells at the default target are listed in the following table,
+from ``make kits`` (the committed ``sizer/sky130.devices`` and
+``sizer/ihp-sg13g2.devices``). Widths are n over p in um, totals over the
+fingers.
+
+================== ========================== ==========================
+Cell               SKY130                     SG13G2
+================== ========================== ==========================
+NOR2               0.8 / 3.2                  1.0 / 4.0
+NAND2              0.9 / 0.9                  1.1 / 1.1
+p-side inverter    1.4 / 2.8                  2.1 / 4.2
+n-side inverter    0.95 / 1.9                 1.15 / 2.3
+drivers            n 6.3 (3), p 17.5 (7)      n 7.2 (4), p 16.1 (7)
+taper              2 stages, 320 ps           2 stages, 541 ps
+FFE chain          9 stages, 390 ps           9 stages, 391 ps
+FRE chain          6 stages, 222 ps           6 stages, 217 ps
+SFE chain          1 stage, 35 ps             1 stage, 39 ps
+================== ========================== ==========================
+
+The sizer's own figure of the delay that each lobe keeps, and of the
+crossover between the two driver gates at the FRE edge (n driver on less p
+driver off), is given in the following table from the same run.
+
+====== =============== =============== ============ ============= ============= ============
+Corner SKY130 positive SKY130 negative SKY130       SG13G2        SG13G2        SG13G2
+       lobe            lobe            crossover    positive lobe negative lobe crossover
+====== =============== =============== ============ ============= ============= ============
+tt     -1 ps           0 ps            +2 ps        -3 ps         -1 ps         +10 ps
+ss     -53 ps          -40 ps          +5 ps        -114 ps       -73 ps        +14 ps
+ff     +32 ps          +22 ps          -1 ps        +62 ps        +44 ps        +7 ps
+====== =============== =============== ============ ============= ============= ============
+
+The spread over corners comes from the stand-in cells, whose fixed delay
+does not follow the corner while the chains do.
+
+5 Stage delays
+--------------
+
+The stagedelay bench ``benches/stagedelay.sp`` drives TRIG with the
+reference's 5 ns edge and D1 and D2 with the stand-in edges of the delay
+cells, loads AB with the stand-in input of cell 1 and the three edges with
+the extracted output stage, and measures every chain stage of the extracted
+chains cell for its edge of interest. Every inner net that it probes is
+labelled in the chains cell's layout. The delay_agreement row holds the
+worst error at tt to 25 %.
+
+The per-stage figures are listed in the following table, from ``signoff run
+signoff/pulsegen.toml`` on the default design, extracted with wire
+resistance. The worst stage is the first FFE stage, at 19.5 %.
+
+======== ==== ======== ======= ========== ========== =======
+Stage    Edge Input    Load    Predicted  Simulated  Error
+======== ==== ======== ======= ========== ========== =======
+xtaper1  fall 4000 ps  11.7 fF 181.5 ps   199.6 ps   9.1 %
+xtaper2  rise 583 ps   16.2 fF 138.7 ps   130.5 ps   6.3 %
+xffe1    fall 187 ps   11.5 fF 61.8 ps    51.7 ps    19.5 %
+xffe2    rise 67 ps    12.3 fF 50.7 ps    44.7 ps    13.4 %
+xffe3    fall 67 ps    11.9 fF 42.1 ps    37.8 ps    11.2 %
+xffe4    rise 38 ps    12.9 fF 41.4 ps    42.6 ps    2.8 %
+xffe5    fall 60 ps    12.3 fF 40.1 ps    38.4 ps    4.3 %
+xffe6    rise 35 ps    13.4 fF 40.5 ps    43.4 ps    6.6 %
+xffe7    fall 60 ps    12.9 fF 39.6 ps    38.4 ps    3.2 %
+xffe8    rise 35 ps    14.0 fF 39.4 ps    42.8 ps    8.0 %
+xffe9    fall 57 ps    8.9 fF  34.3 ps    31.4 ps    9.1 %
+xfre1    fall 60 ps    18.5 fF 38.8 ps    35.5 ps    9.4 %
+xfre2    rise 33 ps    21.8 fF 38.7 ps    39.5 ps    2.2 %
+xfre3    fall 56 ps    22.2 fF 37.8 ps    36.8 ps    2.6 %
+xfre4    rise 33 ps    25.3 fF 37.6 ps    40.3 ps    6.8 %
+xfre5    fall 54 ps    25.5 fF 36.6 ps    35.7 ps    2.8 %
+xfre6    rise 32 ps    21.4 fF 32.7 ps    36.5 ps    10.4 %
+xsfe1    fall 60 ps    6.5 fF  34.6 ps    31.2 ps    11.1 %
+======== ==== ======== ======= ========== ========== =======
+
+The same bench on the capacitance-only extraction of an earlier sizing
+(``-D parasitics=c``, before the wire resistance term was added) gave a
+worst error of 10.0 %, and on the schematic, which has no wire at all,
+58.9 %. The model therefore depends on the wire estimate, and the view in
+which the row is judged is the one in which the whole generator is signed
+off.
+
+The first two taper stages are also held to one ngspice run of their own in
+``tests/sizer_taper.test``: a schematic deck of both stages with the first
+FFE stage as load and the estimated wire as capacitors, at tt, against the
+model without the wire-resistance term. It gave 192.8 ps against 177.0 ps
+predicted for the first stage and 122.2 ps against 132.7 ps for the second,
+within the 25 % that the test allows.
+
+6 Reff-swap fault
+-----------------
+
+``tests/faults/reff_swap.patch`` makes the model read the Reff of the n
+device where it wants the p device's, and the other way round. Its build
+(``make kits layout``) sizes again from the patched model and remakes the
+device table, the stage predictions, the schematics, the netlists and the
+layout, and it exits 0. ``signoff run signoff/pulsegen.toml`` caught it by
+spec:delay_agreement at 72.2 % at tt (the first FRE stage), with errors from
+20 % to 68 % on the FFE stages.
+
+7 Run times
+-----------
+
+The sizer alone took 0.37 s for SKY130 and 0.31 s for SG13G2. Sizing and
+writing the schematics, symbols and netlists of one kit (``make netlists``,
+xschem in batch) took 0.75 s for SKY130 and 1.02 s for SG13G2, on two cores.

@@ -4,7 +4,7 @@ imaging-pulse-sizer is an on-chip impulse source for near-field ultra-wideband r
 
 ## 1 Status
 
-The output stage and its gate cells are drawn from a hand-written device table, and pass DRC, LVS and parasitic extraction under sign-off. The output stage is extracted with wire resistance and held by own rows of the sign-off configuration: the positive lobe comes first, OUT idles within 50 mV of VDD/2 (also at three sigma of ten mismatch samples), and edges that return in order 50 ps apart leave the load quiet. The characterisation benches measure the device figures of both kits at tt, ss and ff into committed tables under `char/`, which CI measures again and compares within 1 % (`doc/characterisation.rst`). The sizer, the delay cells, the edge chains and the whole generator are not built yet. Every part that is not built, and every specification row that is not met, is listed in `signoff/pending`.
+The characterisation benches measure the device figures of both kits at tt, ss and ff into committed tables under `char/`, which CI measures again and compares within 1 % (`doc/characterisation.rst`). From those tables the sizer sizes the output stage, the trigger taper and the three edge chains for SKY130 and SG13G2, and writes the device table, the xschem schematics and symbols and the netlists of both kits (`doc/sizer.rst`). The SKY130 output stage and the chains cell pass DRC, LVS and parasitic extraction under sign-off, both extracted with wire resistance. Every chain stage meets the specification's delay agreement with the sizer at tt (worst stage 19.5 %), and the output stage is held by own rows: the positive lobe comes first, OUT idles within 50 mV of VDD/2 (also at three sigma of ten mismatch samples), and edges that return in order 50 ps apart leave the load quiet (`doc/output_stage.rst`). The delay cells, the whole generator and its monocycle and mismatch benches are not built yet, so the sizer holds the delay cells' place with stand-ins. Every part that is not built, and every specification row that is not met, is listed in `signoff/pending`.
 
 The cells that exist are listed in the following table.
 
@@ -15,6 +15,8 @@ The cells that exist are listed in the following table.
 | pulsegen_inv_osp    | inverter from the NOR2 to the driver PMOS                 | A Y VDD VSS                    |
 | pulsegen_inv_osn    | inverter from the NAND2 to the driver NMOS                | A Y VDD VSS                    |
 | pulsegen_outstage   | output stage with drivers and the mid-rail divider        | FFE FRE SFE OUT VDD VSS        |
+| pulsegen_chains     | taper from TRIG to AB, and the FFE, FRE and SFE chains     | TRIG D1 D2 AB FFE FRE SFE VDD VSS |
+| pulsegen_inv_N_P    | chain and taper inverter of n width N and p width P (um)  | A Y VDD VSS                    |
 
 ## 2 Use
 
@@ -23,8 +25,9 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the p
     make         # builds the SKY130 netlists and layouts and signs them off
     make test    # the project's own tests, the characterisation compare, then the same build and sign-off, exactly as CI runs them
     make char    # runs the characterisation benches again and replaces the committed tables
+    make views   # sizes both kits at the default target and replaces the committed device tables and xschem views
 
-`make` writes everything it builds under `build/`. The output-stage bench runs on the extracted cell with `signoff sim signoff/pulsegen.toml outstage --corner tt` (or ss, ff), with wire resistance by default and without it when `-D parasitics=c` is added.
+`make` writes everything it builds under `build/`. `make kits` sizes both kits and writes their schematics, symbols and netlists, and `make size KIT=ihp-sg13g2 TARGET=0.6` runs the sizer alone for one kit and another target (`tclsh sizer/sizer.tcl -target 0.6 -out DIR ihp-sg13g2`). The stage-delay bench runs with `signoff sim signoff/pulsegen.toml stagedelay --corner tt`. The output-stage bench runs on the extracted cell with `signoff sim signoff/pulsegen.toml outstage --corner tt` (or ss, ff), with wire resistance by default and without it when `-D parasitics=c` is added.
 
 ## 3 Tools
 
@@ -47,7 +50,8 @@ Sign-off is the machine's `signoff` command, configured by `signoff/pulsegen.tom
 | Folder   | Contents                                                         |
 |----------|------------------------------------------------------------------|
 | char/    | characterisation benches, their driver and the tables per kit    |
-| sizer/   | device table, its reader, kit files, xschem writer and netlister |
+| sizer/   | sizer, delay model, kit files, generated device tables and stage predictions, table reader, xschem writer and netlister |
+| xschem/  | generated schematics and symbols per kit                         |
 | layout/  | Magic Tcl generator of the cells                                 |
 | benches/ | bench decks                                                      |
 | signoff/ | sign-off configuration, locked limits and the pending list       |
