@@ -488,10 +488,10 @@ proc sizer::check {design} {
             set width [dict get $stage w$type]
             set finger [expr {$width / [dict get $stage nf$type]}]
             if {!($finger >= [dict get $kit finger_min] - 1e-9) || !($finger <= [dict get $kit finger_max] + 1e-9)} {
-                error "a $type finger of $finger um lies outside [dict get $kit finger_min] to [dict get $kit finger_max] um"
+                error "a finger of $finger um of the $type device lies outside [dict get $kit finger_min] to [dict get $kit finger_max] um"
             }
             if {![devtable::on_grid $finger [dict get $kit grid]]} {
-                error "a $type finger of $finger um is off the [dict get $kit grid] um grid"
+                error "a finger of $finger um of the $type device is off the [dict get $kit grid] um grid"
             }
         }
     }
@@ -618,21 +618,31 @@ proc sizer::bench_include {design command} {
     set names {}
     foreach stage [devtable::stages $chains] row $rows {
         lassign $stage path instance cell from to
-        set edge [lindex $row 2]
         set name [string range $instance 1 end]
-        set predicted [lindex $row 6]
-        lappend lines \
-            ".meas tran sim_$name trig [probe $from] val='vdd/2' [model::opposite $edge]=1 targ [probe $to] val='vdd/2' $edge=1" \
-            ".meas tran pred_$name param='${predicted}e-12'" \
-            ".meas tran error_$name param='100*abs(sim_$name-pred_$name)/abs(sim_$name)'"
+        lappend lines {*}[stage_measures $name [probe $from] [probe $to] [lindex $row 2] [lindex $row 6]]
         lappend names error_$name
     }
+    lappend lines "" [worst_measure max_error_pct $names]
+    return "[join $lines \n]\n"
+}
+
+# Measures of one stage: the simulated delay of its edge from the input's to
+# the output's VDD/2 crossing, the prediction in ps, and the error in % of
+# the simulated delay.
+proc sizer::stage_measures {name input output edge predicted} {
+    set trigger [model::opposite $edge]
+    return [list \
+        ".meas tran sim_$name trig $input val='vdd/2' $trigger=1 targ $output val='vdd/2' $edge=1" \
+        ".meas tran pred_$name param='${predicted}e-12'" \
+        ".meas tran error_$name param='100*abs(sim_$name-pred_$name)/abs(sim_$name)'"]
+}
+
+proc sizer::worst_measure {result names} {
     set worst [lindex $names 0]
     foreach name [lrange $names 1 end] {
         set worst "max($worst,$name)"
     }
-    lappend lines "" ".meas tran max_error_pct param='$worst'"
-    return "[join $lines \n]\n"
+    return ".meas tran $result param='$worst'"
 }
 
 # All files go to partial names first and are renamed together, so a failure

@@ -251,7 +251,7 @@ test sizer-run-garbled {a garbled field of the main table is refused} -body {
 
 test sizer-run-offgrid {a kit whose step puts widths off the grid is refused} -body {
     sizing::run -kits [file join $sizing::cases offgrid] sky130
-} -match glob -result {1 {sizer: a * finger of * um is off the 0.005 um grid} {}}
+} -match glob -result {1 {sizer: a finger of * um of the * device is off the 0.005 um grid} {}}
 
 test sizer-run-bad_target {a target that is no number is refused} -body {
     sizing::run -target fast sky130
@@ -282,5 +282,102 @@ test sizer-include-every_stage {one measure and one error for every chain stage}
          [expr {[regexp -all {error_[a-z]+[0-9]+} $worst] == $stages}] \
          [expr {[llength [lsort -unique [regexp -all -inline {error_[a-z]+[0-9]+} $worst]]] == $stages}]
 } -result {1 1 1}
+
+# ----------------------------------------------------------------------------
+# Stage measures in ngspice
+# ----------------------------------------------------------------------------
+
+# Two ideal edges 100 ps and 200 ps after their inputs, against predictions
+# that are 20 % and 30 % off, with the larger error on either stage.
+proc sizing::measure {first second} {
+    set folder [scratch]
+    set lines [list "* stage measures against known delays" ".param vdd = 1.8" \
+        "Va a 0 pwl(0 0 1n 0 1.05n 1.8)" \
+        "Vb b 0 pwl(0 1.8 1.1n 1.8 1.15n 0)" \
+        "Vc c 0 pwl(0 0 1.3n 0 1.35n 1.8)" \
+        {*}[sizer::stage_measures one v(a) v(b) fall $first] \
+        {*}[sizer::stage_measures two v(b) v(c) rise $second] \
+        [sizer::worst_measure max_error_pct {error_one error_two}] \
+        ".tran 1p 2n" ".control" "set num_threads=1" ".endc" ".end"]
+    set handle [open [file join $folder measure.sp] w]
+    puts $handle [join $lines \n]
+    close $handle
+    set output [exec sh -c "cd '$folder' && ngspice -b measure.sp 2>&1"]
+    set figures {}
+    foreach name {sim_one sim_two error_one error_two max_error_pct} {
+        if {![regexp -line "^$name\\s+=\\s+(\\S+)" $output -> value]} {
+            error "ngspice printed no $name"
+        }
+        lappend figures [format %.1f [expr {$value * ($name in {sim_one sim_two} ? 1e12 : 1)}]]
+    }
+    return $figures
+}
+
+test sizer-measure-first_worse {the larger error on the first stage is the worst} -body {
+    sizing::measure 130 160
+} -result {100.0 200.0 30.0 20.0 30.0}
+
+test sizer-measure-second_worse {the larger error on the second stage is the worst} -body {
+    sizing::measure 80 260
+} -result {100.0 200.0 20.0 30.0 30.0}
+
+test sizer-measure-negative {a prediction of the wrong sign counts its whole distance} -body {
+    lrange [sizing::measure -25 200] 2 2
+} -result 125.0
+
+# ----------------------------------------------------------------------------
+# Own checks
+# ----------------------------------------------------------------------------
+
+proc sizing::checked {change} {
+    set kit [load]
+    set design [sizer::design $kit 0.7]
+    set design [apply [list {design} $change] $design]
+    if {[catch {sizer::check $design} message]} {
+        return $message
+    }
+    return ok
+}
+
+test sizer-check-design {the default design passes its own checks} -body {
+    sizing::checked {return $design}
+} -result ok
+
+test sizer-check-finger_max {a p finger just above 2.55 um is refused} -body {
+    sizing::checked {
+        dict set design stage invp wp 2.56
+        dict set design stage invp nfp 1
+        return $design
+    }
+} -result {a finger of 2.56 um of the p device lies outside 0.8 to 2.55 um}
+
+test sizer-check-finger_at_max {a p finger of exactly 2.55 um passes} -body {
+    sizing::checked {
+        dict set design stage invp wp 2.55
+        dict set design stage invp nfp 1
+        return $design
+    }
+} -result ok
+
+test sizer-check-finger_min {an n finger just below 0.8 um is refused} -body {
+    sizing::checked {
+        dict set design stage nand wn 0.795
+        return $design
+    }
+} -result {a finger of 0.795 um of the n device lies outside 0.8 to 2.55 um}
+
+test sizer-check-taper {a taper fan-out just above 8 is refused} -body {
+    sizing::checked {
+        dict set design taper fanout 8.01
+        return $design
+    }
+} -result {the taper needs a fan-out of 8.01, above the table's 8}
+
+test sizer-check-taper_at_8 {a taper fan-out of 8 passes} -body {
+    sizing::checked {
+        dict set design taper fanout 8.0
+        return $design
+    }
+} -result ok
 
 cleanupTests
