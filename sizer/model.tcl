@@ -134,10 +134,8 @@ proc model::load {kit chardir} {
 proc model::intercepts {} {
     variable ratios
     variable fanouts
-    variable tins
     variable transition
     variable intercepts [dict create]
-    set sharp [lindex $tins 0]
     foreach ratio $ratios {
         foreach edge {rise fall} {
             set sx 0.0

@@ -400,11 +400,12 @@ proc sizer::taper {kit load} {
 # lobe. The taper is sized last, and the FFE chain again for the AB edge that
 # it gives.
 proc sizer::design {kit target} {
+    variable trigger_ps
     set slope [check_target $kit $target]
     set fixed [dict get $kit cell_fixed_ps]
-    set cell_tin [expr {[dict get $kit cell_tout_ps]}]
+    set cell_tin [dict get $kit cell_tout_ps]
 
-    # output stage, with the edges a chain stage at the inverter fan-out gives
+    # output stage, fed by the edge of a chain stage at a fan-out of 4
     set sharp [dict get [model::stage tt [inverter $kit 1.0] fall \
                              [expr {4 * [model::input_ff tt [inverter $kit 1.0] fall]}] $cell_tin] tout]
     set stage [output_stage $kit $sharp]
@@ -412,7 +413,6 @@ proc sizer::design {kit target} {
     set paths [output_paths $kit $stage tt $sharp]
 
     # SFE, FRE and FFE chains
-    set per_um [input_per_um $kit rise]
     set sfe [chain $kit sfe $cell_tin [dict get $loads sfe] 0.0]
     set sfe_ps [total_ps [walk $kit sfe $sfe tt $cell_tin [dict get $loads sfe]]]
     set fre_target [expr {$fixed + $sfe_ps + [dict get $paths n_off] - [dict get $paths n_on]}]
@@ -426,7 +426,7 @@ proc sizer::design {kit target} {
         set ab_load [expr {[model::input_ff tt [lindex $ffe 0] rise] + [dict get $kit cell_input_ff]
                            + [wire_ff $kit 1 [widest [lindex $ffe 0]]]}]
         set taper [taper $kit $ab_load]
-        set walked [walk $kit taper [dict get $taper stages] tt [expr {0.8 * $sizer::trigger_ps}] $ab_load]
+        set walked [walk $kit taper [dict get $taper stages] tt [expr {0.8 * $trigger_ps}] $ab_load]
         set ab_tin [dict get [lindex $walked end] tout]
     }
 
