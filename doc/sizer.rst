@@ -235,10 +235,11 @@ xfre6    rise 32 ps    21.4 fF 32.7 ps    36.5 ps    10.4 %
 xsfe1    fall 60 ps    6.5 fF  34.6 ps    31.2 ps    11.1 %
 ======== ==== ======== ======= ========== ========== =======
 
-The same bench on the capacitance-only extraction of an earlier sizing
-(``-D parasitics=c``, before the wire resistance term was added) gave a
-worst error of 10.0 %, and on the schematic, which has no wire at all,
-58.9 %. The model therefore depends on the wire estimate, and the view in
+An earlier sizing, made before the wire-resistance term was added, gave a
+worst error of 10.0 % on the capacitance-only extraction (``-D
+parasitics=c``) and 58.9 % on the schematic, which has no wire at all, from
+``signoff sim signoff/pulsegen.toml stagedelay --corner tt`` with each
+option. The model therefore depends on the wire estimate, and the view in
 which the row is judged is the one in which the whole generator is signed
 off.
 

@@ -275,8 +275,9 @@ test sizer-run-directory {an output in the way as a folder stops the run with no
 test sizer-include-every_stage {one measure and one error for every chain stage} -body {
     set kit [sizing::load]
     set design [sizer::design $kit 0.7]
-    set text [sizer::bench_include $design test]
-    set stages [llength [devtable::stages [dict get [devtable::read_text [sizer::device_table $design test] test] cells pulsegen_chains]]]
+    set table [devtable::read_text [sizer::device_table $design test] test]
+    set text [sizer::bench_include $design $table test]
+    set stages [llength [devtable::stages [dict get $table cells pulsegen_chains]]]
     set worst [lindex [regexp -inline -line {^\.meas tran max_error_pct param='(.*)'$} $text] 1]
     list [expr {[regexp -all -line {^\.meas tran sim_} $text] == $stages}] \
          [expr {[regexp -all {error_[a-z]+[0-9]+} $worst] == $stages}] \
