@@ -135,9 +135,8 @@ proc pg::place {cell x name {mirror 0}} {
 # centred on cx. Returns its centre and the y ranges of its terminal pads.
 proc pg::resistor {device name l cx} {
     variable ring_inset
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name l $l guard 1 viagb 100
-    set fixed [cellname property [instance list celldef $name] FIXED_BBOX]
+    set cell  [generate sky130::$device $name l $l guard 1 viagb 100]
+    set fixed [cellname property $cell FIXED_BBOX]
     set half_x [expr {[lindex $fixed 2] / 200.0}]
     set half_y [expr {[lindex $fixed 3] / 200.0}]
     set cy [expr {$ring_inset + $half_y}]

@@ -72,6 +72,50 @@ proc pg::shift {dx dy} {
 }
 
 # ----------------------------------------------------------------------------
+# Kit devices
+# ----------------------------------------------------------------------------
+
+# Magic's gencell names a device cell after a 30-bit hash of its parameter
+# values, and paints a device whose name is taken into the cell already
+# there, over the other device. An nfet of 1.75 um and one of two 1.35 um
+# fingers share a name this way, and the merged cell shorts gate, source and
+# drain. So the cell is drawn here as gencell draws it, under the hashed name
+# while that is free or holds the same parameters and with a suffix
+# otherwise. Places the cell as instance name and returns the cell.
+proc pg::generate {generator name args} {
+    set library [namespace qualifiers $generator]
+    set type    [namespace tail $generator]
+    set parameters [${generator}_check [magic::gencell_defaults $type $library $args]]
+    set hashed  ${type}_[magic::get_gencell_hash $parameters]
+
+    # free name, or the one already holding these parameters
+    set cell $hashed
+    set k 0
+    while {[cellname list exists $cell] ne "0"
+           && [cellname list property $cell parameters] ne $parameters} {
+        set cell ${hashed}_[incr k]
+    }
+
+    set units [units]
+    units internal
+    if {[cellname list exists $cell] eq "0"} {
+        cellname create $cell
+        magic::pushstack $cell
+        ${generator}_draw $parameters
+        property library $library
+        property gencell $type
+        property parameters $parameters
+        magic::popstack
+    }
+    box values 0 0 0 0
+    set instance [getcell $cell]
+    units {*}$units
+    select cell $instance
+    identify $name
+    return $cell
+}
+
+# ----------------------------------------------------------------------------
 # Transistors
 # ----------------------------------------------------------------------------
 
@@ -89,9 +133,8 @@ proc pg::fet {type name finger nf l cx cy} {
         set generator sky130::sky130_fd_pr__pfet_01v8
         set ring_via  {viagt 100}
     }
-    box values 0 0 0 0
-    magic::gencell $generator $name w $finger l $l nf $nf guard 1 {*}$ring_via
-    set fixed [cellname property [instance list celldef $name] FIXED_BBOX]
+    set cell  [generate $generator $name w $finger l $l nf $nf guard 1 {*}$ring_via]
+    set fixed [cellname property $cell FIXED_BBOX]
     select cell $name
     shift [expr {[i $cx] + [lindex $fixed 0]}] [expr {[i $cy] + [lindex $fixed 1]}]
     select clear
@@ -208,8 +251,8 @@ proc pg::frame {table} {
                 set widest_n [expr {max($widest_n, [dict get $cell wdn] / [dict get $cell nfdn])}]
                 set widest_p [expr {max($widest_p, [dict get $cell wdp] / [dict get $cell nfdp])}]
             }
-            chains {
-                # no devices of its own
+            chains - bias - delaycell {
+                # no devices of its own, or none drawn
                 continue
             }
             default {
