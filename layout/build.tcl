@@ -25,7 +25,10 @@ set status [catch {
     set gates {}
     set blocks {}
     foreach name [dict get $table order] {
-        if {[dict get $table cells $name kind] in {outstage chains}} {
+        set kind [dict get $table cells $name kind]
+        if {$kind in {bias delaycell}} {
+            puts "layout: left out $name, as the generator draws no $kind cells"
+        } elseif {$kind in {outstage chains}} {
             lappend blocks $name
         } else {
             lappend gates $name

@@ -7,13 +7,33 @@ namespace eval devtable {
 
     # keys of each cell kind, and what each key holds
     variable kinds {
-        inv      {wn width nfn count wp width nfp count l length}
-        nand2    {wn width nfn count wp width nfp count l length}
-        nor2     {wn width nfn count wp width nfp count l length}
-        outstage {nor cell:nor2 nand cell:nand2 invp cell:inv invn cell:inv
-                  wdp width nfdp count wdn width nfdn count l length
-                  rl rlength nrl count}
-        chains   {taper cells:inv ffe cells:inv fre cells:inv sfe cells:inv}
+        inv       {wn width nfn count wp width nfp count l length}
+        nand2     {wn width nfn count wp width nfp count l length}
+        nor2      {wn width nfn count wp width nfp count l length}
+        outstage  {nor cell:nor2 nand cell:nand2 invp cell:inv invn cell:inv
+                   wdp width nfdp count wdn width nfdn count l length
+                   rl rlength nrl count}
+        chains    {taper cells:inv ffe cells:inv fre cells:inv sfe cells:inv}
+        bias      {wb width nfb count lb length wpb width nfpb count lpb plength
+                   wv width nfv count lv length rb xlength nrb count
+                   rd xlength ntop count nbot count wc side}
+        delaycell {wni finger wpi finger li length wr width nfr count lr plength
+                   ws finger ls plength wz finger lz length wc side
+                   wq width nfq count lq length wt width nft count lt length
+                   rl rlength nrl count wo finger lo plength wk finger lk length}
+    }
+
+    # Least value of each key type that has one, as the kit key and the words
+    # of the message. A finger is the width of a device of one finger, a
+    # plength the length of a low-Vt pfet, an xlength that of a reference
+    # resistor segment and a side that of a square MIM.
+    variable minimums {
+        finger   {wmin            {the kit minimum}}
+        length   {lmin            {the kit minimum}}
+        plength  {pfet_lvt_lmin   {the low-Vt pfet minimum}}
+        rlength  {divider_lmin    {the resistor minimum}}
+        xlength  {reference_lmin  {the reference resistor minimum}}
+        side     {mim_min         {the MIM minimum}}
     }
 }
 
@@ -62,6 +82,7 @@ proc devtable::number {where key text} {
 }
 
 proc devtable::check_value {where key type text kit} {
+    variable minimums
     set grid [dict get $kit grid]
     switch -- $type {
         count {
@@ -70,7 +91,7 @@ proc devtable::check_value {where key type text kit} {
             }
             return $text
         }
-        width - length - rlength {
+        width - finger - length - plength - rlength - xlength - side {
             set value [number $where $key $text]
             if {$value <= 0} {
                 error "$where: $key $text must be positive"
@@ -78,11 +99,12 @@ proc devtable::check_value {where key type text kit} {
             if {![on_grid $value $grid]} {
                 error "$where: $key $text is off the $grid um grid"
             }
-            if {$type eq "length" && $value < [dict get $kit lmin] - 1e-9} {
-                error "$where: $key $text is below the kit minimum [dict get $kit lmin] um"
-            }
-            if {$type eq "rlength" && $value < [dict get $kit divider_lmin] - 1e-9} {
-                error "$where: $key $text is below the resistor minimum [dict get $kit divider_lmin] um"
+            if {[dict exists $minimums $type]} {
+                lassign [dict get $minimums $type] limit named
+                set least [dict get $kit $limit]
+                if {$value < $least - 1e-9} {
+                    error "$where: $key $text is below $named $least um"
+                }
             }
             return $text
         }
@@ -208,6 +230,16 @@ proc devtable::read_text {text path} {
                 check_fingers $where $cell wdp nfdp $kit
                 check_fingers $where $cell wdn nfdn $kit
             }
+            bias {
+                check_fingers $where $cell wb nfb $kit
+                check_fingers $where $cell wpb nfpb $kit
+                check_fingers $where $cell wv nfv $kit
+            }
+            delaycell {
+                check_fingers $where $cell wr nfr $kit
+                check_fingers $where $cell wq nfq $kit
+                check_fingers $where $cell wt nft $kit
+            }
         }
         dict set cell line $number
         dict set cells $name $cell
@@ -280,11 +312,13 @@ proc devtable::stages {cell} {
 # Port order of each kind, shared by the schematic and layout writers.
 proc devtable::ports {kind} {
     switch -- $kind {
-        inv      { return {A Y VDD VSS} }
-        nand2    -
-        nor2     { return {A B Y VDD VSS} }
-        outstage { return {FFE FRE SFE OUT VDD VSS} }
-        chains   { return {TRIG D1 D2 AB FFE FRE SFE VDD VSS} }
+        inv       { return {A Y VDD VSS} }
+        nand2     -
+        nor2      { return {A B Y VDD VSS} }
+        outstage  { return {FFE FRE SFE OUT VDD VSS} }
+        chains    { return {TRIG D1 D2 AB FFE FRE SFE VDD VSS} }
+        bias      { return {VTUNE VX NB PB V0 VDD VSS} }
+        delaycell { return {IN OUT VX NB PB V0 VDD VSS} }
     }
     error "unknown cell kind '$kind'"
 }

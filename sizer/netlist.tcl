@@ -43,7 +43,7 @@ proc netlist::kit_devices {{kits {}}} {
     set names {}
     foreach kit $kits {
         set values [devtable::kit $kit]
-        foreach key {nfet pfet divider} {
+        foreach key {nfet pfet divider nfet_lvt pfet_lvt reference mim} {
             lappend names [dict get $values $key]
         }
     }

@@ -27,6 +27,26 @@ namespace eval xschem_writer {
             properties  {name=$name  W=$width  L=$length  mult=1
                          model=$model  spiceprefix=X}
         }
+        sky130_fd_pr/nfet_01v8_lvt.sym {
+            pins        {D {20 -30 20 -50}  G {-20 0 -20 0}  S {20 30 20 50}    B {20 0 80 0}}
+            properties  {name=$name  W=$width  L=$length  nf=$fingers  mult=1
+                         model=$model  spiceprefix=X}
+        }
+        sky130_fd_pr/pfet_01v8_lvt.sym {
+            pins        {D {20 30 20 50}    G {-20 0 -20 0}  S {20 -30 20 -50}  B {20 0 80 0}}
+            properties  {name=$name  W=$width  L=$length  nf=$fingers  mult=1
+                         model=$model  spiceprefix=X}
+        }
+        sky130_fd_pr/res_xhigh_po_0p35.sym {
+            pins        {P {0 -30 0 -50}    M {0 30 0 50}    B {-20 0 -20 0}}
+            properties  {name=$name  W=$width  L=$length  mult=1
+                         model=$model  spiceprefix=X}
+        }
+        sky130_fd_pr/cap_mim_m3_1.sym {
+            pins        {c0 {0 -30 0 -50}   c1 {0 30 0 50}}
+            properties  {name=$name  W=$width  L=$length  MF=1
+                         model=$model  spiceprefix=X}
+        }
         sg13g2_pr/sg13_lv_nmos.sym {
             pins        {D {20 -30 20 -50}  G {-20 0 -20 0}  S {20 30 20 50}    B {20 0 80 0}}
             properties  {name=$name  w=${width}u  l=${length}u  ng=$fingers  m=1
@@ -42,17 +62,31 @@ namespace eval xschem_writer {
             properties  {name=$name  w=${width}u  l=${length}u  b=0  m=1
                          model=$model  body=$bulk  spiceprefix=X}
         }
+        sg13g2_pr/cap_cmim.sym {
+            pins        {c0 {0 -30 0 -50}   c1 {0 30 0 50}}
+            properties  {name=$name  w=${width}u  l=${length}u  m=1
+                         model=$model  spiceprefix=X}
+        }
     }
 
     # pin directions, with the exceptions of the chains kind, which drives
     # the edges that the output stage takes in
     variable directions {
-        A    in     B    in     FFE  in     FRE  in     SFE  in
-        Y    out    OUT  out    VDD  inout  VSS  inout
-        TRIG in     D1   in     D2   in     AB   out
+        A      in     B      in     FFE    in     FRE    in     SFE    in
+        Y      out    OUT    out    VDD    inout  VSS    inout
+        TRIG   in     D1     in     D2     in     AB     out
+        IN     in     VTUNE  in     VX     inout  NB     inout  PB     inout
+        V0     inout
     }
     variable kind_directions {
         chains {FFE out  FRE out  SFE out}
+    }
+
+    # Symbol side of the inout pins other than the rails. The bias nets leave
+    # the bias cell on its right and enter a delay cell on its left.
+    variable inout_sides {
+        bias       right
+        delaycell  left
     }
 
     variable pin_symbols {
@@ -145,44 +179,51 @@ proc xschem_writer::direction {kind port} {
     return [dict get $directions $port]
 }
 
+proc xschem_writer::side {kind port} {
+    variable inout_sides
+    switch -- [direction $kind $port] {
+        in    { return left }
+        out   { return right }
+    }
+    switch -- $port {
+        VDD   { return top }
+        VSS   { return bottom }
+    }
+    return [dict get $inout_sides $kind]
+}
+
 # Returns the body half-height and the pins as {name direction x y} in port
-# order: inputs left, outputs right, VDD on top and VSS at the bottom.
+# order: inputs left, outputs right, the bias nets on their kind's side, VDD
+# on top and VSS at the bottom.
 proc xschem_writer::symbol_pins {kind} {
     set ports [devtable::ports $kind]
-    set inputs  {}
-    set outputs {}
+    set sides {left {} right {} top {} bottom {}}
     foreach port $ports {
-        switch -- [direction $kind $port] {
-            in  { lappend inputs $port }
-            out { lappend outputs $port }
-        }
+        dict lappend sides [side $kind $port] $port
     }
-    set half [expr {10 * max([llength $inputs], [llength $outputs]) + 10}]
+    set left  [llength [dict get $sides left]]
+    set right [llength [dict get $sides right]]
+    set half  [expr {10 * max($left, $right) + 10}]
 
     set pins {}
     foreach port $ports {
-        set direction [direction $kind $port]
-        switch -- $port/$direction {
-            VDD/inout {
+        set side [side $kind $port]
+        switch -- $side {
+            top {
                 set x 0
                 set y [expr {-$half - 20}]
             }
-            VSS/inout {
+            bottom {
                 set x 0
                 set y [expr {$half + 20}]
             }
             default {
-                if {$direction eq "in"} {
-                    set side $inputs
-                    set x -60
-                } else {
-                    set side $outputs
-                    set x 60
-                }
-                set y [expr {20 * [lsearch $side $port] - 10 * ([llength $side] - 1)}]
+                set row [dict get $sides $side]
+                set x [expr {$side eq "left" ? -60 : 60}]
+                set y [expr {20 * [lsearch $row $port] - 10 * ([llength $row] - 1)}]
             }
         }
-        lappend pins [list $port $direction $x $y]
+        lappend pins [list $port [direction $kind $port] $x $y]
     }
     return [list $half $pins]
 }
@@ -242,7 +283,10 @@ proc xschem_writer::device {role name x y width fingers length nets} {
         error "the writer does not know the symbol $symbol of kit [dict get $kit name]"
     }
     set model [dict get $kit ${role}_model]
-    set bulk  [dict get $nets B]
+    set bulk  {}
+    if {[dict exists $nets B]} {
+        set bulk [dict get $nets B]
+    }
 
     set properties {}
     foreach template [dict get $kit_symbols $symbol properties] {
@@ -254,21 +298,26 @@ proc xschem_writer::device {role name x y width fingers length nets} {
     }
 }
 
-proc xschem_writer::resistor {name x y length nets} {
+proc xschem_writer::resistor {name x y length nets {role divider}} {
     variable kit
-    device divider $name $x $y [dict get $kit divider_width] 1 $length $nets
+    device $role $name $x $y [dict get $kit ${role}_width] 1 $length $nets
 }
 
-# A divider leg of count segments in series from one net to another, the
+# A resistor leg of count segments in series from one net to another, the
 # inner nodes named after the leg. One segment keeps the leg's own name.
-proc xschem_writer::resistor_leg {name x y length count from to} {
+proc xschem_writer::resistor_leg {name x y length count from to {role divider}} {
     set net $from
     for {set k 1} {$k <= $count} {incr k} {
         set next [expr {$k == $count ? $to : "[string tolower $name]_$k"}]
         set instance [expr {$count == 1 ? $name : "$name$k"}]
-        resistor $instance [expr {$x + 120 * ($k - 1)}] $y $length [list P $net M $next B VSS]
+        resistor $instance [expr {$x + 120 * ($k - 1)}] $y $length [list P $net M $next B VSS] $role
         set net $next
     }
+}
+
+# Square MIM, whose top plate is c0 in both kits.
+proc xschem_writer::capacitor {name x y side top bottom} {
+    device mim $name $x $y $side 1 $side [list c0 $top c1 $bottom]
 }
 
 proc xschem_writer::subcell {table child name x y nets} {
@@ -344,6 +393,39 @@ proc xschem_writer::schematic {table table_name name} {
                     [list A $from  Y $to  {*}$rails]
                 incr column
             }
+        }
+        bias {
+            # reference
+            resistor_leg RB    0 -320  $rb $nrb  VDD NB reference
+            device nfet      MB      0 -120  $wb  $nfb  $lb   {D NB  G NB  S VSS  B VSS}
+
+            # mirrors and pedestal
+            device nfet      MBP   240 -120  $wb  $nfb  $lb   {D PB  G NB  S VSS  B VSS}
+            device pfet_lvt  MPB   480 -120  $wpb $nfpb $lpb  {D PB  G PB  S VDD  B VDD}
+            device pfet_lvt  MPV   720 -120  $wpb $nfpb $lpb  {D V0  G PB  S VDD  B VDD}
+            device nfet      MV    960 -120  $wv  $nfv  $lv   {D V0  G V0  S VSS  B VSS}
+
+            # tuning divider
+            resistor_leg RDB   0   80  $rd $nbot VTUNE VX reference
+            resistor_leg RDT   0  240  $rd $ntop VX VDD reference
+            capacitor    CT    0  400  $wc  VX VSS
+        }
+        delaycell {
+            # input inverter, ramp and restore
+            device pfet      MPI     0 -320  $wpi 1    $li  {D inb    G IN     S VDD   B VDD}
+            device pfet_lvt  MR    240 -320  $wr  $nfr $lr  {D src    G PB     S VDD   B VDD}
+            device pfet_lvt  MS    480 -320  $ws  1    $ls  {D ramp   G inb    S src   B VDD}
+            device pfet_lvt  MO    720 -320  $wo  1    $lo  {D OUT    G drain  S VDD   B VDD}
+            device nfet      MNI     0 -120  $wni 1    $li  {D inb    G IN     S VSS   B VSS}
+            device nfet_lvt  MZ    240 -120  $wz  1    $lz  {D ramp   G inb    S V0    B VSS}
+            device nfet      MK    480 -120  $wk  1    $lk  {D OUT    G NB     S VSS   B VSS}
+            capacitor    CR    0   80  $wc  ramp VSS
+
+            # comparator pair and load
+            device nfet_lvt  M1      0  280  $wq  $nfq $lq  {D drain  G ramp   S tail  B VSS}
+            device nfet_lvt  M2    240  280  $wq  $nfq $lq  {D VDD    G VX     S tail  B VSS}
+            device nfet      MT    480  280  $wt  $nft $lt  {D tail   G NB     S VSS   B VSS}
+            resistor_leg RL    0  480  $rl $nrl  VDD drain
         }
     }
     return [finish]

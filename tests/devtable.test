@@ -75,8 +75,8 @@ test devtable-committed-read {the committed SKY130 table reads} -body {
 
 test devtable-committed-order {cells come back in table order} -body {
     set order [dict get [devtable::read [file join $root sizer sky130.devices]] order]
-    list {*}[lrange $order 0 4] [lindex $order end]
-} -result {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn pulsegen_outstage pulsegen_chains}
+    list {*}[lrange $order 0 4] {*}[lrange $order end-3 end]
+} -result {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn pulsegen_outstage pulsegen_chains pulsegen_bias pulsegen_delay1 pulsegen_delay2}
 
 test devtable-sample-order {the chains sample comes back in table order} -body {
     dict get [devtable::read [file join $cases chains_sample.devices]] order
@@ -86,6 +86,24 @@ test devtable-sample-stages {the chains sample runs from TRIG to AB and on to th
     set cell [dict get [devtable::read [file join $cases chains_sample.devices]] cells pulsegen_chains]
     lmap stage [devtable::stages $cell] {lrange $stage 1 end}
 } -result {{xtaper1 pulsegen_inv_a TRIG taper_1} {xtaper2 pulsegen_inv_b taper_1 AB} {xffe1 pulsegen_inv_c AB ffe_1} {xffe2 pulsegen_inv_c ffe_1 ffe_2} {xffe3 pulsegen_inv_c ffe_2 FFE} {xfre1 pulsegen_inv_c D1 fre_1} {xfre2 pulsegen_inv_b fre_1 FRE} {xsfe1 pulsegen_inv_c D2 SFE}}
+
+test devtable-delaycell-order {the delay cell sample lists the chains sample, the bias and two delay cells} -body {
+    lrange [dict get [devtable::read [file join $cases delaycell_sample.devices]] order] end-3 end
+} -result {pulsegen_chains pulsegen_bias pulsegen_delay1 pulsegen_delay2}
+
+test devtable-delaycell-keys {a delay cell keeps its keys as the table gives them} -body {
+    set cell [dict get [devtable::read [file join $cases delaycell_sample.devices]] cells pulsegen_delay1]
+    dict filter $cell key kind wni li wc rl nrl lo
+} -result {kind delaycell wni 0.42 li 0.15 wc 4.3 rl 7 nrl 2 lo 0.35}
+
+test devtable-delaycell-ports {the bias and delay cell ports, in order} -body {
+    list [devtable::ports bias] [devtable::ports delaycell]
+} -result {{VTUNE VX NB PB V0 VDD VSS} {IN OUT VX NB PB V0 VDD VSS}}
+
+test devtable-delaycell-children {bias and delay cells place no cells of the table} -body {
+    set table [devtable::read [file join $cases delaycell_sample.devices]]
+    list [devtable::children $table pulsegen_bias] [devtable::children $table pulsegen_delay2]
+} -result {{} {}}
 
 test devtable-committed-outstage {the output stage keeps its cells and driver} -body {
     set stage [dict get [devtable::read [file join $root sizer sky130.devices]] cells pulsegen_outstage]
@@ -100,18 +118,22 @@ test devtable-committed-check {the checker passes the committed table} -body {
 # Tables that must pass
 # ----------------------------------------------------------------------------
 
-foreach name {
-    ongrid_width
-    minimum_finger
-    minimum_length
+foreach {name kit} {
+    ongrid_width              sky130
+    minimum_finger            sky130
+    minimum_length            sky130
+    bias_minimum              sky130
+    delaycell_minimum         sky130
+    sg13g2_bias_minimum       ihp-sg13g2
+    sg13g2_delaycell_minimum  ihp-sg13g2
 } {
     set path [file join $cases $name.devices]
 
     test devtable-read-$name [banner $name.devices] -body [list read_table $path] \
-        -result {kit sky130, 1 cells}
+        -result "kit $kit, 1 cells"
 
     test devtable-check-$name [banner $name.devices] -body [list run_checker check $path] \
-        -match fields -result [list 0 "$name.devices: kit sky130, 1 cells" {}]
+        -match fields -result [list 0 "$name.devices: kit $kit, 1 cells" {}]
 }
 
 # ----------------------------------------------------------------------------
@@ -121,32 +143,54 @@ foreach name {
 # The last four rows hold text that Tcl reads as a number but ngspice reads
 # differently or not at all.
 foreach {name line message} {
-    unbalanced_brace    5   {cannot parse 'inv  pulsegen_inv_a  wn \{1.2*'}
-    key_without_value   5   {'inv *  l' does not pair every key with a value}
-    text_width          5   {wn 'wide' is not a number}
-    zero_width          5   {wn 0 must be positive}
-    negative_width      5   {wn -1.2 must be positive}
-    offgrid_width       5   {wn 1.2025 is off the 0.005 um grid}
-    offgrid_finger      5   {wn 1.205 over nfn 2 gives an off-grid finger of 0.6025 um}
-    narrow_finger       5   {finger width 0.4 um is below the kit minimum 0.42 um}
-    short_length        5   {l 0.145 is below the kit minimum 0.15 um}
-    zero_fingers        5   {nfn '0' must be a whole number of at least 1}
-    fractional_fingers  5   {nfn '1.5' must be a whole number of at least 1}
-    unknown_kit         3   {unknown kit 'nokit'*}
-    missing_kit         3   {the first entry must be the kit line}
-    repeated_kit        4   {the kit is given twice}
-    duplicate_cell      6   {cell 'pulsegen_inv_a' is listed twice}
-    unknown_kind        5   {unknown cell kind 'buf'}
-    unknown_key         5   {kind inv has no key 'wx'}
-    repeated_key        5   {key 'wn' is given twice}
-    missing_key         5   {cell 'pulsegen_inv_a' lacks key 'l'}
-    short_resistor      10  {rl 0.45 is below the resistor minimum 0.50 um}
-    unlisted_nor        10  {nor names 'pulsegen_nor2_spare', which the table does not list}
-    nor_names_inv       10  {nor names 'pulsegen_inv_osp', which is not a nor2}
-    nan_width           5   {wn *}
-    infinite_width      5   {wn *}
-    hex_width           5   {wn *}
-    octal_fingers       5   {nfn *}
+    unbalanced_brace          5   {cannot parse 'inv  pulsegen_inv_a  wn \{1.2*'}
+    key_without_value         5   {'inv *  l' does not pair every key with a value}
+    text_width                5   {wn 'wide' is not a number}
+    zero_width                5   {wn 0 must be positive}
+    negative_width            5   {wn -1.2 must be positive}
+    offgrid_width             5   {wn 1.2025 is off the 0.005 um grid}
+    offgrid_finger            5   {wn 1.205 over nfn 2 gives an off-grid finger of 0.6025 um}
+    narrow_finger             5   {finger width 0.4 um is below the kit minimum 0.42 um}
+    short_length              5   {l 0.145 is below the kit minimum 0.15 um}
+    zero_fingers              5   {nfn '0' must be a whole number of at least 1}
+    fractional_fingers        5   {nfn '1.5' must be a whole number of at least 1}
+    unknown_kit               3   {unknown kit 'nokit'*}
+    missing_kit               3   {the first entry must be the kit line}
+    repeated_kit              4   {the kit is given twice}
+    duplicate_cell            6   {cell 'pulsegen_inv_a' is listed twice}
+    unknown_kind              5   {unknown cell kind 'buf'}
+    unknown_key               5   {kind inv has no key 'wx'}
+    repeated_key              5   {key 'wn' is given twice}
+    missing_key               5   {cell 'pulsegen_inv_a' lacks key 'l'}
+    short_resistor            10  {rl 0.45 is below the resistor minimum 0.50 um}
+    unlisted_nor              10  {nor names 'pulsegen_nor2_spare', which the table does not list}
+    nor_names_inv             10  {nor names 'pulsegen_inv_osp', which is not a nor2}
+    bias_short_pfet           5   {lpb 0.345 is below the low-Vt pfet minimum 0.35 um}
+    bias_short_reference      5   {rb 0.495 is below the reference resistor minimum 0.50 um}
+    bias_short_divider        5   {rd 0.495 is below the reference resistor minimum 0.50 um}
+    bias_small_mim            5   {wc 1.995 is below the MIM minimum 2.0 um}
+    bias_narrow_finger        5   {finger width 0.415 um is below the kit minimum 0.42 um}
+    bias_offgrid_side         5   {wc 27.002 is off the 0.005 um grid}
+    bias_negative_pfet        5   {lpb -1 must be positive}
+    bias_zero_segments        5   {nrb '0' must be a whole number of at least 1}
+    bias_text_side            5   {wc 'square' is not a number}
+    delaycell_short_switch    5   {ls 0.345 is below the low-Vt pfet minimum 0.35 um}
+    delaycell_short_load      5   {rl 0.495 is below the resistor minimum 0.50 um}
+    delaycell_small_mim       5   {wc 1.995 is below the MIM minimum 2.0 um}
+    delaycell_narrow_reset    5   {wz 0.415 is below the kit minimum 0.42 um}
+    delaycell_short_pair      5   {lq 0.145 is below the kit minimum 0.15 um}
+    delaycell_short_inverter  5   {li 0.145 is below the kit minimum 0.15 um}
+    delaycell_narrow_finger   5   {finger width 0.415 um is below the kit minimum 0.42 um}
+    delaycell_offgrid_finger  5   {wq 8.005 over nfq 2 gives an off-grid finger of 4.0025 um}
+    delaycell_missing_key     5   {cell 'pulsegen_delay1' lacks key 'lk'}
+    sg13g2_short_pfet         5   {lpb 0.125 is below the low-Vt pfet minimum 0.13 um}
+    sg13g2_short_reference    5   {rb 0.955 is below the reference resistor minimum 0.96 um}
+    sg13g2_short_load         5   {rl 0.955 is below the resistor minimum 0.96 um}
+    sg13g2_small_mim          5   {wc 1.135 is below the MIM minimum 1.14 um}
+    nan_width                 5   {wn *}
+    infinite_width            5   {wn *}
+    hex_width                 5   {wn *}
+    octal_fingers             5   {nfn *}
 } {
     set path [file join $cases $name.devices]
 

@@ -15,6 +15,7 @@ namespace eval layout {
     variable scratch  {}
     variable folders  0
     variable chains   {}
+    variable sweep    {}
 }
 
 source [file join $layout::root sizer devtable.tcl]
@@ -196,16 +197,90 @@ proc layout::extract {gds cell} {
     return [list $ports [lsort -index 0 $instances]]
 }
 
+# cells of a table that the generator draws, sorted
+proc layout::drawn_cells {path} {
+    set table [devtable::read $path]
+    set cells {}
+    foreach name [dict get $table order] {
+        if {[dict get $table cells $name kind] ni {bias delaycell}} {
+            lappend cells $name
+        }
+    }
+    return [lsort $cells]
+}
+
+# The sweep table is drawn once and its folder and outcome kept, as for the
+# chains sample.
+proc layout::sweep {} {
+    variable sweep
+    variable cases
+    variable folders
+    variable scratch
+    if {$sweep eq ""} {
+        set outcome [draw [file join $cases layout_inverter_sweep.devices]]
+        set sweep [list [file join $scratch $folders] $outcome]
+    }
+    return $sweep
+}
+
+# Netlist of a table's chains cell, which holds a subcircuit for each of its
+# inverters, written as the Makefile writes it.
+proc layout::schematic {table} {
+    variable root
+    set folder  [folder]
+    set xschem  [file join $folder xschem]
+    set netlist [file join $folder netlist]
+    set tclsh   [info nameofexecutable]
+    exec $tclsh [file join $root sizer xschem_writer.tcl] $table $xschem 2>@1
+    exec $tclsh [file join $root sizer netlist.tcl] -kit sky130 $xschem $netlist pulsegen_chains 2>@1
+    return [file join $netlist pulsegen_chains.spice]
+}
+
+# Cells that fail signoff's LVS, each with signoff's reason. signoff extract
+# keeps a build folder where it is started, so it runs in a scratch folder.
+proc layout::lvs {gds schematic cells} {
+    variable root
+    set folder [folder]
+    set config [file join $folder lvs.toml]
+    set handle [open $config w]
+    puts $handle "include   = \"[file join $root signoff pulsegen.limits.toml]\""
+    puts $handle {[library]}
+    puts $handle "cells     = \[[join [lmap cell $cells {string cat \" $cell \"}] {, }]\]"
+    puts $handle "layout    = \"[file join $gds {{cell}.gds}]\""
+    puts $handle "schematic = \"$schematic\""
+    close $handle
+
+    set extracted [file join $folder extracted]
+    set here [pwd]
+    cd $folder
+    try {
+        catch {exec signoff extract $config {*}$cells --to $extracted 2>@1} output
+    } finally {
+        cd $here
+    }
+
+    # A cell with neither a netlist nor a reason means signoff did not run.
+    set failures {}
+    foreach cell $cells {
+        if {[regexp -line "^FAIL\\s+$cell: (.*)\$" $output -> reason]} {
+            dict set failures $cell $reason
+        } elseif {![file isfile [file join $extracted $cell.spice]]} {
+            error "signoff extract gave no outcome for $cell:\n$output"
+        }
+    }
+    return $failures
+}
+
 # ----------------------------------------------------------------------------
 # Committed table
 # ----------------------------------------------------------------------------
 
 # The committed table comes from the sizer, so its cells are read from it.
-test layout-committed {the committed table draws every cell to a GDS file} -body {
+test layout-committed {the committed table draws every cell but the bias and delay cells to a GDS file} -body {
     lassign [layout::draw $layout::table] code refusal drawn written empty
     list $code $refusal [lsort $drawn] $written $empty
-} -result [list 0 {} [lsort [dict get [devtable::read $layout::table] order]] \
-               [lsort [lmap cell [dict get [devtable::read $layout::table] order] {string cat $cell .gds}]] {}]
+} -result [list 0 {} [layout::drawn_cells $layout::table] \
+               [lsort [lmap cell [layout::drawn_cells $layout::table] {string cat $cell .gds}]] {}]
 
 # ----------------------------------------------------------------------------
 # Finger limit
@@ -300,6 +375,51 @@ test layout-chains_listed_first {a chains cell listed ahead of its inverters sti
     close $handle
     layout::draw $table
 } -result {0 {} {pulsegen_inv_a pulsegen_chains} {pulsegen_chains.gds pulsegen_inv_a.gds} {}}
+
+# ----------------------------------------------------------------------------
+# Bias and delay cells
+# ----------------------------------------------------------------------------
+
+# The generator has no drawing of these kinds, so it names each one it leaves
+# out and draws the rest of the table.
+test layout-delaycell_sample {a table with a bias and two delay cells draws every other cell} -body {
+    set outcome [layout::draw [file join $layout::cases delaycell_sample.devices]]
+    set stdout [layout::slurp [file join $layout::scratch $layout::folders stdout]]
+    list {*}$outcome [lsearch -all -inline [split $stdout \n] {layout: left out *}]
+} -result {0 {} {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn pulsegen_inv_a pulsegen_inv_b pulsegen_inv_c pulsegen_outstage pulsegen_chains} {pulsegen_chains.gds pulsegen_inv_a.gds pulsegen_inv_b.gds pulsegen_inv_c.gds pulsegen_inv_osn.gds pulsegen_inv_osp.gds pulsegen_nand2_os.gds pulsegen_nor2_os.gds pulsegen_outstage.gds} {} {{layout: left out pulsegen_bias, as the generator draws no bias cells} {layout: left out pulsegen_delay1, as the generator draws no delaycell cells} {layout: left out pulsegen_delay2, as the generator draws no delaycell cells}}}
+
+test layout-bias_only {a table of one bias cell draws nothing and succeeds} -body {
+    layout::draw [file join $layout::cases bias_minimum.devices]
+} -result {0 {} {} {} {}}
+
+# ----------------------------------------------------------------------------
+# Inverter sizes
+# ----------------------------------------------------------------------------
+
+test layout-inverter_sweep {the sweep table draws every inverter and its chains cell} -body {
+    lassign [lindex [layout::sweep] 1] code refusal drawn written empty
+    list $code $refusal [lsort $drawn] [llength $written] $empty
+} -result [list 0 {} [layout::drawn_cells [file join $layout::cases layout_inverter_sweep.devices]] 21 {}]
+
+# Magic names a kit device cell after a short hash of its parameters, which
+# the n devices of these two inverters share.
+test layout-inverter_device_cells {devices whose Magic cell names collide are drawn as cells of their own} -body {
+    set gds [file join [lindex [layout::sweep] 0] gds]
+    set cells {}
+    foreach inverter {pulsegen_inv_1p75_3p50 pulsegen_inv_2p70_5p40} {
+        foreach instance [lindex [layout::extract [file join $gds $inverter.gds] $inverter] 1] {
+            lappend cells [lindex $instance end]
+        }
+    }
+    set nfets [lsearch -all -inline $cells *nfet*]
+    string map [list [lindex $nfets 0] hashed] $nfets
+} -result {hashed hashed_1}
+
+test layout-inverter_lvs {every inverter of the sweep table passes LVS against its schematic} -body {
+    set table [file join $layout::cases layout_inverter_sweep.devices]
+    set cells [lsearch -all -inline [layout::drawn_cells $table] pulsegen_inv_*]
+    layout::lvs [file join [lindex [layout::sweep] 0] gds] [layout::schematic $table] $cells
+} -result {}
 
 # ----------------------------------------------------------------------------
 # Clean-up
