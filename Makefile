@@ -13,7 +13,7 @@ KITS     := sky130 ihp-sg13g2
 
 # cells that sign-off checks, each netlisted with the cells it holds
 CELLS    := pulsegen_inv_osp pulsegen_inv_osn pulsegen_nand2_os pulsegen_nor2_os \
-            pulsegen_outstage pulsegen_chains
+            pulsegen_outstage pulsegen_chains pulsegen_bias pulsegen_delay1 pulsegen_delay2
 
 # a table given on the command line is drawn as it is, unsized
 ifeq ($(origin TABLE),command line)

@@ -15,9 +15,9 @@ driver turns the two windows into one DC-free monocycle on OUT.
 Of the parts that the findings touch, the output stage with both driver
 inverters, the characterisation benches with their tables, the sizer's delay
 model with the output stage, taper and edge chains it sizes, the chains
-layout and the stage-delay bench are built in the current work. The delay
-cells, the whole generator and its monocycle and mismatch benches are not
-built yet.
+layout, the stage-delay bench, and the delay cells and bias on the schematic
+with their bench are built in the current work. The delay-cell layout, the
+whole generator and its monocycle and mismatch benches are not built yet.
 
 2 Findings
 ==========
@@ -67,11 +67,12 @@ failing case, severity, fix and the test or run that covers it.
        one ramp crossing time from a pedestal (the architecture, sections 1
        and 3). The sizer refuses a predicted ratio below 1.7 at any corner
        and a predicted duration above 1.3 ns at ss with 1.2 V.
-     - ``tests/sizer.test`` refuses targets 1 ps past either end of the
-       sizer's window with the computed limits and sizes one 1 ps inside
-       it, and checks the worst corner of the window in both orders. Until
-       the delay cells exist that window rests on a stand-in ramp per lobe
-       (Sizer, section 3.5). The monocycle bench (tuning_ratio at ff,
+     - The sizer predicts each lobe from the sized delay cells and refuses
+       a design outside the window (Delay cells, section 3).
+       ``tests/sizer_cells.test`` refuses predicted ratios of 1.69 and a
+       duration of 1.31 ns and accepts 1.70 and 1.30 ns, refuses targets
+       2 ps past either end of the window with the computed limits and
+       sizes targets 2 ps inside. The monocycle bench (tuning_ratio at ff,
        duration at ss) is not built yet.
    * - R3
      - At ss and 85 C an nfet_01v8 needs 0.68 V of gate-source voltage at
@@ -90,9 +91,13 @@ failing case, severity, fix and the test or run that covers it.
        ``make char``) gives the gate-source voltage of nfet_01v8,
        nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and the SG13G2 low-voltage
        pair at every corner, and ``tests/char_methods.test`` holds one nfet
-       and one pfet point of it to a diode-connected run. The monocycle bench
-       at both ends of the span at ss and ff and a sizer test of the
-       common-mode refusal are not built yet.
+       and one pfet point of it to a diode-connected run. The sizer checks
+       the tail and ramp-source headroom and the pedestal at every corner
+       from that table, and ``tests/sizer_cells.test`` refuses a span from
+       0.49 V that leaves ss alone 2 mV short of tail headroom. The
+       delay-cell bench met a crossing ratio of at least 2.69 at tt, ss and
+       ff on the schematic (Delay cells, section 5). The monocycle bench at
+       both ends of the span is not built yet.
    * - R4
      - Fed by the 5 ns trigger edge, a first stage of Wn 1 um and Wp 2 um
        switches in 200 ps on the rising trigger and 397 ps on the falling
@@ -117,11 +122,11 @@ failing case, severity, fix and the test or run that covers it.
        output transition on and corrects each step delay from the table
        (Sizer, section 2). The stagedelay bench holds every chain stage of
        the extracted chains cell at tt, and ``signoff run`` met
-       delay_agreement at 19.5 %, worst on the first FFE stage (the first
-       taper stage on the trigger edge 9.1 %). ``tests/sizer_taper.test``
+       delay_agreement at 14.5 %, worst on the first FFE stage (the first
+       taper stage on the trigger edge 8.8 %). ``tests/sizer_taper.test``
        holds the first two taper stages to one ngspice run of their own
-       within 25 % (192.8 ps against 177.0 ps and 122.2 ps against
-       132.7 ps).
+       within 25 % (174.4 ps against 159.1 ps and 107.5 ps against
+       117.9 ps).
    * - R5
      - Planted in the sizing step, the quarter-width driver NMOS makes the
        sizer's own prediction at ss (about 122 mV) trip its refusal, so the
@@ -150,9 +155,11 @@ failing case, severity, fix and the test or run that covers it.
        or none, and the lobe stops tuning or disappears (the architecture,
        section 1.3). A missing lobe has a width of 0 and a ratio of 0, which
        fails the row without a crash (the architecture, section 6).
-     - The tail-short fault entry (must fail spec:tuning_ratio, run once on
-       the patched copy before it is committed) and a metrics test on a
-       waveform with one lobe missing are not built yet.
+     - The delay cells take the pair's output from the ramp-side drain with
+       a res_high_po load (Delay cells, section 1). The tail-short fault
+       entry (must fail spec:tuning_ratio, run once on the patched copy
+       before it is committed) and a metrics test on a waveform with one
+       lobe missing are not built yet.
    * - R7
      - A level-shift divider of about 12 kOhm from VTUNE to VDD draws its
        current out of the pin. Through a 10 kOhm source, settings of 0.6 V
@@ -164,8 +171,11 @@ failing case, severity, fix and the test or run that covers it.
        res_xhigh_po with its tap decoupled by a MIM capacitor, every bench
        drives VTUNE through 10 kOhm, and the pin error must stay within
        10 mV (the architecture, section 1.3).
-     - None yet. The delay cells, the monocycle bench and its vtune_error
-       row are not built.
+     - The divider is 17 segments of res_xhigh_po, about 2.0 MOhm, with a
+       1.5 pF MIM on its tap. The delay-cell bench drives VTUNE through
+       10 kOhm, and the row delaycell_vtune_error met at most 7.06 mV (ff,
+       0.6 V) on the schematic (Delay cells, section 5). The monocycle
+       bench and its vtune_error row are not built yet.
    * - R8
      - On the falling trigger edge a FRE that falls 20 ps before FFE rises
        opens a window too short to move OUT by 10 %, so no row sees it,
@@ -178,8 +188,12 @@ failing case, severity, fix and the test or run that covers it.
      - The outstage bench plays returns in order 50 ps apart (row
        outstage_return_quiet, at most 10 % of peak) and reversed by 50 ps to
        150 ps (Output stage, section 5: a 50 ps reversal moves OUT by
-       0.16 mV, a 100 ps one gives a second pulse). The return_spacing row
-       and the metrics test with a flat FRE are not built yet.
+       0.16 mV, a 100 ps one gives a second pulse). The sizer prints its
+       predicted return spacings at every corner, and
+       ``tests/sizer_cells.test`` holds them to 50 ps at both span ends.
+       The delay-cell bench measured each cell's return at 2.8 ns or more.
+       The return_spacing row and the metrics test with a flat FRE are not
+       built yet.
    * - R9
      - The body of res_xhigh_po loses resistance at tens of volts, and
        ngspice settled on false operating points in whole-generator mismatch
@@ -304,3 +318,57 @@ failing case, severity, fix and the test or run that covers it.
        checked on a copy with a gap of +159 ps.
      - None yet. The crossover figure of the output-stage bench is not
        built.
+   * - R21
+     - With every transistor in a closed ring of its own from the kit
+       generator (guard 1), the flood fill from a pair device stops at that
+       ring, so the ring check passes with the common ring removed.
+     - High
+     - The pair's units, dummies and tail are drawn with guard 0 inside
+       the common ring, and the check requires one region bounded by tap,
+       not reaching the outside (the architecture, section 7).
+     - None yet. The delay-cell layout and the ring check are not built.
+   * - R22
+     - With a shorted tail the pair never trips, every delay measure fails
+       and the ratio lines that use them void the run, which is a crash and
+       not a catch.
+     - High
+     - A span point whose output never switches gets half the trigger
+       period and a ratio of 0, and the fault is held by spec:tuning_ratio
+       on the monocycle bench (the architecture, section 1.3).
+     - ``tests/delaycell_bench.test`` runs the delay-cell bench's sweep on
+       a stand-in cell that never switches and gets 50000 ps at every point
+       and a crossing ratio of 0 without a failed run. The faulted copy's
+       run is not built yet.
+   * - R23
+     - With a fixed part of 0.15 ns and lobes held at 1.7, the whole cell
+       delays give a ratio of 1.31, so a cell delay ratio of 1.7 fails
+       designs that the sizer accepts.
+     - Medium
+     - The delay-cell bench holds the crossing part (delay less the
+       predicted fixed part) to 1.7 and prints the whole delays beside it
+       (the architecture, section 1.3).
+     - Rows delaycell1_ratio and delaycell2_ratio hold the crossing part to
+       1.7 on the schematic (at least 2.69), beside whole-delay ratios of
+       1.86 (Delay cells, section 5). ``tests/delaycell_bench.test`` shows
+       the fixed part taken off both delays. The extraction is not built.
+   * - R24
+     - Two 2 MOhm dividers in parallel turn the prototype's pin errors of
+       6.0, 5.2 and 7.0 mV into 12.0, 10.4 and 14.0 mV while each cell's
+       own bench passes.
+     - Medium
+     - One divider and its tap capacitor sit in the bias cell, which a
+       delay-cell bench instantiates with the cell (the architecture,
+       section 1.3).
+     - The divider is drawn once, in pulsegen_bias, and the delay-cell
+       bench runs both cells on it: at most 7.06 mV through 10 kOhm. The
+       vtune_error row of the monocycle bench is not built yet.
+   * - R25
+     - The sizer adds 6.0 ps to a rising and 4.5 ps to a falling stage for
+       SKY130 wire resistance, which alone is 23 % of the last FRE stage on
+       the capacitance-only SG13G2 view.
+     - Medium
+     - The SG13G2 kit file sets that term to zero until the kit has a
+       layout (the architecture, section 10).
+     - None yet. The SG13G2 kit file still carries the SKY130 term, and the
+       SG13G2 stage-delay row and pre-layout netlists are not built.
+

@@ -7,9 +7,13 @@ Sizer
 The sizer is a tclsh program, ``sizer/sizer.tcl``, that sizes the monocycle
 generator for one kit from the characterisation tables under ``char/`` and a
 target duration at the middle of the tuning span at tt (default 0.7 ns). It
-sizes the output stage, the three edge chains and the trigger taper, checks
-its own prediction, and writes the device table from which the xschem writer
-and the Magic generator build every view.
+sizes the output stage, the three edge chains, the trigger taper, the two
+tunable delay cells and their bias, checks its own prediction, and writes
+the device table from which the xschem writer and the Magic generator build
+every view. The delay cells are described in Tunable delay cells and bias. Each block is sized in a file of its own
+(``outstage.tcl``, ``chains.tcl``, ``delaycell.tcl``), beside the delay model
+(``model.tcl``), the window check (``window.tcl``) and the writers of the
+sizer's files (``views.tcl``).
 
     tclsh sizer/sizer.tcl ?-target NS? ?-char DIR? ?-kits DIR? -out DIR KIT
 
@@ -32,6 +36,8 @@ KIT.stages         edge, input transition, load, delay and output transition
                    predicted for every chain stage at tt
 stagedelay.inc     the stage-delay bench's stand-in sources and one measure
                    with its prediction for every chain stage
+delaycell.inc      the delay-cell bench's span, cell loads, and the predicted
+                   fixed parts and mid-span delay at every corner
 ================== ===========================================================
 
 2 Delay model
@@ -115,12 +121,10 @@ first stage, and then the first stage that meets it, by bisection with a
 bounded count of 50 steps and at most 41 stages. Stage widths are on a
 0.05 um step at a P/N ratio of 2, with fingers from 0.8 um to 2.55 um.
 
-Until the delay cells are sized, each enters as a stand-in in the kit file:
-a fixed delay of 175 ps with its restore stage (the prototype of the
-architecture, section 3, gave 150 ps to 200 ps), a restore output transition
-of 60 ps and 5 fF on AB. The stand-in fixed delay does not move with the
-corner, so the matching holds at tt only. The sizer prints the delay that
-each lobe keeps at every corner.
+Each cell's fixed part depends on the chain that it drives and on the edge
+that starts it, so the chains, the taper and both fixed parts are sized
+together over three passes. The matching holds at tt, and the sizer prints
+the delay that each lobe keeps at ss and ff.
 
 3.3 Taper
 ~~~~~~~~~
@@ -145,18 +149,22 @@ and uses the SKY130 figures.
 3.5 Window and refusals
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Until the delay cells exist, each lobe is a stand-in ramp a (V - V0) that
-grows from a pedestal of VDD/9 with the ramp time of the architecture's
-budget (1.3 times at ss, 0.75 times at ff) and the tails of the driver and
-load. The sizer holds that prediction to a duration ratio of 1.7 at every
-corner and to 1.3 ns at ss at the top of the span. That gives a window of
-0.446 ns to 0.752 ns at mid-span at tt on both kits, where ff sets the least
-target and ss the greatest.
+Each lobe is the ramp crossing time of its cell plus the delay that the
+matched chains leave at the corner, and the duration adds both lobes and the
+tails of the driver and load (0.16 ns at tt, 0.20 ns at ss, 0.14 ns at ff).
+The sizer holds each lobe and the duration to a ratio of 1.7 between the
+span ends at every corner, and the duration to 1.3 ns at ss at the top of
+the span (Tunable delay cells and bias, section 3). The window is found by
+bisection on the mid-span lobe with the chains as sized: 0.440 ns to
+0.776 ns at mid-span at tt on SKY130 and 0.597 ns to 0.935 ns on SG13G2,
+where the duration ratio sets the least target and the duration at ss the
+greatest.
 
 The sizer stops with a message and exit status 1, and writes nothing, for a
-target outside the window (with the computed limits), an unknown kit, a
-missing or garbled table, a width off the kit grid or outside the finger
-limits, and an output path that is a folder. Its files are written under
+target outside the window (with the computed limits and every limit that
+failed), a pair whose common-mode range misses the span at any corner, an
+unknown kit, a missing or garbled table, a width off the kit grid or outside
+the finger limits, and an output path that is a folder. Its files are written under
 partial names and renamed only when all are complete.
 
 4 Sized design
@@ -175,10 +183,12 @@ NAND2              0.9 / 0.9                  1.1 / 1.1
 p-side inverter    1.4 / 2.8                  2.1 / 4.2
 n-side inverter    0.95 / 1.9                 1.15 / 2.3
 drivers            n 6.3 (3), p 17.5 (7)      n 7.2 (4), p 16.1 (7)
-taper              2 stages, 320 ps           2 stages, 541 ps
-FFE chain          9 stages, 390 ps           9 stages, 391 ps
-FRE chain          6 stages, 222 ps           6 stages, 217 ps
-SFE chain          1 stage, 35 ps             1 stage, 39 ps
+taper              2 stages, 288 ps           2 stages, 525 ps
+FFE chain          11 stages, 500 ps          9 stages, 393 ps
+FRE chain          6 stages, 287 ps           4 stages, 199 ps
+SFE chain          1 stage, 51 ps             1 stage, 40 ps
+delay cells        Tunable delay cells and    Tunable delay cells and
+                   bias, section 4            bias, section 4
 ================== ========================== ==========================
 
 The sizer's own figure of the delay that each lobe keeps, and of the
@@ -189,20 +199,22 @@ driver off), is given in the following table from the same run.
 Corner SKY130 positive SKY130 negative SKY130       SG13G2        SG13G2        SG13G2
        lobe            lobe            crossover    positive lobe negative lobe crossover
 ====== =============== =============== ============ ============= ============= ============
-tt     -1 ps           0 ps            +2 ps        -3 ps         -1 ps         +10 ps
-ss     -53 ps          -40 ps          +5 ps        -114 ps       -73 ps        +14 ps
-ff     +32 ps          +22 ps          -1 ps        +62 ps        +44 ps        +7 ps
+tt     0 ps            0 ps            +2 ps        0 ps          +11 ps        +9 ps
+ss     -6 ps           -13 ps          +5 ps        -54 ps        -26 ps        +14 ps
+ff     -2 ps           +3 ps           -1 ps        +22 ps        +23 ps        +6 ps
 ====== =============== =============== ============ ============= ============= ============
 
-The spread over corners comes from the stand-in cells, whose fixed delay
-does not follow the corner while the chains do.
+On SKY130 the cells' fixed parts follow the corner with the chains, so the
+lobes keep under 15 ps at ss and ff. On SG13G2 the taper and chains slow
+more at ss than the cells do.
 
 5 Stage delays
 --------------
 
 The stagedelay bench ``benches/stagedelay.sp`` drives TRIG with the
-reference's 5 ns edge and D1 and D2 with the stand-in edges of the delay
-cells, loads AB with the stand-in input of cell 1 and the three edges with
+reference's 5 ns edge and D1 and D2 with ideal edges at the times and
+transitions that the sizer predicts for the delay cells at mid-span, loads AB
+with the input of cell 1 as a capacitor and the three edges with
 the extracted output stage, and measures every chain stage of the extracted
 chains cell for its edge of interest. Every inner net that it probes is
 labelled in the chains cell's layout. The delay_agreement row holds the
@@ -210,29 +222,31 @@ worst error at tt to 25 %.
 
 The per-stage figures are listed in the following table, from ``signoff run
 signoff/pulsegen.toml`` on the default design, extracted with wire
-resistance. The worst stage is the first FFE stage, at 19.5 %.
+resistance. The worst stage is the first FFE stage, at 14.5 %.
 
 ======== ==== ======== ======= ========== ========== =======
 Stage    Edge Input    Load    Predicted  Simulated  Error
 ======== ==== ======== ======= ========== ========== =======
-xtaper1  fall 4000 ps  11.7 fF 181.5 ps   199.6 ps   9.1 %
-xtaper2  rise 583 ps   16.2 fF 138.7 ps   130.5 ps   6.3 %
-xffe1    fall 187 ps   11.5 fF 61.8 ps    51.7 ps    19.5 %
-xffe2    rise 67 ps    12.3 fF 50.7 ps    44.7 ps    13.4 %
-xffe3    fall 67 ps    11.9 fF 42.1 ps    37.8 ps    11.2 %
-xffe4    rise 38 ps    12.9 fF 41.4 ps    42.6 ps    2.8 %
-xffe5    fall 60 ps    12.3 fF 40.1 ps    38.4 ps    4.3 %
-xffe6    rise 35 ps    13.4 fF 40.5 ps    43.4 ps    6.6 %
-xffe7    fall 60 ps    12.9 fF 39.6 ps    38.4 ps    3.2 %
-xffe8    rise 35 ps    14.0 fF 39.4 ps    42.8 ps    8.0 %
-xffe9    fall 57 ps    8.9 fF  34.3 ps    31.4 ps    9.1 %
-xfre1    fall 60 ps    18.5 fF 38.8 ps    35.5 ps    9.4 %
-xfre2    rise 33 ps    21.8 fF 38.7 ps    39.5 ps    2.2 %
-xfre3    fall 56 ps    22.2 fF 37.8 ps    36.8 ps    2.6 %
-xfre4    rise 33 ps    25.3 fF 37.6 ps    40.3 ps    6.8 %
-xfre5    fall 54 ps    25.5 fF 36.6 ps    35.7 ps    2.8 %
-xfre6    rise 32 ps    21.4 fF 32.7 ps    36.5 ps    10.4 %
-xsfe1    fall 60 ps    6.5 fF  34.6 ps    31.2 ps    11.1 %
+xtaper1  fall 4000 ps  10.4 fF 163.6 ps   179.3 ps   8.8 %
+xtaper2  rise 565 ps   10.3 fF 123.9 ps   113.5 ps   9.2 %
+xffe1    fall 170 ps   9.1 fF  63.5 ps    55.5 ps    14.5 %
+xffe2    rise 68 ps    10.5 fF 54.7 ps    49.5 ps    10.6 %
+xffe3    fall 76 ps    10.3 fF 46.7 ps    43.1 ps    8.3 %
+xffe4    rise 44 ps    11.2 fF 46.1 ps    46.5 ps    0.9 %
+xffe5    fall 68 ps    11.0 fF 43.8 ps    41.4 ps    5.9 %
+xffe6    rise 40 ps    12.0 fF 43.7 ps    44.2 ps    1.0 %
+xffe7    fall 65 ps    11.6 fF 42.1 ps    38.5 ps    9.3 %
+xffe8    rise 38 ps    12.9 fF 42.3 ps    42.5 ps    0.3 %
+xffe9    fall 62 ps    12.4 fF 40.7 ps    38.7 ps    5.1 %
+xffe10   rise 36 ps    13.8 fF 40.8 ps    43.5 ps    6.2 %
+xffe11   fall 60 ps    8.9 fF  35.0 ps    33.4 ps    4.8 %
+xfre1    fall 206 ps   11.5 fF 68.5 ps    65.4 ps    4.7 %
+xfre2    rise 77 ps    14.0 fF 55.7 ps    51.4 ps    8.4 %
+xfre3    fall 74 ps    15.7 fF 44.4 ps    40.4 ps    10.0 %
+xfre4    rise 41 ps    19.8 fF 42.8 ps    44.4 ps    3.5 %
+xfre5    fall 62 ps    22.2 fF 40.5 ps    39.0 ps    3.7 %
+xfre6    rise 36 ps    21.4 fF 35.5 ps    37.7 ps    5.8 %
+xsfe1    fall 200 ps   6.5 fF  51.1 ps    47.5 ps    7.5 %
 ======== ==== ======== ======= ========== ========== =======
 
 An earlier sizing, made before the wire-resistance term was added, gave a
@@ -246,8 +260,8 @@ off.
 The first two taper stages are also held to one ngspice run of their own in
 ``tests/sizer_taper.test``: a schematic deck of both stages with the first
 FFE stage as load and the estimated wire as capacitors, at tt, against the
-model without the wire-resistance term. It gave 192.8 ps against 177.0 ps
-predicted for the first stage and 122.2 ps against 132.7 ps for the second,
+model without the wire-resistance term. It gave 174.4 ps against 159.1 ps
+predicted for the first stage and 107.5 ps against 117.9 ps for the second,
 within the 25 % that the test allows.
 
 6 Reff-swap fault
@@ -258,12 +272,21 @@ device where it wants the p device's, and the other way round. Its build
 (``make kits layout``) sizes again from the patched model and remakes the
 device table, the stage predictions, the schematics, the netlists and the
 layout, and it exits 0. ``signoff run signoff/pulsegen.toml`` caught it by
-spec:delay_agreement at 72.2 % at tt (the first FRE stage), with errors from
-20 % to 68 % on the FFE stages.
+spec:delay_agreement at 74.4 % at tt (the first FRE stage), with errors from
+19 % to 69 % on the FFE stages.
+
+An earlier run of this fault voided its stage-delay run instead: the patched
+sizing put an FFE inverter of two 1.35 um n fingers beside one of a single
+1.75 um finger, Magic's device generator gave both n devices the same
+hashed cell name and painted the second into the first, and the chains cell
+shorted three FFE nets to VSS. The layout generator now draws each device
+cell itself under a free name, and ``tests/layout.test`` holds a table of
+20 inverter sizes, with that pair among them, to LVS.
 
 7 Run times
 -----------
 
-The sizer alone took 0.37 s for SKY130 and 0.31 s for SG13G2. Sizing and
-writing the schematics, symbols and netlists of one kit (``make netlists``,
-xschem in batch) took 0.75 s for SKY130 and 1.02 s for SG13G2, on two cores.
+The sizer alone took 1.6 s for SKY130 and 1.4 s for SG13G2, most of it in
+the three passes of chain sizing. Sizing and writing the schematics, symbols and
+netlists of one kit (``make netlists``, xschem in batch) took 3.3 s for
+SKY130 and 2.7 s for SG13G2.

@@ -20,6 +20,8 @@ namespace eval model {
     variable tins       {}
     variable intercepts {}
     variable unit       {}
+    variable pair       {}
+    variable pair_columns {device corner l_um vsb_v j_ua_um vgs_v}
 }
 
 # ----------------------------------------------------------------------------
@@ -127,6 +129,111 @@ proc model::load {kit chardir} {
         error "$path: the table needs two or more ratios, fan-outs and transitions"
     }
     intercepts
+    load_pair $kit [file join $folder pair.tab]
+}
+
+# Gate-source voltage of the pair, tail, mirror and pedestal devices against
+# current density, per device, corner, length and source-bulk voltage.
+proc model::load_pair {kit path} {
+    variable pair_columns
+    variable corners
+    variable pair [dict create]
+    set table [table::read $path]
+    require_columns $path $table $pair_columns
+    set wanted [list [dict get $kit nfet] [dict get $kit nfet_lvt] [dict get $kit pfet_lvt]]
+    foreach row [dict get $table rows] {
+        set device [table::field $table $row device]
+        if {$device ni $wanted} {
+            continue
+        }
+        set key [list $device [table::field $table $row corner] [number $path $row l_um $table] \
+                     [number $path $row vsb_v $table]]
+        set vgs [number $path $row vgs_v $table]
+        if {$vgs <= 0} {
+            error "$path: vgs_v $vgs is not positive in row '$row'"
+        }
+        dict lappend pair $key [list [number $path $row j_ua_um $table] $vgs]
+    }
+    foreach device [lsort -unique $wanted] {
+        foreach corner $corners {
+            if {[llength [pair_keys $device $corner]] == 0} {
+                error "$path: no rows of $device at $corner"
+            }
+        }
+    }
+    dict for {key points} $pair {
+        set points [lsort -real -index 0 $points]
+        if {[llength $points] < 2} {
+            error "$path: $key needs two or more current densities"
+        }
+        dict set pair $key $points
+    }
+}
+
+proc model::pair_keys {device corner} {
+    variable pair
+    return [lsearch -all -inline -exact -index 0 [lsearch -all -inline -exact -index 1 [dict keys $pair] $corner] $device]
+}
+
+# Lengths and source-bulk voltages characterised for a device.
+proc model::pair_axis {device corner index} {
+    return [lsort -real -unique [lmap key [pair_keys $device $corner] {lindex $key $index}]]
+}
+
+# Gate-source voltage for a current density in uA/um, linear in the log of
+# the density and in the source-bulk voltage. The length must be one that
+# was characterised, and density and source-bulk voltage are held at the
+# table's edges.
+proc model::vgs {device corner length vsb density} {
+    variable pair
+    set lengths [pair_axis $device $corner 2]
+    set match [lsearch -real -exact $lengths $length]
+    if {$match < 0} {
+        error "no gate-source figures of $device at $corner for l $length um (lengths: $lengths)"
+    }
+    set length [lindex $lengths $match]
+    if {!($density > 0)} {
+        error "current density $density uA/um of $device is not positive"
+    }
+    set biases [pair_axis $device $corner 3]
+    set vsb [clamp $vsb [lindex $biases 0] [lindex $biases end]]
+    set values {}
+    foreach bias $biases {
+        set points [dict get $pair [list $device $corner $length $bias]]
+        set xs [lmap point $points {expr {log([lindex $point 0])}}]
+        set ys [lmap point $points {lindex $point 1}]
+        set x [clamp [expr {log($density)}] [lindex $xs 0] [lindex $xs end]]
+        lappend values [table::interpolate $xs $ys $x]
+    }
+    if {[llength $biases] == 1} {
+        return [lindex $values 0]
+    }
+    return [table::interpolate $biases $values $vsb]
+}
+
+# Current density in uA/um at which a device needs a gate-source voltage,
+# by bisection over the table's densities. Outside them it is an error.
+proc model::density {device corner length vsb voltage} {
+    variable pair
+    set key [lindex [pair_keys $device $corner] 0]
+    set points [dict get $pair $key]
+    set low  [lindex $points 0 0]
+    set high [lindex $points end 0]
+    set least [vgs $device $corner $length $vsb $low]
+    set most  [vgs $device $corner $length $vsb $high]
+    if {$voltage < $least || $voltage > $most} {
+        error [format "%s at %s needs %.3f V to %.3f V of gate-source voltage over its table, not %.3f V" \
+                   $device $corner $least $most $voltage]
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[vgs $device $corner $length $vsb $middle] < $voltage} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
 }
 
 # Delay at the sharpest input edge, extended to zero fan-out by least squares

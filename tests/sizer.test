@@ -166,67 +166,16 @@ test sizer-taper-small {a load under the first stage still takes 2 stages} -body
 } -result {2 1.000}
 
 # ----------------------------------------------------------------------------
-# Window and its worst corner
-# ----------------------------------------------------------------------------
-
-# The least target follows the corner with the least ramp against its tails,
-# whichever corner that is.
-proc sizing::least {scales tails} {
-    set kit [load]
-    dict set kit ramp_scale $scales
-    dict set kit tails_ns $tails
-    return [format %.4f [lindex [sizer::window $kit] 0]]
-}
-
-proc sizing::least_by_hand {scale tail} {
-    set bracket [expr {(1.2 - 0.2) - 1.7 * (0.6 - 0.2)}]
-    set slope [expr {0.7 * $tail / (2 * $scale * $bracket)}]
-    return [format %.4f [expr {0.16 + 2 * $slope * (0.9 - 0.2)}]]
-}
-
-test sizer-window-ff_worst {ff sets the least target when its ramp is the shortest} -body {
-    list [sizing::least {tt 1.0 ss 1.3 ff 0.75} {tt 0.16 ss 0.20 ff 0.14}] \
-         [sizing::least_by_hand 0.75 0.14]
-} -result {0.4458 0.4458}
-
-test sizer-window-ss_worst {ss sets it once its ramp is made the shortest} -body {
-    list [sizing::least {tt 1.0 ss 0.75 ff 1.3} {tt 0.16 ss 0.20 ff 0.14}] \
-         [sizing::least_by_hand 0.75 0.20]
-} -result {0.5683 0.5683}
-
-test sizer-window-greatest {the greatest target holds the duration at ss to 1.3 ns} -body {
-    set kit [sizing::load]
-    set greatest [lindex [sizer::window $kit] 1]
-    set slope [sizer::check_target $kit $greatest]
-    format %.4f [sizer::duration_ns $kit $slope ss 1.2]
-} -result 1.3000
-
-# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
-test sizer-run-default {the default target writes the three files} -body {
+test sizer-run-default {the default target writes the four files} -body {
     sizing::run sky130
-} -match glob -result {0 {sizer: sky130, target 0.700 ns*} {sky130.devices sky130.stages stagedelay.inc}}
+} -match glob -result {0 {sizer: sky130, target 0.700 ns*} {delaycell.inc sky130.devices sky130.stages stagedelay.inc}}
 
 test sizer-run-sg13g2 {the SG13G2 kit is sized as well} -body {
     sizing::run ihp-sg13g2
-} -match glob -result {0 {sizer: ihp-sg13g2, target 0.700 ns*} {ihp-sg13g2.devices ihp-sg13g2.stages stagedelay.inc}}
-
-test sizer-run-above {a target just above the window is refused with its limits} -body {
-    set greatest [lindex [sizer::window [sizing::load]] 1]
-    sizing::run -target [format %.4f [expr {$greatest + 0.001}]] sky130
-} -result {1 {sizer: target 0.753 ns lies outside the reachable window of 0.446 ns to 0.752 ns on sky130} {}}
-
-test sizer-run-below {a target just below the window is refused with its limits} -body {
-    set least [lindex [sizer::window [sizing::load]] 0]
-    sizing::run -target [format %.4f [expr {$least - 0.001}]] sky130
-} -result {1 {sizer: target 0.445 ns lies outside the reachable window of 0.446 ns to 0.752 ns on sky130} {}}
-
-test sizer-run-inside {a target just inside the window is sized} -body {
-    set least [lindex [sizer::window [sizing::load]] 0]
-    lindex [sizing::run -target [format %.4f [expr {$least + 0.001}]] sky130] 0
-} -result 0
+} -match glob -result {0 {sizer: ihp-sg13g2, target 0.700 ns*} {delaycell.inc ihp-sg13g2.devices ihp-sg13g2.stages stagedelay.inc}}
 
 test sizer-run-nokit {an unknown kit is refused and nothing is written} -body {
     sizing::run nokit

@@ -98,7 +98,7 @@ proc taper::simulate {design} {
 # The model's figure without the wire resistance, which the schematic lacks.
 proc taper::predicted {design index} {
     set kit [dict get $design kit]
-    set stage [lindex [dict get [sizer::predict $design tt] taper] $index]
+    set stage [lindex [dict get [sizer::predict $design tt] stages taper] $index]
     return [expr {[dict get $stage delay] - [dict get $kit wire_ps [dict get $stage edge]]}]
 }
 

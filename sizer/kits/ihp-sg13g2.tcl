@@ -21,6 +21,22 @@ set kit [dict create \
     nfet_model      sg13_lv_nmos \
     pfet_model      sg13_lv_pmos \
     divider_model   rhigh \
+    nfet_lvt        sg13_lv_nmos \
+    pfet_lvt        sg13_lv_pmos \
+    nfet_lvt_symbol sg13g2_pr/sg13_lv_nmos.sym \
+    pfet_lvt_symbol sg13g2_pr/sg13_lv_pmos.sym \
+    nfet_lvt_model  sg13_lv_nmos \
+    pfet_lvt_model  sg13_lv_pmos \
+    pfet_lvt_lmin   0.13 \
+    reference       rhigh \
+    reference_width 0.50 \
+    reference_lmin  0.96 \
+    reference_symbol sg13g2_pr/rhigh.sym \
+    reference_model rhigh \
+    mim             cap_cmim \
+    mim_symbol      sg13g2_pr/cap_cmim.sym \
+    mim_model       cap_cmim \
+    mim_min         1.14 \
 ]
 
 # ----------------------------------------------------------------------------
@@ -65,18 +81,58 @@ dict set kit divider_um       10.5
 # matching.
 dict set kit divider_leg      {1.6 2}
 
-# Stand-ins for the delay cells until they are sized: fixed delay of each
-# cell with its restore stage, the restore stage's output transition and the
-# input capacitance that cell 1 puts on AB.
-dict set kit cell_fixed_ps    175
-dict set kit cell_tout_ps     60
-dict set kit cell_input_ff    5
+# ----------------------------------------------------------------------------
+# Delay cells and bias
+# ----------------------------------------------------------------------------
 
-# Window of the lobe stand-in: a lobe grows from the pedestal over the span,
-# with the ramp time and the driver and load tails of each corner.
+# Span and the driver and load tails of each corner, the latter taken from
+# SKY130 until an SG13G2 monocycle bench exists.
 dict set kit span             {0.4 0.8}
-dict set kit pedestal         0.1333
-dict set kit ramp_scale       {tt 1.0 ss 1.3 ff 0.75}
 dict set kit tails_ns         {tt 0.16 ss 0.20 ff 0.14}
+
+# VTUNE divider. The tap sits this far from VTUNE towards VDD, and the pin
+# draws at most pin_current_ua at any corner through the user's source.
+dict set kit tap_fraction     0.3
+dict set kit pin_current_ua   0.7
+dict set kit source_ohm       10000
+dict set kit tap_pf           1.5
+
+# Currents at tt. The devices run at low density, because the whole span
+# sits within 0.8 V of ground here.
+dict set kit reference_ua     20
+dict set kit reference_fet    {w 12 l 1}
+dict set kit source_fet       {w 12 l 1}
+dict set kit pedestal_l       1
+dict set kit tail_ua          60
+dict set kit ramp_ua          80
+dict set kit sink_ua          6
+
+dict set kit pair_fet         {l 0.5 density 4}
+dict set kit load_swing       1.0
+dict set kit restore_fet      {w 3 l 0.13}
+dict set kit switch_fet       {w 2 l 0.13}
+dict set kit reset_fet        {w 0.5 l 0.13}
+dict set kit input_fet        {wn 0.5 wp 1.0}
+dict set kit analog_finger    4.0
+dict set kit segment_max      30.0
+
+dict set kit crossing_ratio   2.4
+dict set kit headroom_v       0.1
+dict set kit pedestal_margin  0.1
+
+# rhigh at w 0.5 um per um and ends at tt, and both corners with the
+# resistor's temperature coefficient, from operating points at 1 V on
+# segments of 10 and 100 um at tt, ss and ff.
+dict set kit reference_ohm_um {3238 321}
+dict set kit load_ohm_um      {3238 321}
+dict set kit resistor_scale   {reference {tt 1.0 ss 1.092 ff 0.873}
+                               load      {tt 1.0 ss 1.092 ff 0.873}}
+
+# cap_cmim per um2 and edge growth, from 10 and 20 um squares at 1 MHz.
+dict set kit mim_ff_um2       {tt 1.5 ss 1.65 ff 1.35}
+dict set kit mim_dw           {tt 0.05 ss 0.05 ff 0.058}
+
+# Taken from SKY130 until the SG13G2 cell has a bench of its own.
+dict set kit ramp_gate_share  0.74
 
 return $kit

@@ -20,6 +20,22 @@ set kit [dict create \
     nfet_model      nfet_01v8 \
     pfet_model      pfet_01v8 \
     divider_model   res_high_po_0p35 \
+    nfet_lvt        sky130_fd_pr__nfet_01v8_lvt \
+    pfet_lvt        sky130_fd_pr__pfet_01v8_lvt \
+    nfet_lvt_symbol sky130_fd_pr/nfet_01v8_lvt.sym \
+    pfet_lvt_symbol sky130_fd_pr/pfet_01v8_lvt.sym \
+    nfet_lvt_model  nfet_01v8_lvt \
+    pfet_lvt_model  pfet_01v8_lvt \
+    pfet_lvt_lmin   0.35 \
+    reference       sky130_fd_pr__res_xhigh_po_0p35 \
+    reference_width 0.35 \
+    reference_lmin  0.50 \
+    reference_symbol sky130_fd_pr/res_xhigh_po_0p35.sym \
+    reference_model res_xhigh_po_0p35 \
+    mim             sky130_fd_pr__cap_mim_m3_1 \
+    mim_symbol      sky130_fd_pr/cap_mim_m3_1.sym \
+    mim_model       cap_mim_m3_1 \
+    mim_min         2.0 \
 ]
 
 # ----------------------------------------------------------------------------
@@ -63,18 +79,64 @@ dict set kit divider_um       10.5
 # matching.
 dict set kit divider_leg      {4.85 2}
 
-# Stand-ins for the delay cells until they are sized: fixed delay of each
-# cell with its restore stage, the restore stage's output transition and the
-# input capacitance that cell 1 puts on AB.
-dict set kit cell_fixed_ps    175
-dict set kit cell_tout_ps     60
-dict set kit cell_input_ff    5
+# ----------------------------------------------------------------------------
+# Delay cells and bias
+# ----------------------------------------------------------------------------
 
-# Window of the lobe stand-in: a lobe grows from the pedestal over the span,
-# with the ramp time and the driver and load tails of each corner.
+# Span and the driver and load tails of each corner.
 dict set kit span             {0.6 1.2}
-dict set kit pedestal         0.2
-dict set kit ramp_scale       {tt 1.0 ss 1.3 ff 0.75}
 dict set kit tails_ns         {tt 0.16 ss 0.20 ff 0.14}
+
+# VTUNE divider. The tap sits this far from VTUNE towards VDD, and the pin
+# draws at most pin_current_ua at any corner through the user's source.
+dict set kit tap_fraction     0.35
+dict set kit pin_current_ua   0.7
+dict set kit source_ohm       10000
+dict set kit tap_pf           1.5
+
+# Currents at tt. Every mirror copies the reference diode (nfet) or the
+# source diode (pfet_lvt) at its length.
+dict set kit reference_ua     20
+dict set kit reference_fet    {w 6 l 1}
+dict set kit source_fet       {w 8 l 1}
+dict set kit pedestal_l       0.5
+dict set kit tail_ua          140
+dict set kit ramp_ua          120
+dict set kit sink_ua          8.75
+
+# Pair, load and switches. The load takes more than the tail current times
+# load_swing, so the drain falls well past the restore device's threshold.
+dict set kit pair_fet         {l 0.5 density 8.75}
+dict set kit load_swing       1.5
+dict set kit restore_fet      {w 3 l 0.35}
+dict set kit switch_fet       {w 2 l 0.35}
+dict set kit reset_fet        {w 0.42 l 0.15}
+dict set kit input_fet        {wn 0.42 wp 0.84}
+dict set kit analog_finger    4.0
+dict set kit segment_max      30.0
+
+# Ramp crossing ratio between the span ends, which sets the pedestal, and
+# the margins of the common-mode check.
+dict set kit crossing_ratio   2.4
+dict set kit headroom_v       0.1
+dict set kit pedestal_margin  0.1
+
+# Resistors per um and ends at tt, from an operating point at 1 V on
+# segments of 8 and 80 um (res_xhigh_po) and 4 and 40 um (res_high_po), and
+# their corners from the kit's sheet resistance, 2000 +- 300 and
+# 325 +- 45 ohm per square.
+dict set kit reference_ohm_um {7376 0}
+dict set kit load_ohm_um      {995 963}
+dict set kit resistor_scale   {reference {tt 1.0 ss 1.15 ff 0.85}
+                               load      {tt 1.0 ss 1.138 ff 0.862}}
+
+# MIM per um2 and edge growth from the kit's capacitor corners.
+dict set kit mim_ff_um2       {tt 2.0 ss 2.23 ff 1.78}
+dict set kit mim_dw           {tt 0.15 ss 0.245 ff 0.055}
+
+# Share of the pair device's gate that the ramp charges, with the switch
+# drains taken apart, fitted on a scratch run of one cell at tt over MIM
+# sides of 3, 4.3, 6 and 8 um.
+dict set kit ramp_gate_share  0.74
 
 return $kit

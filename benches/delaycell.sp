@@ -1,0 +1,15 @@
+pulsegen delay-cell bench, SKY130
+* ----------------------------------------------------------------------------
+* delaycell.sp  delay cells and bias over the tuning span, SKY130
+* ----------------------------------------------------------------------------
+
+* The deck's vdd serves runs by hand; signoff's corner value follows and wins.
+.param vdd      = 1.8
+.param point    = 0
+
+* Span, cell loads and the sizer's predictions.
+.include $ROOT/build/sizer/sky130/delaycell.inc
+
+.include $ROOT/benches/delaycell.cir
+
+.end

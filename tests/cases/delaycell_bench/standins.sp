@@ -1,0 +1,36 @@
+* ----------------------------------------------------------------------------
+* standins.sp  ideal stand-ins of the bias and both delay cells
+* ----------------------------------------------------------------------------
+
+* Span, loads and predictions as the sizer writes them, with no fixed part.
+.param span_low  = 0.6
+.param span_step = 0.15
+.param out1_ff   = 10f
+.param out2_ff   = 10f
+.param fixed1_tt = 0  fixed2_tt = 0  delay1_tt = 900
+.param fixed1_ss = 0  fixed2_ss = 0  delay1_ss = 900
+.param fixed1_ff = 0  fixed2_ff = 0  delay1_ff = 900
+
+* The tap follows VTUNE through 1 MOhm and the bias outputs are idle.
+.subckt pulsegen_bias VTUNE VX NB PB V0 VDD VSS
+Rtap   VTUNE VX   1meg
+Rleak  VX    VSS  1g
+Rnb    NB    VSS  1k
+Rpb    PB    VSS  1k
+Rv0    V0    VSS  1k
+.ends
+
+* Cell 1 never switches, as a pair with a shorted tail.
+.subckt pulsegen_delay1 IN OUT VX NB PB V0 VDD VSS
+Rout   OUT   VSS  1k
+.ends
+
+* Cell 2 is an ideal ramp of 1 V/ns from 0 V, reset while IN is low, that
+* switches OUT when it passes VX: VX ns after the rising edge.
+.subckt pulsegen_delay2 IN OUT VX NB PB V0 VDD VSS
+Iramp  VSS   RAMP  1m
+Cramp  RAMP  VSS   1p
+Sreset RAMP  VSS   VSS IN  reset
+Bout   OUT   VSS   v = v(vdd) / 2 * (1 + tanh(50 * (v(ramp) - v(vx))))
+.model reset sw vt=-0.9 vh=0.01 ron=1 roff=1g
+.ends

@@ -1,0 +1,131 @@
+# ----------------------------------------------------------------------------
+# delaycell_bench.test  sweep and figures of the delay-cell bench
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval bench {
+    variable root   [file dirname [file dirname [file normalize [info script]]]]
+    variable cases  [file join $root tests cases delaycell_bench]
+    variable runs   0
+}
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+proc bench::scratch {} {
+    variable runs
+    set base /tmp
+    if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
+        set base $::env(TMPDIR)
+    }
+    set path [file join $base delaycell_bench.[pid] [incr runs]]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+# Runs the bench's circuit and sweep on the ideal stand-ins, with the text
+# of the stand-ins changed by map, and returns every figure printed as a
+# dict of name to the list of its values.
+proc bench::run {{map {}}} {
+    variable root
+    variable cases
+    set folder [scratch]
+    set handle [open [file join $cases standins.sp]]
+    set standins [string map $map [read $handle]]
+    close $handle
+    set handle [open [file join $folder standins.sp] w]
+    puts -nonewline $handle $standins
+    close $handle
+    set handle [open [file join $folder deck.sp] w]
+    puts $handle "delay-cell bench on stand-ins"
+    puts $handle ".param vdd = 1.8"
+    puts $handle ".param point = 0"
+    puts $handle ".include [file join $folder standins.sp]"
+    puts $handle ".include [file join $root benches delaycell.cir]"
+    puts $handle ".end"
+    close $handle
+    set output [exec sh -c "cd '$folder' && ngspice -b deck.sp 2>&1; true"]
+    # A measure of a cell that never switches fails by design.
+    foreach line [split $output \n] {
+        if {[regexp {Error|error:|Unknown subckt} $line] && ![regexp {measure|meas tran} $line]} {
+            error "ngspice: [string trim $line]"
+        }
+    }
+    set figures [dict create]
+    foreach {line name value} [regexp -all -inline -line {^([a-z0-9_]+) = (\S+)$} $output] {
+        dict lappend figures $name $value
+    }
+    if {![dict exists $figures crossing_ratio2]} {
+        error "ngspice printed no crossing_ratio2"
+    }
+    return $figures
+}
+
+proc bench::rounded {values {digits 3}} {
+    return [lmap value $values {format %.${digits}f $value}]
+}
+
+# ----------------------------------------------------------------------------
+# Cells that switch and one that never does
+# ----------------------------------------------------------------------------
+
+test bench-dead-delay {a cell that never switches keeps half the trigger period} -body {
+    dict get [bench::run] delay1_ps
+} -result {50000 50000 50000 50000 50000}
+
+test bench-dead-ratio {a cell that never switches gets a crossing ratio of 0} -body {
+    set figures [bench::run]
+    list [dict get $figures crossing_ratio1] [dict get $figures delay_ratio1]
+} -result {0 0}
+
+# The ideal ramp crosses the tap, which follows VTUNE, VTUNE ns after the
+# edge, so the delays run from 0.6 ns to 1.2 ns in 150 ps steps.
+test bench-ideal-delays {the ideal cell's delays by hand} -body {
+    bench::rounded [lmap value [dict get [bench::run] delay2_ps] {expr {$value / 1000.0}}] 2
+} -result {0.60 0.75 0.90 1.05 1.20}
+
+test bench-ideal-ratio {the ideal cell's crossing ratio is 2 and its line straight} -body {
+    set figures [bench::run]
+    list [format %.2f [lindex [dict get $figures crossing_ratio2] 0]] \
+         [expr {[lindex [dict get $figures nonlinearity2_pct] 0] < 0.1}]
+} -result {2.00 1}
+
+# With a predicted fixed part of 300 ps the crossing part runs from 0.3 ns to
+# 0.9 ns, a ratio of 3. A fixed part added instead of taken off would give
+# 1.5, below the 1.7 that the row holds.
+test bench-fixed-subtracted {the predicted fixed part is taken off both delays} -body {
+    set figures [bench::run {{fixed2_tt = 0} {fixed2_tt = 300}}]
+    set delays [dict get $figures delay2_ps]
+    set hand [expr {([lindex $delays 4] - 300) / ([lindex $delays 0] - 300)}]
+    list [format %.2f $hand] [format %.2f [lindex [dict get $figures crossing_ratio2] 0]]
+} -result {3.01 3.01}
+
+# The pin draws VTUNE over 1 GOhm and 1 MOhm, 0.6 nA at 0.6 V, which is
+# 0.006 mV across the 10 kOhm source.
+test bench-pin-error {the pin error by hand at each span point} -body {
+    lmap value [dict get [bench::run] vtune_error_mv] vtune {0.6 0.75 0.9 1.05 1.2} {
+        expr {abs($value - $vtune / 1.001e9 * 1e4 * 1e3) < 0.001}
+    }
+} -result {1 1 1 1 1}
+
+test bench-span {the five span points from the sizer's span} -body {
+    dict get [bench::run] vtune_v
+} -result {0.6 0.75 0.9 1.05 1.2}
+
+# ----------------------------------------------------------------------------
+# Broken inputs
+# ----------------------------------------------------------------------------
+
+test bench-missing-cell {a deck without cell 2 stops with an ngspice error} -body {
+    bench::run {{.subckt pulsegen_delay2} {.subckt pulsegen_other}}
+} -returnCodes error -match glob -result {ngspice*}
+
+test bench-missing-span {a deck without the span stops with an ngspice error} -body {
+    bench::run {{.param span_step = 0.15} {}}
+} -returnCodes error -match glob -result {ngspice*}
+
+cleanupTests

@@ -4,7 +4,7 @@ imaging-pulse-sizer is an on-chip impulse source for near-field ultra-wideband r
 
 ## 1 Status
 
-The characterisation benches measure the device figures of both kits at tt, ss and ff into committed tables under `char/`, which CI measures again and compares within 1 % (`doc/characterisation.rst`). From those tables the sizer sizes the output stage, the trigger taper and the three edge chains for SKY130 and SG13G2, and writes the device table, the xschem schematics and symbols and the netlists of both kits (`doc/sizer.rst`). The SKY130 output stage and the chains cell pass DRC, LVS and parasitic extraction under sign-off, both extracted with wire resistance. Every chain stage meets the specification's delay agreement with the sizer at tt (worst stage 19.5 %), and the output stage is held by own rows: the positive lobe comes first, OUT idles within 50 mV of VDD/2 (also at three sigma of ten mismatch samples), and edges that return in order 50 ps apart leave the load quiet (`doc/output_stage.rst`). The delay cells, the whole generator and its monocycle and mismatch benches are not built yet, so the sizer holds the delay cells' place with stand-ins. Every part that is not built, and every specification row that is not met, is listed in `signoff/pending`.
+The characterisation benches measure the device figures of both kits at tt, ss and ff into committed tables under `char/`, which CI measures again and compares within 1 % (`doc/characterisation.rst`). From those tables the sizer sizes the output stage, the trigger taper, the three edge chains, the two tunable delay cells and their bias for SKY130 and SG13G2, and writes the device table, the xschem schematics and symbols and the netlists of both kits (`doc/sizer.rst`, `doc/delay_cell.rst`). The SKY130 output stage and the chains cell pass DRC, LVS and parasitic extraction under sign-off, both extracted with wire resistance. Every chain stage meets the specification's delay agreement with the sizer at tt (worst stage 14.5 %), and the output stage is held by own rows: the positive lobe comes first, OUT idles within 50 mV of VDD/2 (also at three sigma of ten mismatch samples), and edges that return in order 50 ps apart leave the load quiet (`doc/output_stage.rst`). The delay cells and their bias run on the schematic on their own bench, VTUNE driven through 10 kOhm, and meet own rows for the crossing-time ratio, the VTUNE pin error and the sizer's prediction at tt, ss and ff. Their layout, the whole generator and its monocycle and mismatch benches are not built yet. Every part that is not built, and every specification row that is not met, is listed in `signoff/pending`.
 
 The cells that exist are listed in the following table.
 
@@ -27,7 +27,7 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the p
     make char    # runs the characterisation benches again and replaces the committed tables
     make views   # sizes both kits at the default target and replaces the committed device tables and xschem views
 
-`make` writes everything it builds under `build/`. `make kits` sizes both kits and writes their schematics, symbols and netlists, and `make size KIT=ihp-sg13g2 TARGET=0.6` runs the sizer alone for one kit and another target (`tclsh sizer/sizer.tcl -target 0.6 -out DIR ihp-sg13g2`). The stage-delay bench runs with `signoff sim signoff/pulsegen.toml stagedelay --corner tt`. The output-stage bench runs on the extracted cell with `signoff sim signoff/pulsegen.toml outstage --corner tt` (or ss, ff), with wire resistance by default and without it when `-D parasitics=c` is added.
+`make` writes everything it builds under `build/`. `make kits` sizes both kits and writes their schematics, symbols and netlists, and `make size KIT=ihp-sg13g2 TARGET=0.6` runs the sizer alone for one kit and another target (`tclsh sizer/sizer.tcl -target 0.6 -out DIR ihp-sg13g2`). The stage-delay bench runs with `signoff sim signoff/pulsegen.toml stagedelay --corner tt`. The output-stage bench runs on the extracted cell with `signoff sim signoff/pulsegen.toml outstage --corner tt` (or ss, ff), with wire resistance by default and without it when `-D parasitics=c` is added. The delay-cell bench runs on the schematic with `signoff sim signoff/pulsegen.toml delaycell --corner tt,ss,ff --schematic`, and on SG13G2 with `signoff sim signoff/pulsegen_sg13g2.toml delaycell --corner tt --schematic`, which holds only that bench so far.
 
 ## 3 Tools
 
