@@ -52,6 +52,9 @@ proc sizer::design {kit target} {
             error "kit [dict get $kit name] lacks the delay-cell key $key"
         }
     }
+
+    # reference currents solved from tables loaded before are void
+    array unset ::sizer::reference_memo *
     set bias [bias $kit]
     set cell [cell_devices $kit $bias]
     set input_ff [cell_input_ff $kit $cell]
