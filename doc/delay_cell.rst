@@ -115,8 +115,9 @@ ff     23.1 uA   0.771 V   187, 191 ps  114 / 287 ps 0.370 /     2000 ps
                                                      0.714 ns
 ====== ========= ========= ============ ============ =========== ===========
 
-The least headroom is 0.159 V for the tail (ss), 0.193 V for the ramp
-source (tt and ff) and 0.257 V for the pedestal (ff). The pin draws at most
+The same run prints the least headroom over the corners: 0.159 V for the
+tail (ss), 0.193 V for the ramp source (ff, with tt 0.2 mV above it) and
+0.257 V for the pedestal (ff). The pin draws at most
 0.70 uA (ff, 0.6 V), 7.0 mV through 10 kOhm, which the device table states
 in its notes.
 

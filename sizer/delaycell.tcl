@@ -364,6 +364,18 @@ proc sizer::common_mode_failures {kit bias cell} {
     return [lmap failure [lsort -real -index 0 $failures] {lindex $failure 1}]
 }
 
+# The corner at which a figure is least, and its value; figures is a dict
+# of corner to value.
+proc sizer::least_corner {figures} {
+    set worst {}
+    dict for {corner value} $figures {
+        if {$worst eq "" || $value < [lindex $worst 1]} {
+            set worst [list $corner $value]
+        }
+    }
+    return $worst
+}
+
 # ----------------------------------------------------------------------------
 # Device table lines
 # ----------------------------------------------------------------------------

@@ -313,12 +313,22 @@ proc sizer::report {design} {
     }
     lappend lines [format "sizer: ramp capacitor side %s um, %.1f fF with the ramp node at tt" \
                        [dict get $cell side] [ramp_ff $kit $cell tt]]
+    set rooms {}
+    foreach corner $corners {
+        dict set rooms $corner [common_mode $kit $bias $cell $corner]
+    }
+    set least {}
+    foreach key {tail ramp pedestal} {
+        lassign [least_corner [dict map {corner room} $rooms {dict get $room $key}]] corner value
+        lappend least [format "%.3f V %s (%s)" $value $key $corner]
+    }
+    lappend lines "sizer: least headroom [join $least {, }]"
     foreach corner $corners {
         set currents [currents $kit $bias $cell $corner]
         set residual [residuals $design $corner]
         set low  [lobes $design $corner $bottom $residual]
         set high [lobes $design $corner $top $residual]
-        set room [common_mode $kit $bias $cell $corner]
+        set room [dict get $rooms $corner]
         set pin [tap_v $kit $bias $corner $bottom]
         set spacing_low  [return_spacing $design $corner $bottom]
         set spacing_high [return_spacing $design $corner $top]

@@ -59,13 +59,11 @@ proc sizer::window {design} {
                 continue
             }
             set trial [dict replace $design cell [dict replace [dict get $design cell] side $side]]
-            set failures [window_failures [window_figures $trial]]
-            set duration [lsearch -all -inline -glob $failures "*at the top*"]
-            set ratio [lsearch -all -inline -not -glob $failures "*at the top*"]
+            set figures [window_figures $trial]
             if {$kind eq "least"} {
-                if {[llength $ratio]} { set low $middle } else { set high $middle }
+                if {[llength [ratio_failures $figures]]} { set low $middle } else { set high $middle }
             } else {
-                if {[llength $duration]} { set high $middle } else { set low $middle }
+                if {[llength [duration_failures $figures]]} { set high $middle } else { set low $middle }
             }
         }
         lappend limits [expr {(2 * ($kind eq "least" ? $high : $low) + $offset) * 1e-3}]
@@ -95,10 +93,16 @@ proc sizer::check_cells {design} {
 
 # Window limits on the predicted figures: figures holds, per corner, the
 # ratio of each lobe and of the duration between the span ends, and the
-# duration at ss with VTUNE at the top. Returns the limits that failed.
+# duration at ss with VTUNE at the top. Returns the limits that failed,
+# the ratios first.
 proc sizer::window_failures {figures} {
+    return [concat [ratio_failures $figures] [duration_failures $figures]]
+}
+
+# Ratios that a longer target raises, and the duration that it lengthens, so
+# the window's bisection bounds the target from either side with each.
+proc sizer::ratio_failures {figures} {
     variable ratio_hold
-    variable duration_hold_ns
     variable corners
     set failures {}
     foreach corner $corners {
@@ -110,22 +114,15 @@ proc sizer::window_failures {figures} {
             }
         }
     }
-    set longest [dict get $figures longest_ns]
-    if {!([format %.6f $longest] <= $duration_hold_ns)} {
-        lappend failures [format "the duration at ss at the top of the span is %.3f ns, above %.2f ns" \
-                              $longest $duration_hold_ns]
-    }
     return $failures
 }
 
-# The corner at which a figure is least, and its value; figures is a dict
-# of corner to value.
-proc sizer::least_corner {figures} {
-    set worst {}
-    dict for {corner value} $figures {
-        if {$worst eq "" || $value < [lindex $worst 1]} {
-            set worst [list $corner $value]
-        }
+proc sizer::duration_failures {figures} {
+    variable duration_hold_ns
+    set longest [dict get $figures longest_ns]
+    if {!([format %.6f $longest] <= $duration_hold_ns)} {
+        return [list [format "the duration at ss at the top of the span is %.3f ns, above %.2f ns" \
+                          $longest $duration_hold_ns]]
     }
-    return $worst
+    return {}
 }

@@ -194,6 +194,14 @@ test cells-window-every {each limit that fails is named} -body {
     llength [cells::figures {tt positive} 1.5 {ff duration} 1.6 longest_ns 1.4]
 } -result 3
 
+test cells-window-split {the bisection's two sides see only their own limits} -body {
+    set figures [dict create longest_ns 1.4]
+    foreach corner {tt ss ff} {
+        dict set figures $corner [dict create positive 2.0 negative 1.6 duration 2.0]
+    }
+    list [llength [sizer::ratio_failures $figures]] [sizer::duration_failures $figures]
+} -result {3 {{the duration at ss at the top of the span is 1.400 ns, above 1.30 ns}}}
+
 test cells-window-design {the default design is inside its window} -body {
     set design [cells::design]
     lassign [sizer::window $design] least greatest
@@ -261,6 +269,12 @@ test cells-worst-order {failures are listed worst first across corners and kinds
         list [lindex $failure 0] [lindex [regexp -inline { at (tt|ss|ff),} $failure] 1]
     }
 } -result {{pedestal ff} {pedestal tt} {tail ss}}
+
+test cells-report-least {the report names the corner of each least headroom} -body {
+    set design [cells::design]
+    dict set design window {0.4 0.8}
+    regexp -inline -line {^sizer: least headroom .*$} [sizer::report $design]
+} -result {{sizer: least headroom 0.159 V tail (ss), 0.193 V ramp (ff), 0.257 V pedestal (ff)}}
 
 # ----------------------------------------------------------------------------
 # Missing and garbled inputs
