@@ -156,7 +156,8 @@ The sizer holds each lobe and the duration to a ratio of 1.7 between the
 span ends at every corner, and the duration to 1.3 ns at ss at the top of
 the span (Tunable delay cells and bias, section 3). The window is found by
 bisection on the mid-span lobe with the chains as sized: 0.440 ns to
-0.776 ns at mid-span at tt on SKY130 and 0.597 ns to 0.935 ns on SG13G2,
+0.776 ns at mid-span at tt on SKY130 and 0.597 ns to 0.935 ns on SG13G2
+(the first line of ``tclsh sizer/sizer.tcl -out DIR KIT`` for each kit),
 where the duration ratio sets the least target and the duration at ss the
 greatest.
 
