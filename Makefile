@@ -13,7 +13,8 @@ KITS     := sky130 ihp-sg13g2
 
 # cells that sign-off checks, each netlisted with the cells it holds
 CELLS    := pulsegen_inv_osp pulsegen_inv_osn pulsegen_nand2_os pulsegen_nor2_os \
-            pulsegen_outstage pulsegen_chains pulsegen_bias pulsegen_delay1 pulsegen_delay2
+            pulsegen_outstage pulsegen_chains pulsegen_bias pulsegen_delay1 pulsegen_delay2 \
+            pulsegen
 
 # a table given on the command line is drawn as it is, unsized
 ifeq ($(origin TABLE),command line)
@@ -89,6 +90,7 @@ signoff: kits layout
 # the bench test simulates the extracted output stage, so the build comes first
 check: kits layout
 	tclsh tests/all.tcl
+	python3 -m pytest -q -p no:cacheprovider tests
 
 test: check char-check
 	signoff run signoff/pulsegen.toml

@@ -165,16 +165,16 @@ the top of the span less the sizer's fixed part at that corner, over the same
 at the bottom.
 
 The delays of cell 1 are listed in the following table, from ``signoff run
-signoff/pulsegen.toml`` (bench delaycell, schematic). Cell 2 was within 5 ps
+signoff/pulsegen.toml`` (bench delaycell, schematic). Cell 2 was within 6 ps
 of cell 1 at every point.
 
 ====== ====== ====== ====== ====== ====== ======== ========== =============
 Corner 0.6 V  0.75 V 0.9 V  1.05 V 1.2 V  Crossing Whole      Nonlinearity
                                           ratio    delay ratio of span
 ====== ====== ====== ====== ====== ====== ======== ========== =============
-tt     350 ps 412 ps 480 ps 559 ps 652 ps 2.87     1.86       6.9 %
-ss     449 ps 528 ps 616 ps 716 ps 836 ps 2.69     1.86       6.8 %
-ff     265 ps 313 ps 365 ps 424 ps 496 ps 3.27     1.87       6.8 %
+tt     350 ps 412 ps 480 ps 558 ps 652 ps 2.87     1.86       6.9 %
+ss     449 ps 528 ps 616 ps 716 ps 835 ps 2.69     1.86       6.8 %
+ff     265 ps 313 ps 365 ps 424 ps 495 ps 3.27     1.87       6.8 %
 ====== ====== ====== ====== ====== ====== ======== ========== =============
 
 The other figures of the same run are given in the following table.
@@ -207,9 +207,9 @@ the bench's edge and load at each corner (row delaycell_prediction, at most
 ====== ========== ========== =====
 Corner Predicted  Simulated  Error
 ====== ========== ========== =====
-tt     458.8 ps   480.4 ps   4.7 %
-ss     568.9 ps   616.1 ps   8.3 %
-ff     364.6 ps   364.8 ps   0.05 %
+tt     458.4 ps   480.1 ps   4.7 %
+ss     568.4 ps   615.6 ps   8.3 %
+ff     364.4 ps   364.5 ps   0.03 %
 ====== ========== ========== =====
 
 Without the pedestal the predicted crossing at mid-span at tt would grow
@@ -237,8 +237,8 @@ lies within 0.8 V of ground, and the pedestal diode is 1 um long. About half
 of the ramp node is the pair's gate here (the MIM is 32.6 fF of 62.5 fF).
 
 ``signoff sim signoff/pulsegen_sg13g2.toml delaycell --corner tt
---schematic`` gave the figures in the following table. That configuration
-holds only this bench so far.
+--schematic`` gave the figures in the following table. The whole
+generator's SG13G2 figures are given in Monocycle generator, section 7.
 
 ================================= ==================
 Figure                            tt
@@ -267,5 +267,5 @@ the design review table.
   run of a SKY130 cell with MIM sides of 3, 4.3, 6 and 8 um at tt, and
   SG13G2 uses the same figure.
 - The return model runs 51 % to 72 % short of the bench at tt.
-- The SG13G2 monocycle, mismatch and stage-delay rows are not built, and
-  CI does not run the SG13G2 configuration yet.
+- The SG13G2 mismatch and stage-delay benches are not built, and CI does
+  not run the SG13G2 configuration yet.

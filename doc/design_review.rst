@@ -15,9 +15,11 @@ driver turns the two windows into one DC-free monocycle on OUT.
 Of the parts that the findings touch, the output stage with both driver
 inverters, the characterisation benches with their tables, the sizer's delay
 model with the output stage, taper and edge chains it sizes, the chains
-layout, the stage-delay bench, and the delay cells and bias on the schematic
-with their bench are built in the current work. The delay-cell layout, the
-whole generator and its monocycle and mismatch benches are not built yet.
+layout, the stage-delay bench, the delay cells and bias on the schematic
+with their bench, and the whole generator on the schematic with its
+monocycle bench and waveform metrics are built in the current work. The
+delay-cell layout, the layout of the whole generator and the mismatch bench
+are not built yet.
 
 2 Findings
 ==========
@@ -52,8 +54,11 @@ failing case, severity, fix and the test or run that covers it.
        within 50 mV of VDD/2), outstage_idle_mc (mean and three sigma of 10
        mismatch samples) and outstage_lobe_order (positive lobe first), and
        tests/outstage_hand.test, which requires the first lobe positive and
-       the second negative. The monocycle bench (amplitude and net area at
-       every corner) is not built yet.
+       the second negative. The monocycle bench of the whole generator
+       measured an amplitude of at least 207.8 mV and an idle error within
+       0.02 mV at every span point at tt, ss and ff on the schematic (row
+       idle_error), with net areas of 4 % to 47 % (Monocycle generator,
+       section 5).
    * - R2
      - Ramp 2 was started from the FRE chain output, so the decision time of
        pair 2 and the whole SFE chain sat inside the negative lobe with
@@ -72,8 +77,10 @@ failing case, severity, fix and the test or run that covers it.
        ``tests/sizer_cells.test`` refuses predicted ratios of 1.69 and a
        duration of 1.31 ns and accepts 1.70 and 1.30 ns, refuses targets
        2 ps past either end of the window with the computed limits and
-       sizes targets 2 ps inside. The monocycle bench (tuning_ratio at ff,
-       duration at ss) is not built yet.
+       sizes targets 2 ps inside. The monocycle bench measured a tuning
+       ratio of 2.24 at ff and a duration of 1.422 ns at ss with VTUNE at
+       1.2 V on the schematic, both met (Monocycle generator, section 5),
+       where the sizer predicted 1.158 ns.
    * - R3
      - At ss and 85 C an nfet_01v8 needs 0.68 V of gate-source voltage at
        20 uA and 0.89 V at 200 uA, so with VTUNE at 0.6 V the tail node
@@ -96,8 +103,9 @@ failing case, severity, fix and the test or run that covers it.
        from that table, and ``tests/sizer_cells.test`` refuses a span from
        0.49 V that leaves ss alone 2 mV short of tail headroom. The
        delay-cell bench met a crossing ratio of at least 2.69 at tt, ss and
-       ff on the schematic (Delay cells, section 5). The monocycle bench at
-       both ends of the span is not built yet.
+       ff on the schematic (Delay cells, section 5), and the monocycle
+       bench a tuning ratio of at least 2.196 over the span at tt, ss and ff
+       (Monocycle generator, section 5).
    * - R4
      - Fed by the 5 ns trigger edge, a first stage of Wn 1 um and Wp 2 um
        switches in 200 ps on the rising trigger and 397 ps on the falling
@@ -122,11 +130,11 @@ failing case, severity, fix and the test or run that covers it.
        output transition on and corrects each step delay from the table
        (Sizer, section 2). The stagedelay bench holds every chain stage of
        the extracted chains cell at tt, and ``signoff run`` met
-       delay_agreement at 14.5 %, worst on the first FFE stage (the first
+       delay_agreement at 14.7 %, worst on the first FFE stage (the first
        taper stage on the trigger edge 8.8 %). ``tests/sizer_taper.test``
        holds the first two taper stages to one ngspice run of their own
-       within 25 % (174.4 ps against 159.1 ps and 107.5 ps against
-       117.9 ps).
+       within 25 % (174.4 ps against 159.1 ps and 108.3 ps against
+       119.0 ps).
    * - R5
      - Planted in the sizing step, the quarter-width driver NMOS makes the
        sizer's own prediction at ss (about 122 mV) trip its refusal, so the
@@ -158,8 +166,10 @@ failing case, severity, fix and the test or run that covers it.
      - The delay cells take the pair's output from the ramp-side drain with
        a res_high_po load (Delay cells, section 1). The tail-short fault
        entry (must fail spec:tuning_ratio, run once on the patched copy
-       before it is committed) and a metrics test on a waveform with one
-       lobe missing are not built yet.
+       before it is committed) is not built yet.
+       ``tests/test_monocycle_metrics.py`` gives a tuning ratio of 0 and no
+       crash on waveforms with the negative lobe missing at one end and at
+       both ends of the span.
    * - R7
      - A level-shift divider of about 12 kOhm from VTUNE to VDD draws its
        current out of the pin. Through a 10 kOhm source, settings of 0.6 V
@@ -175,7 +185,10 @@ failing case, severity, fix and the test or run that covers it.
        1.5 pF MIM on its tap. The delay-cell bench drives VTUNE through
        10 kOhm, and the row delaycell_vtune_error met at most 7.06 mV (ff,
        0.6 V) on the schematic (Delay cells, section 5). The monocycle
-       bench and its vtune_error row are not built yet.
+       bench drives VTUNE through 10 kOhm, takes the tuning ratio at the
+       source setting, and met its vtune_error row at 7.06 mV (ff, 0.6 V) on
+       the schematic of the whole generator (Monocycle generator,
+       section 5).
    * - R8
      - On the falling trigger edge a FRE that falls 20 ps before FFE rises
        opens a window too short to move OUT by 10 %, so no row sees it,
@@ -192,8 +205,13 @@ failing case, severity, fix and the test or run that covers it.
        predicted return spacings at every corner, and
        ``tests/sizer_cells.test`` holds them to 50 ps at both span ends.
        The delay-cell bench measured each cell's return at 2.8 ns or more.
-       The return_spacing row and the metrics test with a flat FRE are not
-       built yet.
+       The monocycle bench measures the return spacing at the NOR and NAND
+       inputs at every span point, and its return_spacing row met 2146 ps
+       at least (ff) on the schematic (Monocycle generator, section 5).
+       ``tests/test_monocycle_metrics.py`` gives minus one period when FRE
+       stays flat, without a crash, and a spacing just under and just over
+       50 ps on either side of the limit. The mismatch bench is not built
+       yet.
    * - R9
      - The body of res_xhigh_po loses resistance at tens of volts, and
        ngspice settled on false operating points in whole-generator mismatch
@@ -202,10 +220,13 @@ failing case, severity, fix and the test or run that covers it.
      - Pair loads and the output divider are drawn in res_high_po, every
        configuration sets noopiter, and an own row holds the largest node
        excursion outside the supplies (the architecture, section 3.1).
-     - The output divider is drawn in res_high_po (Output stage,
-       section 2). The noopiter option and the op_excursion row are not in
-       the configuration yet, since no bench of the built cells uses
-       res_xhigh_po.
+     - The output divider and the pair loads are drawn in res_high_po
+       (Output stage, section 2, and Delay cells, section 1). Both
+       configurations set noopiter, and the monocycle bench reports the
+       largest node excursion outside the rails at each operating point
+       (row op_excursion, at most 0.1 V), which was 0.000 V at every span
+       point and corner on the schematic. The mismatch bench, where the
+       false points were seen, is not built yet.
    * - R10
      - Under a layout fault only nets labelled in the top cell can be
        probed, so the return-spacing and stage-delay probes would void every
@@ -216,7 +237,7 @@ failing case, severity, fix and the test or run that covers it.
        architecture, section 7).
      - The chains cell labels every inner net that the stagedelay bench
        probes, and the Reff-swap fault, whose build remakes the layout, was
-       caught by delay_agreement at 72.2 % rather than voided. The top
+       caught by delay_agreement at 74.0 % rather than voided. The top
        layout and its return-spacing probes are not drawn yet.
    * - R11
      - A narrow-lobe amplitude predicted from the delay model moves with the
@@ -239,9 +260,9 @@ failing case, severity, fix and the test or run that covers it.
        3).
      - The sizer sizes the driver from a derating measured on that
        extraction, and tests/outstage_hand.test holds the ss amplitude
-       between 195.0 mV and 214.5 mV in it (198.8 mV, Output stage,
-       section 4). The monocycle bench on the
-       extracted block is not built yet.
+       between 195.0 mV and 214.5 mV in it (197.2 mV, Output stage,
+       section 4). The monocycle bench runs on the schematic of the whole
+       generator, which is not laid out yet.
    * - R13
      - A target short enough to test the ratio limit of 1.7 meets the
        amplitude guard first, so a test through a target passes for the
@@ -262,7 +283,7 @@ failing case, severity, fix and the test or run that covers it.
        room for a 10-sample estimate, and the three-sigma row is judged on
        the mismatch bench too (the architecture, section 1.2).
      - The row outstage_idle_mc on the extracted output stage (28.2 mV) and
-       the 10-sample runs of both views (sigma 10.9 mV extracted, 8.2 mV on
+       the 10-sample runs of both views (sigma 9.4 mV extracted, 8.2 mV on
        the schematic, Output stage, section 6). The mismatch bench
        is not built yet.
    * - R15

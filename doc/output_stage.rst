@@ -34,7 +34,9 @@ The sizes come from the sizer's device table ``sizer/sky130.devices``
 (Sizer, section 3.1). The driver is sized for 1.3 times the 150 mV minimum
 at the slow corner, on the extraction with wire resistance in which the
 block is signed off, and no more, since a wider driver loads the gates and
-raises the switching current. The n-side inverter drives its driver at a
+raises the switching current. That amplitude is split between the lobes so
+that their peaks match at tt, because the n lobe grows more from ss to tt
+than the p lobe (Monocycle generator, section 2). The n-side inverter drives its driver at a
 fan-out of 2, the p-side inverter is sized to turn its driver on in the same
 predicted time, and each gate drives its inverter at a fan-out of 1.5.
 
@@ -45,11 +47,11 @@ fingers, and every length is 0.15 um.
 Cell                Devices                      n width            p width
 =================== ============================ ================== ==================
 pulsegen_nor2_os    NOR2, p in series            0.8 um             3.2 um, 2 fingers
-pulsegen_nand2_os   NAND2, n in series           0.9 um             0.9 um
-pulsegen_inv_osp    inverter to the p driver     1.4 um             2.8 um, 2 fingers
-pulsegen_inv_osn    inverter to the n driver     0.95 um            1.9 um
-pulsegen_outstage   p driver                                        17.5 um, 7 fingers
-pulsegen_outstage   n driver                     6.3 um, 3 fingers
+pulsegen_nand2_os   NAND2, n in series           0.85 um            0.85 um
+pulsegen_inv_osp    inverter to the p driver     1.45 um            2.9 um, 2 fingers
+pulsegen_inv_osn    inverter to the n driver     0.9 um             1.8 um
+pulsegen_outstage   p driver                                        18.4 um, 8 fingers
+pulsegen_outstage   n driver                     6.0 um, 3 fingers
 =================== ============================ ================== ==================
 
 Each divider leg is two res_high_po_0p35 segments of L 4.85 um in series.
@@ -101,13 +103,15 @@ The results per corner are listed in the following table.
 Corner Idle error Lobe lead  First lobe Second lobe Peak to     Driver
                                                     peak        current
 ====== ========== ========== ========== =========== =========== ============
-tt     0.03 mV    440 ps     103.7 mV   -120.7 mV   224.4 mV    2.13 / -2.46 mA
-ss     0.03 mV    438 ps     97.6 mV    -101.2 mV   198.8 mV    2.00 / -2.06 mA
-ff     0.03 mV    444 ps     105.7 mV   -143.3 mV   249.0 mV    2.17 / -2.91 mA
+tt     0.03 mV    440 ps     107.0 mV   -115.3 mV   222.2 mV    2.19 / -2.34 mA
+ss     0.04 mV    438 ps     100.7 mV   -96.5 mV    197.2 mV    2.06 / -1.96 mA
+ff     0.03 mV    444 ps     108.9 mV   -137.0 mV   245.9 mV    2.24 / -2.79 mA
 ====== ========== ========== ========== =========== =========== ============
 
-The slow-corner amplitude is 1.33 times the 150 mV minimum, inside the
-sizing band of section 7.
+The slow-corner amplitude is 1.31 times the 150 mV minimum, inside the
+sizing band of section 7. The same run on the earlier drivers of 17.5 um and
+6.3 um, each sized for half the amplitude at ss, gave 103.7 mV and
+-120.7 mV at tt, which is where the kit's lobe gains come from.
 
 5 Return edges
 --------------
@@ -130,15 +134,15 @@ excursion at every spacing of that run.
 Corner In order,  Reversed by      Reversed by      Reversed by      Reversed by
        50 ps      50 ps            75 ps            100 ps           150 ps
 ====== ========== ================ ================ ================ ================
-tt     0.13 %     0.14 mV, 0.12 %  0.24 mV, 0.20 %  1.6 mV, 1.35 %   80.7 mV, 66.8 %
-ss     0.15 %     0.15 mV, 0.15 %  0.15 mV, 0.15 %  0.65 mV, 0.65 %  35.2 mV, 34.8 %
-ff     0.11 %     0.14 mV, 0.10 %  0.61 mV, 0.43 %  43.6 mV, 30.5 %  114.4 mV, 79.8 %
+tt     0.14 %     0.14 mV, 0.12 %  0.23 mV, 0.20 %  1.4 mV, 1.23 %   74.4 mV, 64.6 %
+ss     0.15 %     0.15 mV, 0.15 %  0.15 mV, 0.15 %  0.64 mV, 0.63 %  28.0 mV, 27.8 %
+ff     0.12 %     0.14 mV, 0.10 %  0.54 mV, 0.40 %  35.4 mV, 25.8 %  107.5 mV, 78.5 %
 ====== ========== ================ ================ ================ ================
 
 Edges that return in order 50 ps apart leave the load within 0.15 % of the
 peak. A reversal of 75 ps moves it by under 1 mV at every corner, because
 the gates and the driver do not respond to so short an overlap, while one of
-100 ps already gives 30 % at ff and one of 150 ps a second pulse at every
+100 ps already gives 26 % at ff and one of 150 ps a second pulse at every
 corner.
 OUT therefore cannot show whether the return spacing holds. The spacing must
 be measured at the NOR and NAND inputs, as the return_spacing row of the
@@ -172,23 +176,24 @@ the outstage_idle_mc row of a ``signoff run`` reported it.
 ============================ ====================== ======= =====================
 View                         Idle error, 10 samples Sigma   Mean and three sigma
 ============================ ====================== ======= =====================
-extracted with resistance    -20.2 to 8.4 mV        10.9 mV 28.2 mV
+extracted with resistance    -13.7 to 11.6 mV       9.4 mV  28.2 mV
 schematic                    -9.8 to 12.6 mV        8.2 mV
 ============================ ====================== ======= =====================
 
-The larger sigma, 10.9 mV on the extraction, gives three sigma of 32.7 mV,
+The larger sigma, 9.4 mV on the extraction, gives three sigma of 28.2 mV,
 which leaves room for the spread of a 10-sample estimate below 50 mV. The
-extracted figures differ from the 7.8 mV sigma of the earlier hand-sized
-gates, although the divider is unchanged. Ten samples give only a rough
-estimate, and the cause of the difference was not looked into.
+extraction of the earlier drivers (17.5 um and 6.3 um) gave a sigma of
+10.9 mV with the same divider. Ten samples give only a rough estimate, and
+the cause of the difference was not looked into.
 
 7 Sizing band and hand calculation
 ----------------------------------
 
 The test ``tests/outstage_hand.test`` holds the slow-corner amplitude on the
 extraction with wire resistance between 195.0 mV (1.3 times the 150 mV
-minimum) and 214.5 mV (10 % above that). In a copy with both driver widths
-doubled (wdp 35.0, wdn 12.6) the test failed the band at 370.6 mV.
+minimum) and 214.5 mV (10 % above that). In a copy of the earlier drivers
+with both widths doubled (wdp 35.0, wdn 12.6) the test failed the band at
+370.6 mV.
 
 Each lobe is also compared with the driver width times its saturation
 current per um at full gate and drain drive (Field notes, section 2: 191 uA/um
@@ -206,8 +211,8 @@ section 4.
 ====== ============ =========== =======
 Lobe   Hand figure  Simulated   Ratio
 ====== ============ =========== =======
-first  165.7 mV     103.7 mV    0.63
-second -157.7 mV    -120.7 mV   0.77
+first  174.2 mV     107.0 mV    0.61
+second -150.2 mV    -115.3 mV   0.77
 ====== ============ =========== =======
 
 The simulated lobes fall short of the hand figures because the drivers see
@@ -219,8 +224,8 @@ currents were taken, and the p driver loses more to that than the n driver.
 
 The output stage is extracted with wire resistance, and ``-D parasitics=c``
 on the same command gives the capacitance-only view for comparison. That run
-gave 258.2 mV at tt, 225.8 mV at ss and 289.6 mV at ff, so wire resistance
-costs 12 % of the amplitude at ss.
+gave 257.3 mV at tt, 225.5 mV at ss and 287.4 mV at ff, so wire resistance
+costs 13 % of the amplitude at ss.
 
 Most of that resistance sits in the driver fingers. The extracted netlist
 places about 188 Ohm between each p driver finger's terminal and its metal

@@ -78,8 +78,11 @@ fault of section 6 moves.
 3.1 Output stage
 ~~~~~~~~~~~~~~~~
 
-Each driver is sized so that its lobe carries half of 1.3 times the
-specification's 150 mV at ss, into 50 Ohm in parallel with the divider. The
+The drivers are sized for 1.3 times the specification's 150 mV at ss, into
+50 Ohm in parallel with the divider. That amplitude is split between the two
+lobes in inverse proportion to their gains from ss to tt (the kit key
+``lobe_gain``), so that the lobe peaks match at tt and the pulse keeps little
+net area. The
 lobe current per um is the saturation current at ss at the driver's finger
 width, times a derating measured on the output stage at ss (the drain sees
 about VDD/2, and the wire resistance of the extracted stage). The width is
@@ -103,8 +106,23 @@ SG13G2   0.7719  0.9235  the same benches at ss on the SG13G2 schematic of a
                          configuration holding the SG13G2 limits
 ======== ======= ======= ====================================================
 
-The sized SG13G2 stage (p 16.1 um, n 7.2 um) gave 204.4 mV at ss in the
-same scratch run, 1.36 times the minimum.
+The sized SG13G2 stage of an earlier sizing (p 16.1 um, n 7.2 um, each lobe
+carrying half the amplitude) gave 204.4 mV at ss in the same scratch run,
+1.36 times the minimum.
+
+The lobe gains are the lobe peak at tt over the peak at ss, listed in the
+following table with the runs that gave them.
+
+======== ======= ======= ====================================================
+Kit      p       n       Run
+======== ======= ======= ====================================================
+SKY130   1.063   1.193   ``signoff sim signoff/pulsegen.toml outstage --corner
+                         tt,ss --samples 0`` on the stage of p 17.5 um and n
+                         6.3 um, extracted with wire resistance
+SG13G2   1.227   1.266   ``signoff sim signoff/pulsegen_sg13g2.toml monocycle
+                         --schematic``, the deck's lobe peaks at mid-span, on
+                         the generator with p 16.1 um and n 7.2 um drivers
+======== ======= ======= ====================================================
 
 3.2 Edge chains
 ~~~~~~~~~~~~~~~
@@ -155,8 +173,8 @@ tails of the driver and load (0.16 ns at tt, 0.20 ns at ss, 0.14 ns at ff).
 The sizer holds each lobe and the duration to a ratio of 1.7 between the
 span ends at every corner, and the duration to 1.3 ns at ss at the top of
 the span (Tunable delay cells and bias, section 3). The window is found by
-bisection on the mid-span lobe with the chains as sized: 0.440 ns to
-0.776 ns at mid-span at tt on SKY130 and 0.597 ns to 0.935 ns on SG13G2
+bisection on the mid-span lobe with the chains as sized: 0.442 ns to
+0.776 ns at mid-span at tt on SKY130 and 0.595 ns to 0.934 ns on SG13G2
 (the first line of ``tclsh sizer/sizer.tcl -out DIR KIT`` for each kit),
 where the duration ratio sets the least target and the duration at ss the
 greatest.
@@ -179,15 +197,15 @@ fingers.
 ================== ========================== ==========================
 Cell               SKY130                     SG13G2
 ================== ========================== ==========================
-NOR2               0.8 / 3.2                  1.0 / 4.0
-NAND2              0.9 / 0.9                  1.1 / 1.1
-p-side inverter    1.4 / 2.8                  2.1 / 4.2
-n-side inverter    0.95 / 1.9                 1.15 / 2.3
-drivers            n 6.3 (3), p 17.5 (7)      n 7.2 (4), p 16.1 (7)
-taper              2 stages, 288 ps           2 stages, 525 ps
-FFE chain          11 stages, 500 ps          9 stages, 393 ps
+NOR2               0.8 / 3.2                  0.95 / 3.8
+NAND2              0.85 / 0.85               1.0 / 1.0
+p-side inverter    1.45 / 2.9                 2.0 / 4.0
+n-side inverter    0.9 / 1.8                  1.05 / 2.1
+drivers            n 6.0 (3), p 18.4 (8)      n 6.8 (4), p 16.1 (7)
+taper              2 stages, 289 ps           2 stages, 525 ps
+FFE chain          11 stages, 498 ps          9 stages, 393 ps
 FRE chain          6 stages, 287 ps           4 stages, 199 ps
-SFE chain          1 stage, 51 ps             1 stage, 40 ps
+SFE chain          1 stage, 51 ps             1 stage, 39 ps
 delay cells        Tunable delay cells and    Tunable delay cells and
                    bias, section 4            bias, section 4
 ================== ========================== ==========================
@@ -200,9 +218,9 @@ driver off), is given in the following table from the same run.
 Corner SKY130 positive SKY130 negative SKY130       SG13G2        SG13G2        SG13G2
        lobe            lobe            crossover    positive lobe negative lobe crossover
 ====== =============== =============== ============ ============= ============= ============
-tt     0 ps            0 ps            +2 ps        0 ps          +11 ps        +9 ps
-ss     -6 ps           -13 ps          +5 ps        -54 ps        -26 ps        +14 ps
-ff     -2 ps           +3 ps           -1 ps        +22 ps        +23 ps        +6 ps
+tt     +1 ps           0 ps            +3 ps        0 ps          +10 ps        +11 ps
+ss     -5 ps           -13 ps          +7 ps        -54 ps        -27 ps        +17 ps
+ff     -1 ps           +3 ps           0 ps         +21 ps        +22 ps        +8 ps
 ====== =============== =============== ============ ============= ============= ============
 
 On SKY130 the cells' fixed parts follow the corner with the chains, so the
@@ -223,31 +241,31 @@ worst error at tt to 25 %.
 
 The per-stage figures are listed in the following table, from ``signoff run
 signoff/pulsegen.toml`` on the default design, extracted with wire
-resistance. The worst stage is the first FFE stage, at 14.5 %.
+resistance. The worst stage is the first FFE stage, at 14.7 %.
 
 ======== ==== ======== ======= ========== ========== =======
 Stage    Edge Input    Load    Predicted  Simulated  Error
 ======== ==== ======== ======= ========== ========== =======
-xtaper1  fall 4000 ps  10.4 fF 163.6 ps   179.3 ps   8.8 %
-xtaper2  rise 565 ps   10.3 fF 123.9 ps   113.5 ps   9.2 %
-xffe1    fall 170 ps   9.1 fF  63.5 ps    55.5 ps    14.5 %
-xffe2    rise 68 ps    10.5 fF 54.7 ps    49.5 ps    10.6 %
-xffe3    fall 76 ps    10.3 fF 46.7 ps    43.1 ps    8.3 %
-xffe4    rise 44 ps    11.2 fF 46.1 ps    46.5 ps    0.9 %
-xffe5    fall 68 ps    11.0 fF 43.8 ps    41.4 ps    5.9 %
-xffe6    rise 40 ps    12.0 fF 43.7 ps    44.2 ps    1.0 %
-xffe7    fall 65 ps    11.6 fF 42.1 ps    38.5 ps    9.3 %
-xffe8    rise 38 ps    12.9 fF 42.3 ps    42.5 ps    0.3 %
-xffe9    fall 62 ps    12.4 fF 40.7 ps    38.7 ps    5.1 %
+xtaper1  fall 4000 ps  10.4 fF 163.6 ps   179.5 ps   8.8 %
+xtaper2  rise 565 ps   10.4 fF 125.0 ps   114.4 ps   9.2 %
+xffe1    fall 171 ps   9.1 fF  62.8 ps    54.7 ps    14.7 %
+xffe2    rise 67 ps    10.5 fF 54.5 ps    49.3 ps    10.5 %
+xffe3    fall 76 ps    10.3 fF 46.7 ps    43.2 ps    8.1 %
+xffe4    rise 44 ps    11.2 fF 46.1 ps    46.6 ps    1.0 %
+xffe5    fall 68 ps    11.0 fF 43.8 ps    41.4 ps    5.8 %
+xffe6    rise 40 ps    12.0 fF 43.7 ps    44.2 ps    1.1 %
+xffe7    fall 65 ps    11.6 fF 42.1 ps    38.5 ps    9.2 %
+xffe8    rise 38 ps    12.9 fF 42.3 ps    42.5 ps    0.4 %
+xffe9    fall 62 ps    12.4 fF 40.7 ps    38.9 ps    4.7 %
 xffe10   rise 36 ps    13.8 fF 40.8 ps    43.5 ps    6.2 %
-xffe11   fall 60 ps    8.9 fF  35.0 ps    33.4 ps    4.8 %
-xfre1    fall 206 ps   11.5 fF 68.5 ps    65.4 ps    4.7 %
-xfre2    rise 77 ps    14.0 fF 55.7 ps    51.4 ps    8.4 %
-xfre3    fall 74 ps    15.7 fF 44.4 ps    40.4 ps    10.0 %
-xfre4    rise 41 ps    19.8 fF 42.8 ps    44.4 ps    3.5 %
-xfre5    fall 62 ps    22.2 fF 40.5 ps    39.0 ps    3.7 %
-xfre6    rise 36 ps    21.4 fF 35.5 ps    37.7 ps    5.8 %
-xsfe1    fall 200 ps   6.5 fF  51.1 ps    47.5 ps    7.5 %
+xffe11   fall 60 ps    8.9 fF  35.0 ps    33.4 ps    5.0 %
+xfre1    fall 206 ps   11.6 fF 68.8 ps    65.9 ps    4.4 %
+xfre2    rise 77 ps    14.2 fF 55.6 ps    51.4 ps    8.1 %
+xfre3    fall 74 ps    15.7 fF 43.9 ps    40.0 ps    9.7 %
+xfre4    rise 41 ps    20.3 fF 43.1 ps    44.8 ps    3.7 %
+xfre5    fall 63 ps    22.2 fF 40.3 ps    39.1 ps    3.2 %
+xfre6    rise 36 ps    21.4 fF 35.5 ps    37.6 ps    5.7 %
+xsfe1    fall 198 ps   6.4 fF  51.0 ps    47.7 ps    6.9 %
 ======== ==== ======== ======= ========== ========== =======
 
 An earlier sizing, made before the wire-resistance term was added, gave a
@@ -262,7 +280,7 @@ The first two taper stages are also held to one ngspice run of their own in
 ``tests/sizer_taper.test``: a schematic deck of both stages with the first
 FFE stage as load and the estimated wire as capacitors, at tt, against the
 model without the wire-resistance term. It gave 174.4 ps against 159.1 ps
-predicted for the first stage and 107.5 ps against 117.9 ps for the second,
+predicted for the first stage and 108.3 ps against 119.0 ps for the second,
 within the 25 % that the test allows.
 
 6 Reff-swap fault
@@ -273,7 +291,7 @@ device where it wants the p device's, and the other way round. Its build
 (``make kits layout``) sizes again from the patched model and remakes the
 device table, the stage predictions, the schematics, the netlists and the
 layout, and it exits 0. ``signoff run signoff/pulsegen.toml`` caught it by
-spec:delay_agreement at 74.4 % at tt (the first FRE stage), with errors from
+spec:delay_agreement at 74.0 % at tt, with errors from
 19 % to 69 % on the FFE stages.
 
 An earlier run of this fault voided its stage-delay run instead: the patched

@@ -26,8 +26,8 @@ set status [catch {
     set blocks {}
     foreach name [dict get $table order] {
         set kind [dict get $table cells $name kind]
-        if {$kind in {bias delaycell}} {
-            puts "layout: left out $name, as the generator draws no $kind cells"
+        if {$kind in {bias delaycell generator}} {
+            puts "layout: left out $name, as no $kind cell is drawn yet"
         } elseif {$kind in {outstage chains}} {
             lappend blocks $name
         } else {

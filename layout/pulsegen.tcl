@@ -251,7 +251,7 @@ proc pg::frame {table} {
                 set widest_n [expr {max($widest_n, [dict get $cell wdn] / [dict get $cell nfdn])}]
                 set widest_p [expr {max($widest_p, [dict get $cell wdp] / [dict get $cell nfdp])}]
             }
-            chains - bias - delaycell {
+            chains - bias - delaycell - generator {
                 # no devices of its own, or none drawn
                 continue
             }

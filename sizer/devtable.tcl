@@ -21,6 +21,8 @@ namespace eval devtable {
                    ws finger ls plength wz finger lz length wc side
                    wq width nfq count lq length wt width nft count lt length
                    rl rlength nrl count wo finger lo plength wk finger lk length}
+        generator {chains cell:chains bias cell:bias delay1 cell:delaycell
+                   delay2 cell:delaycell outstage cell:outstage}
     }
 
     # Least value of each key type that has one, as the kit key and the words
@@ -285,6 +287,11 @@ proc devtable::children {table name} {
             }
             return [lsort -unique $stages]
         }
+        generator {
+            return [lsort -unique [list [dict get $cell chains] [dict get $cell bias] \
+                                       [dict get $cell delay1] [dict get $cell delay2] \
+                                       [dict get $cell outstage]]]
+        }
         default {
             return {}
         }
@@ -319,6 +326,7 @@ proc devtable::ports {kind} {
         chains    { return {TRIG D1 D2 AB FFE FRE SFE VDD VSS} }
         bias      { return {VTUNE VX NB PB V0 VDD VSS} }
         delaycell { return {IN OUT VX NB PB V0 VDD VSS} }
+        generator { return {TRIG VTUNE OUT VDD VSS} }
     }
     error "unknown cell kind '$kind'"
 }

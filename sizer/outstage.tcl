@@ -56,16 +56,12 @@ proc sizer::wire_ff {kit driver driven} {
 
 # Drivers for amplitude_margin times the specification's amplitude at ss, in
 # the fewest fingers of at most driver_finger, each rounded up to the driver
-# step. Each lobe carries half the amplitude.
+# step. The n lobe grows more from ss to tt than the p lobe (lobe_gain), so
+# the ss amplitude is split between the lobes such that their peaks match at
+# tt, which keeps the pulse's net area small.
 proc sizer::drivers {kit} {
-    variable amplitude_mv
-    variable amplitude_margin
-    set load [dict get $kit load_ohm]
-    set divider [dict get $kit divider_ohm]
-    set ohm [expr {double($load) * $divider / ($load + $divider)}]
-    set lobe_ma [expr {$amplitude_mv * $amplitude_margin / 2.0 / $ohm}]
     set result {}
-    foreach type {p n} {
+    dict for {type lobe_ma} [lobe_currents $kit] {
         set widest [dict get $kit driver_finger $type]
         set step [dict get $kit driver_step]
         set per_um [expr {[model::figure $type ss isat $widest] * 1e-3
@@ -77,6 +73,28 @@ proc sizer::drivers {kit} {
         dict set result nfd$type $count
     }
     return $result
+}
+
+# Current of each lobe at ss, mA, p first.
+proc sizer::lobe_currents {kit} {
+    variable amplitude_mv
+    variable amplitude_margin
+    set load [dict get $kit load_ohm]
+    set divider [dict get $kit divider_ohm]
+    set ohm [expr {double($load) * $divider / ($load + $divider)}]
+    set total_ma [expr {$amplitude_mv * $amplitude_margin / $ohm}]
+    foreach type {p n} {
+        if {![dict exists $kit lobe_gain $type]} {
+            error "kit [dict get $kit name] gives no $type lobe gain (lobe_gain)"
+        }
+        set gain_$type [dict get $kit lobe_gain $type]
+        if {![string is double -strict [set gain_$type]] || !([set gain_$type] > 0)} {
+            error "kit [dict get $kit name] gives the $type lobe gain '[set gain_$type]', which is not a positive number"
+        }
+    }
+    return [dict create \
+        p [expr {$total_ma * $gain_n / ($gain_p + $gain_n)}] \
+        n [expr {$total_ma * $gain_p / ($gain_p + $gain_n)}]]
 }
 
 # Gate capacitance of the driver gates for the edge that turns each on.

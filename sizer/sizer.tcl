@@ -330,6 +330,11 @@ proc sizer::report {design} {
         set high [lobes $design $corner $top $residual]
         set room [dict get $rooms $corner]
         set pin [tap_v $kit $bias $corner $bottom]
+        set durations {}
+        for {set k 0} {$k < 5} {incr k} {
+            set vtune [expr {$bottom + $k * ($top - $bottom) / 4.0}]
+            lappend durations [format %.3f [expr {[dict get [lobes $design $corner $vtune $residual] duration] * 1e-3}]]
+        }
         set spacing_low  [return_spacing $design $corner $bottom]
         set spacing_high [return_spacing $design $corner $top]
         lappend lines \
@@ -345,6 +350,7 @@ proc sizer::report {design} {
                  [dict get $low positive] [dict get $high positive] \
                  [dict get $low negative] [dict get $high negative] \
                  [expr {[dict get $low duration] * 1e-3}] [expr {[dict get $high duration] * 1e-3}]] \
+            [format "sizer: %s duration %s ns at the five span points" $corner [join $durations {, }]] \
             [format "sizer: %s headroom %.3f V tail, %.3f V ramp, %.3f V pedestal" \
                  $corner [dict get $room tail] [dict get $room ramp] [dict get $room pedestal]] \
             [format "sizer: %s return spacing %.0f ps FFE to FRE, %.0f ps FRE to SFE (least over the span)" \

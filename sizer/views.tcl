@@ -70,7 +70,9 @@ proc sizer::device_table {design command} {
              [dict get $pin error_mv] [expr {[dict get $kit source_ohm] * 1e-3}]] \
         [bias_line $kit [dict get $design bias]] \
         [cell_line $kit pulsegen_delay1 [dict get $design cell]] \
-        [cell_line $kit pulsegen_delay2 [dict get $design cell]]
+        [cell_line $kit pulsegen_delay2 [dict get $design cell]] \
+        "" [format "%-9s %-24s %s" generator pulsegen \
+                "chains pulsegen_chains  bias pulsegen_bias  delay1 pulsegen_delay1  delay2 pulsegen_delay2  outstage pulsegen_outstage"]
     return "[join $lines \n]\n"
 }
 

@@ -427,6 +427,18 @@ proc xschem_writer::schematic {table table_name name} {
             device nfet      MT    480  280  $wt  $nft $lt  {D tail   G NB     S VSS   B VSS}
             resistor_leg RL    0  480  $rl $nrl  VDD drain
         }
+        generator {
+            # Cell 2 starts from the restored output of cell 1, ahead of the
+            # FRE chain, so that no fixed delay is left inside the lobes.
+            set rails {VDD VDD  VSS VSS}
+            set tuning {VX VX  NB NB  PB PB  V0 V0}
+            subcell $table $chains   xchains     0    0  [list TRIG TRIG  D1 D1  D2 D2  AB AB \
+                                                             FFE FFE  FRE FRE  SFE SFE  {*}$rails]
+            subcell $table $bias     xbias       0  320  [list VTUNE VTUNE  {*}$tuning  {*}$rails]
+            subcell $table $delay1   xdelay1   320  320  [list IN AB   OUT D1  {*}$tuning  {*}$rails]
+            subcell $table $delay2   xdelay2   640  320  [list IN D1   OUT D2  {*}$tuning  {*}$rails]
+            subcell $table $outstage xoutstage 320    0  [list FFE FFE  FRE FRE  SFE SFE  OUT OUT  {*}$rails]
+        }
     }
     return [finish]
 }

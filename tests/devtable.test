@@ -75,8 +75,8 @@ test devtable-committed-read {the committed SKY130 table reads} -body {
 
 test devtable-committed-order {cells come back in table order} -body {
     set order [dict get [devtable::read [file join $root sizer sky130.devices]] order]
-    list {*}[lrange $order 0 4] {*}[lrange $order end-3 end]
-} -result {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn pulsegen_outstage pulsegen_chains pulsegen_bias pulsegen_delay1 pulsegen_delay2}
+    list {*}[lrange $order 0 4] {*}[lrange $order end-4 end]
+} -result {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn pulsegen_outstage pulsegen_chains pulsegen_bias pulsegen_delay1 pulsegen_delay2 pulsegen}
 
 test devtable-sample-order {the chains sample comes back in table order} -body {
     dict get [devtable::read [file join $cases chains_sample.devices]] order
@@ -105,10 +105,24 @@ test devtable-delaycell-children {bias and delay cells place no cells of the tab
     list [devtable::children $table pulsegen_bias] [devtable::children $table pulsegen_delay2]
 } -result {{} {}}
 
+test devtable-generator-ports {the generator's five pins, in order} -body {
+    devtable::ports generator
+} -result {TRIG VTUNE OUT VDD VSS}
+
+test devtable-generator-children {the generator places the chains, the bias, both delay cells and the output stage} -body {
+    set table [devtable::read [file join $cases generator_sample.devices]]
+    devtable::children $table pulsegen
+} -result {pulsegen_bias pulsegen_chains pulsegen_delay1 pulsegen_delay2 pulsegen_outstage}
+
+test devtable-committed-generator {the committed table's generator names its five cells} -body {
+    set cell [dict get [devtable::read [file join $root sizer sky130.devices]] cells pulsegen]
+    dict remove $cell line
+} -result {kind generator chains pulsegen_chains bias pulsegen_bias delay1 pulsegen_delay1 delay2 pulsegen_delay2 outstage pulsegen_outstage}
+
 test devtable-committed-outstage {the output stage keeps its cells and driver} -body {
     set stage [dict get [devtable::read [file join $root sizer sky130.devices]] cells pulsegen_outstage]
     dict filter $stage key nor nand invp invn wdn nfdn
-} -result {nor pulsegen_nor2_os nand pulsegen_nand2_os invp pulsegen_inv_osp invn pulsegen_inv_osn wdn 6.3 nfdn 3}
+} -result {nor pulsegen_nor2_os nand pulsegen_nand2_os invp pulsegen_inv_osp invn pulsegen_inv_osn wdn 6 nfdn 3}
 
 test devtable-committed-check {the checker passes the committed table} -body {
     run_checker check [file join $root sizer sky130.devices]
@@ -183,6 +197,9 @@ foreach {name line message} {
     delaycell_narrow_finger   5   {finger width 0.415 um is below the kit minimum 0.42 um}
     delaycell_offgrid_finger  5   {wq 8.005 over nfq 2 gives an off-grid finger of 4.0025 um}
     delaycell_missing_key     5   {cell 'pulsegen_delay1' lacks key 'lk'}
+    generator_wrong_kind      22  {chains names 'pulsegen_delay1', which is not a chains}
+    generator_unlisted        22  {outstage names 'pulsegen_outstage_spare', which the table does not list}
+    generator_missing_key     22  {cell 'pulsegen' lacks key 'delay2'}
     sg13g2_short_pfet         5   {lpb 0.125 is below the low-Vt pfet minimum 0.13 um}
     sg13g2_short_reference    5   {rb 0.955 is below the reference resistor minimum 0.96 um}
     sg13g2_short_load         5   {rl 0.955 is below the resistor minimum 0.96 um}

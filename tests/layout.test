@@ -202,7 +202,7 @@ proc layout::drawn_cells {path} {
     set table [devtable::read $path]
     set cells {}
     foreach name [dict get $table order] {
-        if {[dict get $table cells $name kind] ni {bias delaycell}} {
+        if {[dict get $table cells $name kind] ni {bias delaycell generator}} {
             lappend cells $name
         }
     }
@@ -276,7 +276,7 @@ proc layout::lvs {gds schematic cells} {
 # ----------------------------------------------------------------------------
 
 # The committed table comes from the sizer, so its cells are read from it.
-test layout-committed {the committed table draws every cell but the bias and delay cells to a GDS file} -body {
+test layout-committed {the committed table draws every cell but the bias, the delay cells and the generator to a GDS file} -body {
     lassign [layout::draw $layout::table] code refusal drawn written empty
     list $code $refusal [lsort $drawn] $written $empty
 } -result [list 0 {} [layout::drawn_cells $layout::table] \
@@ -386,7 +386,7 @@ test layout-delaycell_sample {a table with a bias and two delay cells draws ever
     set outcome [layout::draw [file join $layout::cases delaycell_sample.devices]]
     set stdout [layout::slurp [file join $layout::scratch $layout::folders stdout]]
     list {*}$outcome [lsearch -all -inline [split $stdout \n] {layout: left out *}]
-} -result {0 {} {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn pulsegen_inv_a pulsegen_inv_b pulsegen_inv_c pulsegen_outstage pulsegen_chains} {pulsegen_chains.gds pulsegen_inv_a.gds pulsegen_inv_b.gds pulsegen_inv_c.gds pulsegen_inv_osn.gds pulsegen_inv_osp.gds pulsegen_nand2_os.gds pulsegen_nor2_os.gds pulsegen_outstage.gds} {} {{layout: left out pulsegen_bias, as the generator draws no bias cells} {layout: left out pulsegen_delay1, as the generator draws no delaycell cells} {layout: left out pulsegen_delay2, as the generator draws no delaycell cells}}}
+} -result {0 {} {pulsegen_nor2_os pulsegen_nand2_os pulsegen_inv_osp pulsegen_inv_osn pulsegen_inv_a pulsegen_inv_b pulsegen_inv_c pulsegen_outstage pulsegen_chains} {pulsegen_chains.gds pulsegen_inv_a.gds pulsegen_inv_b.gds pulsegen_inv_c.gds pulsegen_inv_osn.gds pulsegen_inv_osp.gds pulsegen_nand2_os.gds pulsegen_nor2_os.gds pulsegen_outstage.gds} {} {{layout: left out pulsegen_bias, as no bias cell is drawn yet} {layout: left out pulsegen_delay1, as no delaycell cell is drawn yet} {layout: left out pulsegen_delay2, as no delaycell cell is drawn yet}}}
 
 test layout-bias_only {a table of one bias cell draws nothing and succeeds} -body {
     layout::draw [file join $layout::cases bias_minimum.devices]

@@ -166,6 +166,47 @@ test sizer-taper-small {a load under the first stage still takes 2 stages} -body
 } -result {2 1.000}
 
 # ----------------------------------------------------------------------------
+# Lobe balance
+# ----------------------------------------------------------------------------
+
+# Lobe currents at ss for given gains, as the p and n share of the total
+# and the ratio of the predicted tt peaks.
+proc sizing::lobes {gains} {
+    set kit [dict replace [load] lobe_gain $gains]
+    set currents [sizer::lobe_currents $kit]
+    set ohm [expr {50.0 * [dict get $kit divider_ohm] / (50.0 + [dict get $kit divider_ohm])}]
+    set total [expr {150.0 * 1.3 / $ohm}]
+    set p [dict get $currents p]
+    set n [dict get $currents n]
+    return [list [format %.4f [expr {$p / $total}]] [format %.4f [expr {$n / $total}]] \
+                [format %.4f [expr {$p * [dict get $gains p] / ($n * [dict get $gains n])}]]]
+}
+
+test sizer-lobes-equal {equal gains split the amplitude in halves} -body {
+    sizing::lobes {p 1.1 n 1.1}
+} -result {0.5000 0.5000 1.0000}
+
+test sizer-lobes-n_gains {a larger n gain gives the p lobe the larger share} -body {
+    sizing::lobes {p 1.0 n 1.2}
+} -result {0.5455 0.4545 1.0000}
+
+test sizer-lobes-p_gains {a larger p gain gives the n lobe the larger share} -body {
+    sizing::lobes {p 1.2 n 1.0}
+} -result {0.4545 0.5455 1.0000}
+
+test sizer-lobes-missing {a kit without lobe gains is refused by name} -body {
+    sizer::lobe_currents [dict remove [sizing::load] lobe_gain]
+} -returnCodes error -result {kit sky130 gives no p lobe gain (lobe_gain)}
+
+test sizer-lobes-negative {a negative lobe gain is refused} -body {
+    sizer::lobe_currents [dict replace [sizing::load] lobe_gain {p 1.0 n -1.2}]
+} -returnCodes error -result {kit sky130 gives the n lobe gain '-1.2', which is not a positive number}
+
+test sizer-lobes-text {a lobe gain that is no number is refused} -body {
+    sizer::lobe_currents [dict replace [sizing::load] lobe_gain {p high n 1.2}]
+} -returnCodes error -result {kit sky130 gives the p lobe gain 'high', which is not a positive number}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 

@@ -60,6 +60,11 @@ dict set kit gate_fanout      1.5
 dict set kit driver_finger    {n 2.1 p 2.5}
 dict set kit driver_step      0.1
 dict set kit lobe_derating    {n 0.9235 p 0.7719}
+
+# Lobe peak at tt over the peak at ss, from the monocycle bench at mid-span
+# on the schematic of the generator with p 16.1 um and n 7.2 um drivers (123.3
+# and -128.3 mV at tt, 100.5 and -101.3 mV at ss).
+dict set kit lobe_gain        {n 1.266 p 1.227}
 dict set kit load_ohm         50
 dict set kit divider_ohm      5938
 

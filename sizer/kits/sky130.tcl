@@ -59,6 +59,11 @@ dict set kit gate_fanout      1.5
 dict set kit driver_finger    {n 2.1 p 2.5}
 dict set kit driver_step      0.1
 dict set kit lobe_derating    {n 0.8334 p 0.6699}
+
+# Lobe peak at tt over the peak at ss, from the outstage bench on the stage of
+# p 17.5 um and n 6.3 um extracted with wire resistance (103.7 and -120.7 mV
+# at tt, 97.6 and -101.2 mV at ss).
+dict set kit lobe_gain        {n 1.193 p 1.063}
 dict set kit load_ohm         50
 dict set kit divider_ohm      6600
 

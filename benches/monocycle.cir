@@ -1,0 +1,81 @@
+* ----------------------------------------------------------------------------
+* monocycle.cir  sources, load and span sweep of the monocycle benches
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Sources, generator and load
+* ----------------------------------------------------------------------------
+
+* five span points from VDD/3 to 2 VDD/3
+.param vtune    = 'vdd / 3 + point * vdd / 12'
+
+* The reference trigger: 100 ns period, 50 ns high, 5 ns edges.
+.param tstart   = 2n
+.param tperiod  = 100n
+Vsupply  VDD   0     {vdd}
+Vtrig    TRIG  0     pulse(0 {vdd} {tstart} 5n 5n 50n {tperiod})
+
+* VTUNE through the user's source resistance
+Vsource  VSRC  0     {vtune}
+Rsource  VSRC  VTUNE 10k
+
+xdut     TRIG VTUNE OUT VDD 0  pulsegen
+
+* DC block into the specified load, as an antenna port would be
+Cblock   OUT   LOAD  1n
+Rload    LOAD  0     50
+Cload    LOAD  0     1p
+
+* ----------------------------------------------------------------------------
+* Sweep
+* ----------------------------------------------------------------------------
+
+* Each point writes its operating point and one whole trigger period into
+* the run folder, where the metrics script reads them.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+foreach k 0 1 2 3 4
+  alterparam point = $k
+  reset
+  op
+  wrdata op_{$k}.dat all
+  destroy all
+
+  tran 5p 102n 0 20p
+  wrdata monocycle_{$k}.dat v(load) i(vsupply) v(vtune) v(vsrc) v(xdut.ffe) v(xdut.fre) v(xdut.sfe) v(out) v(vdd) v(trig)
+
+  * Second method at mid-span. The positive lobe is taken to lead, so a
+  * swapped lobe or a missing one leaves a measure failed and its value 0.
+  if $k = 2
+    let meas_point     = $k
+    let meas_duration  = 0
+    let meas_amplitude = 0
+    let t_first = 0
+    let t_last  = 0
+    meas tran peak_high max v(load) from=2n to=22n
+    meas tran peak_low  min v(load) from=2n to=22n
+    let level = 0.1 * max(peak_high, -peak_low)
+    let level_low = -level
+    meas tran t_first when v(load)=$&level rise=1 from=2n to=22n
+    meas tran t_last  when v(load)=$&level_low rise=last from=2n to=22n
+    let meas_amplitude = peak_high - peak_low
+    if t_first > 0 & t_last > t_first
+      let meas_duration = t_last - t_first
+    end
+    let checked_ns = 1e9 * meas_duration
+    let checked_mv = 1e3 * meas_amplitude
+    echo "meas_duration_ns = $&checked_ns"
+    echo "meas_amplitude_mv = $&checked_mv"
+    set measured = $curplot
+    setplot const
+    let meas_point     = {$measured}.meas_point
+    let meas_duration  = {$measured}.meas_duration
+    let meas_amplitude = {$measured}.meas_amplitude
+    wrdata measures.dat meas_point meas_duration meas_amplitude
+  end
+  destroy all
+end
+.endc

@@ -1,0 +1,258 @@
+Monocycle generator
+===================
+
+1 Design
+--------
+
+The generator ``pulsegen`` is written by the sizer from its sized cells and
+holds five instances. The taper turns the trigger into AB, which starts the
+FFE chain and delay cell 1. Cell 2 starts from the restored output of cell 1
+(D1), ahead of the FRE chain, so that each lobe is one ramp crossing time and
+both lobes widen together as VTUNE rises. One bias cell with the VTUNE
+divider serves both delay cells, and the output stage merges FFE, FRE and SFE
+into the monocycle on OUT.
+
+The pins are listed in the following table.
+
+====== ========= =============================================================
+Pin    Direction Function
+====== ========= =============================================================
+TRIG   input     trigger, 0 V to VDD square wave
+VTUNE  input     DC tuning voltage, VDD/3 to 2 VDD/3, high impedance
+OUT    output    monocycle, idles at VDD/2
+VDD    supply    1.8 V on SKY130, 1.2 V on SG13G2
+VSS    ground    substrate
+====== ========= =============================================================
+
+The instances and their nets are listed in the following table.
+
+========== ================== ==================================================
+Instance   Cell               Nets
+========== ================== ==================================================
+xchains    pulsegen_chains    TRIG D1 D2 AB FFE FRE SFE VDD VSS
+xbias      pulsegen_bias      VTUNE VX NB PB V0 VDD VSS
+xdelay1    pulsegen_delay1    AB D1 VX NB PB V0 VDD VSS
+xdelay2    pulsegen_delay2    D1 D2 VX NB PB V0 VDD VSS
+xoutstage  pulsegen_outstage  FFE FRE SFE OUT VDD VSS
+========== ================== ==================================================
+
+The schematic and symbol are generated views under ``xschem/sky130`` and
+``xschem/ihp-sg13g2``, and the netlist comes from xschem in batch mode like
+every other cell. The generator is not laid out yet, so its rows are judged
+on the schematic.
+
+2 Lobe balance
+--------------
+
+Both delay cells are sized alike, so the two lobes have nearly the same
+width and the net area of the pulse is set by the two driver currents. The n
+driver gains more current from ss to tt than the p driver: on the extracted
+output stage the p lobe rose by a factor of 1.063 from ss to tt and the n
+lobe by 1.193. The sizer therefore splits the slow-corner amplitude (1.3
+times the 150 mV minimum) between the lobes so that their peaks match at tt
+(the kit key ``lobe_gain``), which gave a p driver of 18.4 um in 8 fingers
+and an n driver of 6.0 um in 3 fingers on SKY130, in place of 17.5 um and
+6.3 um when each lobe carried half the amplitude at ss. On the extracted
+output stage the tt lobes moved from 103.7 mV and -120.7 mV to 107.0 mV and
+-115.3 mV (Output stage, section 4).
+
+The balance holds at tt and ss only. At ff the n lobe still leads by about
+26 %, and at the bottom of the span the p lobe is the narrower one, so the
+net area exceeds the 10 % stretch limit there (section 5).
+
+3 Testbench
+-----------
+
+The monocycle bench ``benches/monocycle.sp`` (SG13G2:
+``benches/monocycle_sg13g2.sp``, both on ``benches/monocycle.cir``) drives
+TRIG with the reference trigger (100 ns period, 50 ns high, 5 ns edges, first
+rising edge at 2 ns) and VTUNE through 10 kOhm from an ideal source. OUT
+feeds a 1 nF DC block into 50 Ohm in parallel with 1 pF. These elements
+belong to the bench, never to the block.
+
+VTUNE steps over five points from VDD/3 to 2 VDD/3 inside one ngspice process
+with alterparam and reset. At each point the deck writes the operating point
+of every node (``op_K.dat``) and one whole trigger period of v(load), the
+supply current, the VTUNE pin and its source, FFE, FRE and SFE at the gate
+inputs, OUT, VDD and TRIG (``monocycle_K.dat``) into its run folder. The time
+step is at most 20 ps.
+
+The metrics script ``benches/monocycle_metrics.py`` runs after the deck as
+the bench's post step and prints the figures of the architecture, section 6,
+each taken as the worst over the span. The operating-point excursion is
+taken by the script from ``op_K.dat`` and printed with the other figures.
+
+As a second method the deck measures, at mid-span, the amplitude and the
+duration between 10 % points with its own .meas lines, the positive lobe
+taken to lead, and writes them to ``measures.dat``. The script prints the
+difference of its own figures from these as duration_check_pct and
+amplitude_check_pct. A measure that finds no pulse in the expected order
+leaves 0, which the script reports as a difference of 100 %.
+
+4 Own rows
+----------
+
+The configuration holds the whole generator to the own rows listed in the
+following table, at every VTUNE point and at tt, ss and ff.
+
+=============== ================================================== ==================
+Row             Figure                                             Limit
+=============== ================================================== ==================
+return_spacing  least return spacing at the NOR and NAND inputs    at least 50 ps
+vtune_error     VTUNE pin against the source setting, whole period at most 10 mV
+idle_error      OUT before the trigger edge, less VDD/2            within 50 mV
+op_excursion    largest node distance outside 0 V to VDD at the    at most 0.1 V
+                operating point
+duration_check  script against the deck's measure, mid-span        at most 5 %
+amplitude_check script against the deck's measure, mid-span        at most 5 %
+=============== ================================================== ==================
+
+Every configuration sets the spice option ``noopiter``, because the body of
+res_xhigh_po lets ngspice settle on false operating points.
+
+5 Results, SKY130
+-----------------
+
+The figures below come from ``signoff sim signoff/pulsegen.toml monocycle
+--corner tt,ss,ff --schematic`` on the committed views. The three runs of
+five points took 188 s of CPU in all, about 60 s of one core each. The worst figure of each corner over
+the span is listed in the following table.
+
+===================== ========== ========== ========== ==================
+Figure                tt         ss         ff         Limit
+===================== ========== ========== ========== ==================
+duration, most        1.088 ns   1.422 ns   0.805 ns   at most 1.5 ns
+amplitude, least      223.5 mV   209.6 mV   207.8 mV   at least 150 mV
+tuning ratio          2.209      2.196      2.240      at least 1.5
+supply current, most  0.449 mA   0.404 mA   0.509 mA   at most 5 mA
+ringing, most         0.016 %    0.020 %    0.017 %    at most 10 %
+return spacing, least 2861 ps    4130 ps    2146 ps    at least 50 ps
+VTUNE error, most     5.99 mV    5.21 mV    7.06 mV    at most 10 mV
+idle error, largest   0.002 mV   0.015 mV   0.000 mV   within 50 mV
+op excursion          0.000 V    0.000 V    0.000 V    at most 0.1 V
+correlation, least    0.850      0.848      0.858      stretch, 0.9
+net area, most        16.3 %     7.3 %      47.2 %     stretch, 10 %
+nonlinearity          7.28 %     7.20 %     7.30 %     stretch, 10 %
+duration check        0.00 %     0.00 %     0.00 %     at most 5 %
+amplitude check       0.00 %     0.00 %     0.00 %     at most 5 %
+===================== ========== ========== ========== ==================
+
+Every binding row and every own row is met on the schematic. The correlation
+stays near the 0.85 that any two-lobe monocycle reaches against a
+second-derivative Gaussian (architecture, section 2), and the net area misses
+its stretch limit at ff and at the bottom of the span at tt (section 2). The
+duration at ss with VTUNE at 1.2 V, 1.422 ns, leaves 5 % to the limit before
+any wire is added by a layout.
+
+The figures per VTUNE point are given in the following table, from the same
+run (script lines beginning ``point``). The widths are the full widths at
+half maximum of the positive and the negative lobe.
+
+====== ====== ========= =========== ============= ========= ========
+Corner VTUNE  Duration  Amplitude   Lobe widths   Net area  Supply
+====== ====== ========= =========== ============= ========= ========
+tt     0.60 V 0.493 ns  223.5 mV    153 / 160 ps  16.3 %    0.430 mA
+tt     0.75 V 0.611 ns  235.0 mV    214 / 214 ps  11.0 %    0.436 mA
+tt     0.90 V 0.747 ns  239.4 mV    284 / 278 ps  6.9 %     0.440 mA
+tt     1.05 V 0.901 ns  240.5 mV    363 / 352 ps  5.1 %     0.444 mA
+tt     1.20 V 1.088 ns  240.5 mV    457 / 445 ps  5.3 %     0.449 mA
+ss     0.60 V 0.648 ns  209.6 mV    229 / 227 ps  4.0 %     0.385 mA
+ss     0.75 V 0.805 ns  213.3 mV    308 / 302 ps  5.8 %     0.390 mA
+ss     0.90 V 0.979 ns  213.7 mV    396 / 388 ps  6.4 %     0.395 mA
+ss     1.05 V 1.181 ns  213.8 mV    498 / 487 ps  7.1 %     0.399 mA
+ss     1.20 V 1.422 ns  213.8 mV    620 / 607 ps  7.3 %     0.403 mA
+ff     0.60 V 0.360 ns  207.8 mV    96 / 108 ps   47.2 %    0.491 mA
+ff     0.75 V 0.451 ns  241.3 mV    138 / 146 ps  38.2 %    0.496 mA
+ff     0.90 V 0.550 ns  256.4 mV    188 / 189 ps  31.3 %    0.501 mA
+ff     1.05 V 0.665 ns  263.1 mV    247 / 242 ps  27.4 %    0.505 mA
+ff     1.20 V 0.805 ns  265.6 mV    317 / 312 ps  26.5 %    0.509 mA
+====== ====== ========= =========== ============= ========= ========
+
+At the bottom of the span at ff the lobes are about 100 ps wide, and the
+amplitude falls from 241 mV to 208 mV because the drivers do not reach their
+plateau in so short a window.
+
+6 Prediction error of the sizer
+-------------------------------
+
+The sizer predicts the duration at each corner and span point from the
+delay model (``tclsh sizer/sizer.tcl -target 0.7 -out build/sizer/sky130
+sky130``, the lines ``duration ... at the five span points``). The
+prediction beside the measured duration of section 5 is given in the
+following table. The error is the prediction less the measurement, over the
+measurement.
+
+====== ====== ========== ========= =======
+Corner VTUNE  Predicted  Measured  Error
+====== ====== ========== ========= =======
+tt     0.60 V 0.479 ns   0.493 ns  -2.7 %
+tt     0.75 V 0.590 ns   0.611 ns  -3.5 %
+tt     0.90 V 0.700 ns   0.747 ns  -6.3 %
+tt     1.05 V 0.811 ns   0.901 ns  -10.0 %
+tt     1.20 V 0.921 ns   1.088 ns  -15.3 %
+ss     0.60 V 0.601 ns   0.648 ns  -7.2 %
+ss     0.75 V 0.740 ns   0.805 ns  -8.0 %
+ss     0.90 V 0.880 ns   0.979 ns  -10.1 %
+ss     1.05 V 1.019 ns   1.181 ns  -13.7 %
+ss     1.20 V 1.158 ns   1.422 ns  -18.6 %
+ff     0.60 V 0.370 ns   0.360 ns  +2.9 %
+ff     0.75 V 0.456 ns   0.451 ns  +1.2 %
+ff     0.90 V 0.542 ns   0.550 ns  -1.5 %
+ff     1.05 V 0.628 ns   0.665 ns  -5.5 %
+ff     1.20 V 0.714 ns   0.805 ns  -11.3 %
+====== ====== ========== ========= =======
+
+The default target, 0.700 ns at mid-span at tt, was met within 6.3 %. The
+prediction is close at the bottom of the span and falls short towards the
+top, by 18.6 % at ss with VTUNE at 1.2 V. The delay model takes the crossing
+time as linear in the tap voltage with a constant ramp current, while the
+delay-cell bench measured a rise of the cell delay over the span of 302 ps at
+tt (350 ps to 652 ps), 37 % more than the model's 221 ps of crossing time
+(159 ps to 380 ps), and 7 % nonlinearity (Delay cell, section 5). The sizer's hold
+of 1.3 ns at ss is what keeps the measured 1.422 ns under the 1.5 ns limit.
+The model of the ramp at the top of the span is not corrected yet.
+
+7 SG13G2
+--------
+
+The SG13G2 configuration runs the same bench on its schematic
+(``signoff sim signoff/pulsegen_sg13g2.toml monocycle --corner tt,ss,ff
+--schematic``). CI does not run it yet. Its figures at each corner are given
+in the following table, from that run on the committed views.
+
+===================== ========== ========== ========== ==================
+Figure                tt         ss         ff         Limit (stretch)
+===================== ========== ========== ========== ==================
+duration, most        1.183 ns   1.563 ns   0.900 ns   at most 1.5 ns
+amplitude, least      239.7 mV   194.9 mV   288.2 mV   at least 150 mV
+tuning ratio          2.005      2.181      1.879      at least 1.5
+supply current, most  0.282 mA   0.257 mA   0.323 mA   at most 5 mA
+ringing, most         0.034 %    0.039 %    0.026 %    at most 10 %
+return spacing, least 3707 ps    5482 ps    2663 ps    at least 50 ps
+VTUNE error, most     6.12 mV    5.61 mV    7.01 mV    at most 10 mV
+idle error, largest   0.001 mV   0.002 mV   0.000 mV   within 50 mV
+op excursion          0.000 V    0.000 V    0.000 V    at most 0.1 V
+correlation, least    0.848      0.845      0.865      at least 0.9
+net area, most        11.5 %     13.8 %     21.4 %     at most 10 %
+nonlinearity          13.9 %     14.1 %     13.0 %     at most 10 %
+===================== ========== ========== ========== ==================
+
+The duration at ss with VTUNE at 0.8 V, 1.563 ns, misses the 1.5 ns of the
+stretch row, and so do the nonlinearity and the net area. On SG13G2 the
+positive lobe is 10 % to 15 % wider than the negative one at every point
+(220 ps against 196 ps at tt, 0.4 V), so the lobe widths and not the driver
+currents set its net area. The sizer predicted 0.923 ns for that point
+(``tclsh sizer/sizer.tcl -target 0.7 -out DIR ihp-sg13g2``), 41 % short,
+and it predicts ss faster than tt at the bottom of the span on this kit. The
+cause was not looked into, and the SG13G2 delay-cell bench has run at tt
+only. The SG13G2 stage delays still use the SKY130 wire estimate, and the pre-layout netlists with estimated wire that the
+architecture (section 10) asks for are not written yet.
+
+8 Limits of this study
+----------------------
+
+Every figure here is on the schematic, which holds no wire. The SKY130
+generator is signed off on its extraction with wire resistance once it is laid
+out, and the output stage alone lost 12 % of its slow-corner amplitude to
+wire resistance (Output stage, section 8). No mismatch run of the whole
+generator is part of this study.
