@@ -172,6 +172,28 @@ At the bottom of the span at ff the lobes are about 100 ps wide, and the
 amplitude falls from 241 mV to 208 mV because the drivers do not reach their
 plateau in so short a window.
 
+The supply current is checked against the static currents of the parts
+measured on their own benches of the same sign-off run, at mid-span, in the
+following table. The delay cells and bias come from the delay-cell bench
+(Delay cell, section 5) and the output divider from its resistance at OUT
+(Output stage, section 2), as VDD over twice the leg resistance.
+
+====== ================= ============== ========= ========= ==========
+Corner Delay cells, bias Output divider Sum       Measured  Difference
+====== ================= ============== ========= ========= ==========
+tt     354 uA            77 uA          431 uA    440 uA    2.0 %
+ss     315 uA            68 uA          383 uA    395 uA    3.0 %
+ff     404 uA            89 uA          493 uA    501 uA    1.6 %
+====== ================= ============== ========= ========= ==========
+
+The rest, 8 uA to 12 uA, is the switching of the chains and the output
+stage at 10 MHz. The VTUNE error of the whole generator equals that of the
+delay-cell bench at every point (5.99 mV at tt, 0.6 V, in both), since the
+same bias cell draws the pin current. The return spacings at tt, least over the
+span, are 13 % and 25 % longer than the sizer's prediction (FFE to FRE
+2861 ps against 2522 ps, FRE to SFE 2940 ps against 2349 ps), on the side
+of the 50 ps that the return order needs.
+
 6 Prediction error of the sizer
 -------------------------------
 
