@@ -48,7 +48,7 @@ foreach k 0 1 2 3 4
   wrdata monocycle_{$k}.dat v(load) i(vsupply) v(vtune) v(vsrc) v(xdut.ffe) v(xdut.fre) v(xdut.sfe) v(out) v(vdd) v(trig)
 
   * Second method at mid-span. The positive lobe is taken to lead, so a
-  * swapped lobe or a missing one leaves a measure failed and its value 0.
+  * swapped or missing lobe leaves the duration at 0.
   if $k = 2
     let meas_point     = $k
     let meas_duration  = 0
