@@ -288,9 +288,7 @@ proc devtable::children {table name} {
             return [lsort -unique $stages]
         }
         generator {
-            return [lsort -unique [list [dict get $cell chains] [dict get $cell bias] \
-                                       [dict get $cell delay1] [dict get $cell delay2] \
-                                       [dict get $cell outstage]]]
+            return [lsort -unique [lmap key {chains bias delay1 delay2 outstage} {dict get $cell $key}]]
         }
         default {
             return {}

@@ -87,14 +87,16 @@ proc sizer::lobe_currents {kit} {
         if {![dict exists $kit lobe_gain $type]} {
             error "kit [dict get $kit name] gives no $type lobe gain (lobe_gain)"
         }
-        set gain_$type [dict get $kit lobe_gain $type]
-        if {![string is double -strict [set gain_$type]] || !([set gain_$type] > 0)} {
-            error "kit [dict get $kit name] gives the $type lobe gain '[set gain_$type]', which is not a positive number"
+        set gain [dict get $kit lobe_gain $type]
+        if {![string is double -strict $gain] || !($gain > 0)} {
+            error "kit [dict get $kit name] gives the $type lobe gain '$gain', which is not a positive number"
         }
+        dict set gains $type $gain
     }
+    set sum [expr {[dict get $gains p] + [dict get $gains n]}]
     return [dict create \
-        p [expr {$total_ma * $gain_n / ($gain_p + $gain_n)}] \
-        n [expr {$total_ma * $gain_p / ($gain_p + $gain_n)}]]
+        p [expr {$total_ma * [dict get $gains n] / $sum}] \
+        n [expr {$total_ma * [dict get $gains p] / $sum}]]
 }
 
 # Gate capacitance of the driver gates for the edge that turns each on.
