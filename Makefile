@@ -23,7 +23,8 @@ else
 SIZE     := size
 endif
 
-.PHONY: all char char-check size schematics netlists kits views layout signoff check test clean
+.PHONY: all char char-check size schematics netlists kits views layout signoff check test \
+        mismatch-study clean
 
 all: signoff
 
@@ -84,8 +85,10 @@ layout: $(SIZE)
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
+# Both configurations run, and the first failure sets the exit status.
 signoff: kits layout
-	signoff run signoff/pulsegen.toml
+	signoff run signoff/pulsegen.toml; sky130=$$?; \
+	    signoff run signoff/pulsegen_sg13g2.toml && exit $$sky130
 
 # the bench test simulates the extracted output stage, so the build comes first
 check: kits layout
@@ -93,7 +96,31 @@ check: kits layout
 	python3 -m pytest -q -p no:cacheprovider tests
 
 test: check char-check
-	signoff run signoff/pulsegen.toml
+	signoff run signoff/pulsegen.toml; sky130=$$?; \
+	    signoff run signoff/pulsegen_sg13g2.toml && exit $$sky130
+
+# ----------------------------------------------------------------------------
+# Mismatch study
+# ----------------------------------------------------------------------------
+
+# Made once by hand, not in CI. Each corner's run folders are copied out
+# before the next corner empties them. signoff sim exits 1 when a sample
+# misses a row, which is a finding of the study, so a run is taken when it
+# reaches its closing line, and the study script refuses any sample folder
+# without its figures.
+STUDY   := $(BUILD)/study
+SAMPLES ?= 200
+
+mismatch-study: kits layout
+	rm -rf $(STUDY)
+	mkdir -p $(STUDY)
+	for corner in tt ss ff; do \
+	    signoff sim signoff/pulsegen.toml mismatch --corner $$corner --samples $(SAMPLES) \
+	        > $(STUDY)/$$corner.log 2>&1; \
+	    grep -q '^Not a sign-off' $(STUDY)/$$corner.log || { tail -5 $(STUDY)/$$corner.log; exit 1; }; \
+	    cp -r $(BUILD)/signoff/pulsegen.sim.mismatch/spec $(STUDY)/$$corner; \
+	done
+	tclsh benches/mismatch_study.tcl $(STUDY)/tt $(STUDY)/ss $(STUDY)/ff > doc/mismatch_study.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -30,6 +30,12 @@ Cload    LOAD  0     1p
 * Sweep
 * ----------------------------------------------------------------------------
 
+* Each deck sets span_step and check_point. Control variables set in the
+* deck would reach this included block too late, so both come in as
+* constant vectors.
+.csparam span_step   = {span_step}
+.csparam check_point = {check_point}
+
 * Each point writes its operating point and one whole trigger period into
 * the run folder, where the metrics script reads them.
 .control
@@ -38,44 +44,46 @@ set wr_singlescale
 set wr_vecnames
 
 foreach k 0 1 2 3 4
-  alterparam point = $k
-  reset
-  op
-  wrdata op_{$k}.dat all
-  destroy all
+  if $k % span_step = 0
+    alterparam point = $k
+    reset
+    op
+    wrdata op_{$k}.dat all
+    destroy all
 
-  tran 5p 102n 0 20p
-  wrdata monocycle_{$k}.dat v(load) i(vsupply) v(vtune) v(vsrc) v(xdut.ffe) v(xdut.fre) v(xdut.sfe) v(out) v(vdd) v(trig)
+    tran 5p 102n 0 20p
+    wrdata monocycle_{$k}.dat v(load) i(vsupply) v(vtune) v(vsrc) v(xdut.ffe) v(xdut.fre) v(xdut.sfe) v(out) v(vdd) v(trig)
 
-  * Second method at mid-span. The positive lobe is taken to lead, so a
-  * swapped or missing lobe leaves the duration at 0.
-  if $k = 2
-    let meas_point     = $k
-    let meas_duration  = 0
-    let meas_amplitude = 0
-    let t_first = 0
-    let t_last  = 0
-    meas tran peak_high max v(load) from=2n to=22n
-    meas tran peak_low  min v(load) from=2n to=22n
-    let level = 0.1 * max(peak_high, -peak_low)
-    let level_low = -level
-    meas tran t_first when v(load)=$&level rise=1 from=2n to=22n
-    meas tran t_last  when v(load)=$&level_low rise=last from=2n to=22n
-    let meas_amplitude = peak_high - peak_low
-    if t_first > 0 & t_last > t_first
-      let meas_duration = t_last - t_first
+    * Second method at one point. The positive lobe is taken to lead, so a
+    * swapped or missing lobe leaves the duration at 0.
+    if $k = check_point
+      let meas_point     = $k
+      let meas_duration  = 0
+      let meas_amplitude = 0
+      let t_first = 0
+      let t_last  = 0
+      meas tran peak_high max v(load) from=2n to=22n
+      meas tran peak_low  min v(load) from=2n to=22n
+      let level = 0.1 * max(peak_high, -peak_low)
+      let level_low = -level
+      meas tran t_first when v(load)=$&level rise=1 from=2n to=22n
+      meas tran t_last  when v(load)=$&level_low rise=last from=2n to=22n
+      let meas_amplitude = peak_high - peak_low
+      if t_first > 0 & t_last > t_first
+        let meas_duration = t_last - t_first
+      end
+      let checked_ns = 1e9 * meas_duration
+      let checked_mv = 1e3 * meas_amplitude
+      echo "meas_duration_ns = $&checked_ns"
+      echo "meas_amplitude_mv = $&checked_mv"
+      set measured = $curplot
+      setplot const
+      let meas_point     = {$measured}.meas_point
+      let meas_duration  = {$measured}.meas_duration
+      let meas_amplitude = {$measured}.meas_amplitude
+      wrdata measures.dat meas_point meas_duration meas_amplitude
     end
-    let checked_ns = 1e9 * meas_duration
-    let checked_mv = 1e3 * meas_amplitude
-    echo "meas_duration_ns = $&checked_ns"
-    echo "meas_amplitude_mv = $&checked_mv"
-    set measured = $curplot
-    setplot const
-    let meas_point     = {$measured}.meas_point
-    let meas_duration  = {$measured}.meas_duration
-    let meas_amplitude = {$measured}.meas_amplitude
-    wrdata measures.dat meas_point meas_duration meas_amplitude
+    destroy all
   end
-  destroy all
 end
 .endc

@@ -80,7 +80,7 @@ def pick_columns(path, header, data, names, first=0):
     return columns
 
 
-def point_files(folder):
+def point_files(folder, points):
     found = {}
     for path in folder.iterdir():
         match = re.fullmatch(r"monocycle_(\d+)\.dat", path.name)
@@ -88,13 +88,29 @@ def point_files(folder):
             found[int(match.group(1))] = path
     if not found:
         raise MetricsError(f"no monocycle_K.dat files in {folder}")
-    if len(found) < 2:
-        name = next(iter(found.values())).name
-        raise MetricsError(f"{name} is the only point, at least two are needed")
-    for index in range(max(found) + 1):
+    for index in points:
         if index not in found:
-            raise MetricsError(f"monocycle_{index}.dat is missing, points up to {max(found)} exist")
-    return [found[index] for index in sorted(found)]
+            raise MetricsError(f"monocycle_{index}.dat is missing")
+    for index in found:
+        if index not in points:
+            raise MetricsError(f"monocycle_{index}.dat is not among the points {points_text(points)}")
+    return [found[index] for index in points]
+
+
+def parse_points(text):
+    try:
+        points = [int(field) for field in text.split(",")]
+    except ValueError:
+        raise MetricsError(f"points '{text}' are not whole numbers separated by commas") from None
+    if len(points) < 2:
+        raise MetricsError(f"points '{text}' name fewer than two span points")
+    if any(point < 0 for point in points) or points != sorted(set(points)):
+        raise MetricsError(f"points '{text}' must rise and must not be negative")
+    return points
+
+
+def points_text(points):
+    return ",".join(str(point) for point in points)
 
 
 # ----------------------------------------------------------------------------
@@ -296,17 +312,17 @@ def op_excursion(path):
     return max(0.0, float(np.max(np.maximum(nodes - vdd, -nodes))))
 
 
-def read_measures(path, count):
+def read_measures(path, points):
     header, data = read_table(path, single=True)
     columns = pick_columns(path, header, data, MEAS_COLUMNS, first=1)
     point = float(columns["meas_point"][0])
     duration = float(columns["meas_duration"][0])
     amplitude = float(columns["meas_amplitude"][0])
-    if point != int(point) or not 0 <= point < count:
-        raise MetricsError(f"{path.name} names point {point:g}, not among 0 to {count - 1}")
+    if point not in points:
+        raise MetricsError(f"{path.name} names point {point:g}, not among {points_text(points)}")
     if duration < 0 or amplitude < 0:
         raise MetricsError(f"{path.name} holds a negative duration or amplitude")
-    return int(point), duration, amplitude
+    return points.index(int(point)), duration, amplitude
 
 
 # The deck leaves a measure at 0 when it finds no pulse of the expected
@@ -340,7 +356,7 @@ def span_figures(points, measures):
         nonlinearity = 100 * float(np.max(np.abs(durations - line))) / abs(spread)
 
     index, meas_duration, meas_amplitude = measures
-    return [
+    figures = [
         ("duration_ns",         1e9 * durations.max()),
         ("amplitude_mv",        1e3 * min(point["amplitude"] for point in points)),
         ("supply_ma",           1e3 * max(point["supply"] for point in points)),
@@ -359,6 +375,12 @@ def span_figures(points, measures):
         ("duration_check_pct",  check_pct(points[index]["duration"], meas_duration)),
         ("amplitude_check_pct", check_pct(points[index]["amplitude"], meas_amplitude)),
     ]
+
+    # The line through two points passes through both, so the span ends
+    # alone say nothing of the curve.
+    if len(points) < 3:
+        figures = [figure for figure in figures if figure[0] != "nonlinearity_pct"]
+    return figures
 
 
 def point_line(index, point):
@@ -381,13 +403,13 @@ def point_line(index, point):
 # Main
 # ----------------------------------------------------------------------------
 
-def run(folder, period):
+def run(folder, period, span_points):
     if not folder.is_dir():
         raise MetricsError(f"run folder {folder} does not exist")
     # every input is checked before any figure is worked out
-    waves = [load_point(path, period) for path in point_files(folder)]
-    excursions = [op_excursion(folder / f"op_{index}.dat") for index in range(len(waves))]
-    measures = read_measures(folder / "measures.dat", len(waves))
+    waves = [load_point(path, period) for path in point_files(folder, span_points)]
+    excursions = [op_excursion(folder / f"op_{index}.dat") for index in span_points]
+    measures = read_measures(folder / "measures.dat", span_points)
 
     # figures
     points = []
@@ -396,7 +418,7 @@ def run(folder, period):
         points[-1]["op_excursion"] = excursion
 
     # report
-    for index, point in enumerate(points):
+    for index, point in zip(span_points, points):
         print(point_line(index, point))
     # Fixed decimals keep rounding residue out of e-notation, which would
     # read as a value missing its unit prefix.
@@ -409,6 +431,8 @@ def main():
     parser.add_argument("folder", nargs="?", help="run folder, SIGNOFF_DIR by default")
     parser.add_argument("--period", type=float, default=100e-9,
                         help="trigger period in seconds (100e-9)")
+    parser.add_argument("--points", default="0,1,2,3,4",
+                        help="span points that the deck ran, rising (0,1,2,3,4)")
     arguments = parser.parse_args()
 
     folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
@@ -417,7 +441,7 @@ def main():
             raise MetricsError("no run folder given and SIGNOFF_DIR is not set")
         if not arguments.period > 0:
             raise MetricsError("the period must be positive")
-        run(Path(folder), arguments.period)
+        run(Path(folder), arguments.period, parse_points(arguments.points))
     except MetricsError as error:
         print(f"monocycle_metrics: {error}", file=sys.stderr)
         return 1

@@ -7,6 +7,10 @@ pulsegen monocycle bench, SG13G2
 .param vdd      = 1.2
 .param point    = 0
 
+* all five span points, the second method at mid-span
+.param span_step   = 1
+.param check_point = 2
+
 .include $ROOT/benches/monocycle.cir
 
 .end

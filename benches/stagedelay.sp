@@ -1,6 +1,6 @@
 pulsegen_chains stage delay bench
 * ----------------------------------------------------------------------------
-* stagedelay.sp  chain stage delays against the sizer's predictions
+* stagedelay.sp  chain stage delays against the sizer's predictions, SKY130
 * ----------------------------------------------------------------------------
 
 * The deck's vdd serves runs by hand; signoff's corner value follows and wins.
@@ -12,35 +12,6 @@ pulsegen_chains stage delay bench
 * edge of interest of every chain stage, with its prediction.
 .include $ROOT/build/sizer/sky130/stagedelay.inc
 
-* ----------------------------------------------------------------------------
-* Sources
-* ----------------------------------------------------------------------------
-
-* The reference trigger edge. D1 and D2 stand in for the restored outputs of
-* the two delay cells, each one fixed delay and one mid-span lobe later.
-Vsupply  VDD   0  {vdd}
-Vtrig    TRIG  0  pwl(0 0  {trig_at} 0  {trig_at+trig_ramp} {vdd})
-Vd1      D1    0  pwl(0 0  {d1_at} 0    {d1_at+cell_edge} {vdd})
-Vd2      D2    0  pwl(0 0  {d2_at} 0    {d2_at+cell_edge} {vdd})
-
-* ----------------------------------------------------------------------------
-* Chains, output stage and load
-* ----------------------------------------------------------------------------
-
-xchains  TRIG D1 D2 AB FFE FRE SFE VDD 0  pulsegen_chains
-xout     FFE FRE SFE OUT VDD 0            pulsegen_outstage
-
-* input of delay cell 1 on AB, until the cell exists
-Cab      AB     0      {ab_load}
-
-Cblock   OUT    LOAD   1n
-Rload    LOAD   0      50
-Cload    LOAD   0      1p
-
-.tran 1p {trig_at+trig_ramp+4n}
-
-.control
-set num_threads=1
-.endc
+.include $ROOT/benches/stagedelay.cir
 
 .end

@@ -238,7 +238,7 @@ of the ramp node is the pair's gate here (the MIM is 32.6 fF of 62.5 fF).
 
 ``signoff sim signoff/pulsegen_sg13g2.toml delaycell --corner tt
 --schematic`` gave the figures in the following table. The whole
-generator's SG13G2 figures are given in Monocycle generator, section 7.
+generator's SG13G2 figures are given in Monocycle generator, section 8.
 
 ================================= ==================
 Figure                            tt

@@ -16,10 +16,10 @@ Of the parts that the findings touch, the output stage with both driver
 inverters, the characterisation benches with their tables, the sizer's delay
 model with the output stage, taper and edge chains it sizes, the chains
 layout, the stage-delay bench, the delay cells and bias on the schematic
-with their bench, and the whole generator on the schematic with its
-monocycle bench and waveform metrics are built in the current work. The
-delay-cell layout, the layout of the whole generator and the mismatch bench
-are not built yet.
+with their bench, the whole generator on the schematic with its monocycle
+and mismatch benches and waveform metrics, the SG13G2 configuration, and the
+quarter-width and tail-short faults are built in the current work. The
+delay-cell layout and the layout of the whole generator are not built yet.
 
 2 Findings
 ==========
@@ -146,11 +146,15 @@ failing case, severity, fix and the test or run that covers it.
        sizer's check, and the fault's build remakes the schematics, netlist
        and layout from that table (the architecture, section 9). Every
        patched copy must build with exit 0.
-     - The sizer writes the device table only after its own checks, and
-       the Reff-swap fault shows that a patched sizer builds with exit 0
-       and remakes the table, schematics, netlists and layout. The
-       quarter-width fault entry, which must fail spec:amplitude at tt and
-       ss on the monocycle bench, is not built yet.
+     - The fault nmos_quarter cuts the driver NMOS to a quarter of its
+       width (and its fingers from 3 to 1) in the device-table writer,
+       after the sizer's checks, and its build ``make kits layout`` remakes
+       the table, schematics, netlists and layout of both kits.
+       ``tests/faults.test`` builds every patched copy and requires exit 0.
+       Under ``signoff run signoff/pulsegen.toml`` the fault is caught by
+       spec:amplitude on the monocycle bench: 135.8 mV at tt, 117.2 mV at
+       ff (Monocycle generator, section 7). Unlike the architecture's
+       estimate, ff fails as well.
    * - R6
      - With a mirror-loaded pair whose output is the drain on the VTUNE side,
        a shorted tail still lets the output flip when the ramp reaches VTUNE,
@@ -164,12 +168,15 @@ failing case, severity, fix and the test or run that covers it.
        section 1.3). A missing lobe has a width of 0 and a ratio of 0, which
        fails the row without a crash (the architecture, section 6).
      - The delay cells take the pair's output from the ramp-side drain with
-       a res_high_po load (Delay cells, section 1). The tail-short fault
-       entry (must fail spec:tuning_ratio, run once on the patched copy
-       before it is committed) is not built yet.
-       ``tests/test_monocycle_metrics.py`` gives a tuning ratio of 0 and no
-       crash on waveforms with the negative lobe missing at one end and at
-       both ends of the span.
+       a res_high_po load (Delay cells, section 1). The fault tail_short
+       ties the tail of cell 1's pair to VSS in the schematic writer (the
+       layout half waits for the delay-cell layout). Run once on the
+       patched copy and then under ``signoff run
+       signoff/pulsegen.toml``, the pair never trips, no pulse is left
+       (under 0.01 mV), and spec:tuning_ratio fails at 0 at tt, ss and ff
+       (Monocycle generator, section 7). ``tests/test_monocycle_metrics.py``
+       gives a tuning ratio of 0 and no crash on waveforms with the negative
+       lobe missing at one end and at both ends of the span.
    * - R7
      - A level-shift divider of about 12 kOhm from VTUNE to VDD draws its
        current out of the pin. Through a 10 kOhm source, settings of 0.6 V
@@ -210,8 +217,12 @@ failing case, severity, fix and the test or run that covers it.
        at least (ff) on the schematic (Monocycle generator, section 5).
        ``tests/test_monocycle_metrics.py`` gives minus one period when FRE
        stays flat, without a crash, and a spacing just under and just over
-       50 ps on either side of the limit. The mismatch bench is not built
-       yet.
+       50 ps on either side of the limit. The mismatch bench measures it at
+       both span ends in every sample (row return_spacing_mc): at least
+       2578 ps in the ten samples of ``signoff run`` and in 200 samples at
+       tt, at least 3596 ps in 200 at ss (Mismatch, sections 2 and 3). The
+       tail-short fault run gives minus one period (-100000 ps) and its
+       tuning ratio, with no exit.
    * - R9
      - The body of res_xhigh_po loses resistance at tens of volts, and
        ngspice settled on false operating points in whole-generator mismatch
@@ -225,8 +236,10 @@ failing case, severity, fix and the test or run that covers it.
        configurations set noopiter, and the monocycle bench reports the
        largest node excursion outside the rails at each operating point
        (row op_excursion, at most 0.1 V), which was 0.000 V at every span
-       point and corner on the schematic. The mismatch bench, where the
-       false points were seen, is not built yet.
+       point and corner on the schematic. The mismatch bench reports it in
+       every sample (row op_excursion_mc), and it stayed at 0.000 V in the
+       ten samples of ``signoff run`` and in the 200-sample study at tt and
+       ss (Mismatch, section 3).
    * - R10
      - Under a layout fault only nets labelled in the top cell can be
        probed, so the return-spacing and stage-delay probes would void every
@@ -284,8 +297,10 @@ failing case, severity, fix and the test or run that covers it.
        the mismatch bench too (the architecture, section 1.2).
      - The row outstage_idle_mc on the extracted output stage (28.2 mV) and
        the 10-sample runs of both views (sigma 9.4 mV extracted, 8.2 mV on
-       the schematic, Output stage, section 6). The mismatch bench
-       is not built yet.
+       the schematic, Output stage, section 6). On the whole generator the
+       mismatch bench holds it at three sigma (row idle_error_mc): -24.8 mV
+       to 26.0 mV in the ten samples of ``signoff run``, and -24.9 mV to
+       25.9 mV in 200 samples at tt (Mismatch, sections 2 and 3).
    * - R15
      - The mismatch bench had no operating-point row, so a sample on a false
        operating point would pass and enter the 200-sample distribution.
@@ -293,7 +308,11 @@ failing case, severity, fix and the test or run that covers it.
      - The mismatch bench prints all four own figures for every sample, and
        the study reports a failed operating point as a failed sample (the
        architecture, section 6).
-     - None yet. The mismatch bench is not built.
+     - The mismatch bench prints op_excursion_v for every sample (row
+       op_excursion_mc), and ``benches/mismatch_study.tcl`` keeps a sample
+       past 0.1 V out of every other figure and lists it as failed, which
+       ``tests/mismatch_study.test`` holds on cases just past and just
+       inside the limit. No sample of the 200-sample study failed it.
    * - R16
      - A window table from the extraction with wire resistance exists only
        where there is a layout, so the SG13G2 build would stop on a missing
@@ -301,8 +320,8 @@ failing case, severity, fix and the test or run that covers it.
      - High
      - One window table per kit, each in the view where that kit's rows are
        judged (the architecture, section 3).
-     - None yet. The window tables and the SG13G2 configuration are not
-       built.
+     - None yet. The SG13G2 configuration runs every row on the schematic
+       in CI, but the window tables are not built.
    * - R17
      - A window table rebuilt by every build would move with the
        quarter-width and Reff-swap faults, and a random draw would be caught
@@ -312,8 +331,8 @@ failing case, severity, fix and the test or run that covers it.
        own make targets, and CI compares them on the unpatched tree only
        (the architecture, section 9).
      - The characterisation tables are committed inputs, compared on the
-       unpatched tree only, and the Reff-swap fault sizes from them. The
-       window tables and the quarter-width fault are not built yet.
+       unpatched tree only, and the Reff-swap and quarter-width faults size
+       from them. The window tables are not built yet.
    * - R18
      - A target-level test of the short side meets the narrow-lobe limit
        before the ratio limit.
@@ -329,8 +348,11 @@ failing case, severity, fix and the test or run that covers it.
      - The window-table work adds the op_excursion and vtune_error rows on
        every mismatch sample and the three-sigma idle row (the
        architecture, section 6).
-     - None yet on the mismatch bench, which is not built. The output
-       stage's own three-sigma idle row is outstage_idle_mc.
+     - The mismatch bench has the rows return_spacing_mc,
+       vtune_error_mc, idle_error_mc (three sigma, both signs) and
+       op_excursion_mc, met in the ten samples of ``signoff run``
+       (Mismatch, section 2). The output stage's own three-sigma idle row
+       is outstage_idle_mc.
    * - R20
      - The crossover of the two driver paths is a difference of two paths
        of about 90 ps, so a hand estimate cannot tell -8 ps from +8 ps.

@@ -71,7 +71,9 @@ feeds a 1 nF DC block into 50 Ohm in parallel with 1 pF. These elements
 belong to the bench, never to the block.
 
 VTUNE steps over five points from VDD/3 to 2 VDD/3 inside one ngspice process
-with alterparam and reset. At each point the deck writes the operating point
+with alterparam and reset. Each deck sets the step through the points and
+the point of the second method, so the mismatch bench runs the same body at
+the two span ends alone (Mismatch, section 1). At each point the deck writes the operating point
 of every node (``op_K.dat``) and one whole trigger period of v(load), the
 supply current, the VTUNE pin and its source, FFE, FRE and SFE at the gate
 inputs, OUT, VDD and TRIG (``monocycle_K.dat``) into its run folder. The time
@@ -234,13 +236,56 @@ tt (350 ps to 652 ps), 37 % more than the model's 221 ps of crossing time
 of 1.3 ns at ss is what keeps the measured 1.422 ns under the 1.5 ns limit.
 The model of the ramp at the top of the span is not corrected yet.
 
-7 SG13G2
+7 Faults
 --------
 
-The SG13G2 configuration runs the same bench on its schematic
-(``signoff sim signoff/pulsegen_sg13g2.toml monocycle --corner tt,ss,ff
---schematic``). CI does not run it yet. Its figures at each corner are given
-in the following table, from that run on the committed views.
+Two planted faults act on the whole generator, each a patch that sign-off
+applies to a copy before it runs the build named in its entry. Both were run
+once on a patched copy before their entries were committed, and both are
+caught under ``signoff run signoff/pulsegen.toml``. The figures of the
+monocycle bench on each faulted copy (``signoff sim signoff/pulsegen.toml
+monocycle --corner tt,ss,ff`` in the copy) are given in the following
+table.
+
+============ ======================== ============ ============ ============ ==================
+Fault        Figure                   tt           ss           ff           Row that fails
+============ ======================== ============ ============ ============ ==================
+nmos_quarter amplitude, least         135.8 mV     133.1 mV     117.2 mV     amplitude
+nmos_quarter positive peak, mid-span  +115.6 mV    +109.5 mV    +113.9 mV
+nmos_quarter negative peak, mid-span  -31.3 mV     -26.0 mV     -35.8 mV
+tail_short   amplitude, least         0.006 mV     0.008 mV     0.008 mV     amplitude
+tail_short   tuning ratio             0            0            0            tuning_ratio
+tail_short   return spacing           -100000 ps   -100000 ps   -100000 ps   return_spacing
+tail_short   supply current, most     1.75 mA      1.44 mA      2.21 mA
+============ ======================== ============ ============ ============ ==================
+
+The quarter-width NMOS (``tests/faults/nmos_quarter.patch``) is cut in the
+device-table writer after the sizer's checks, with its fingers cut from 3 to
+1 because the layout generator draws no finger under 0.8 um. The build
+``make kits layout`` remakes every view. The negative lobe falls to about a
+quarter of its height and the positive one is left, so every corner fails,
+ff included.
+
+The tail short (``tests/faults/tail_short.patch``) ties the tail of cell 1's
+pair to VSS in the schematic writer, and its build is ``make kits``. The
+pair then never trips, FRE and SFE never move, and no window opens, so the
+load stays flat and the return spacing reads minus one period. The pair
+draws its current straight from the load resistor, which raises the supply
+current. The layout half of this fault comes with the delay-cell layout.
+
+``tests/faults.test`` applies every patch of both configurations to a copy
+of the checkout and requires its build to exit 0, since a build that stops
+would count as a crash and not a catch.
+
+8 SG13G2
+--------
+
+The SG13G2 configuration ``signoff/pulsegen_sg13g2.toml`` runs the stage-delay,
+delay-cell, monocycle and mismatch benches on the SG13G2 schematic at 1.2 V
+over the 0.4 V to 0.8 V span, and CI runs it beside the SKY130
+configuration. Every row of this kit is a stretch row, the own rows
+included. Its figures at each corner are given in the following table, from
+``signoff run signoff/pulsegen_sg13g2.toml`` on the committed views.
 
 ===================== ========== ========== ========== ==================
 Figure                tt         ss         ff         Limit (stretch)
@@ -266,15 +311,35 @@ positive lobe is 10 % to 15 % wider than the negative one at every point
 currents set its net area. The sizer predicted 0.923 ns for that point
 (``tclsh sizer/sizer.tcl -target 0.7 -out DIR ihp-sg13g2``), 41 % short,
 and it predicts ss faster than tt at the bottom of the span on this kit. The
-cause was not looked into, and the SG13G2 delay-cell bench has run at tt
-only. The SG13G2 stage delays still use the SKY130 wire estimate, and the pre-layout netlists with estimated wire that the
-architecture (section 10) asks for are not written yet.
+cause was not looked into.
 
-8 Limits of this study
+The stage-delay row misses by far more. The sizer predicts every SG13G2
+chain stage with the SKY130 wire estimate (wire capacitance on every net
+and a fixed wire-resistance delay), which the bare schematic does not hold,
+so every stage simulates faster than predicted: delay_agreement reads
+93.1 % (fre4, 22.3 ps simulated against 43.1 ps predicted), and the stages
+lie 24 % to 93 % apart. The pre-layout netlists with the estimated wire
+and the zero wire-resistance term that the architecture (section 10) asks
+for are not written yet, and stand in ``signoff/pending``.
+
+Under mismatch (ten samples at tt, row idle_error_mc) the idle error spans
+-54.2 mV to 46.8 mV at three sigma, past the 50 mV of the stretch row on the
+low side. The mismatch figures of both kits are in Mismatch.
+
+Signoff stops its spec check with an error when no row of a configuration is
+binding, as on SG13G2, where the locked limits make every row a stretch row.
+Every stretch figure is still measured and printed, the error stands in
+``signoff/pending`` as a tool row, and the faults, which need that check to
+pass without them, cannot run on this kit for now. Run by hand on the
+patched copies, the quarter-width NMOS gives 152.3 mV at tt, 124.5 mV at ss
+and 186.2 mV at ff (so only ss falls under 150 mV), and the tail short
+leaves under 0.03 mV and a tuning ratio of 0 at every corner.
+
+9 Limits of this study
 ----------------------
 
 Every figure here is on the schematic, which holds no wire. The SKY130
 generator is signed off on its extraction with wire resistance once it is laid
 out, and the output stage alone lost 12 % of its slow-corner amplitude to
-wire resistance (Output stage, section 8). No mismatch run of the whole
-generator is part of this study.
+wire resistance (Output stage, section 8). The mismatch runs of the whole
+generator are given in Mismatch.

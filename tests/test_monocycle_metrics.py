@@ -21,6 +21,9 @@ FIGURES = ("duration_ns", "amplitude_mv", "supply_ma", "ringing_pct",
            "tuning_ratio", "nonlinearity_pct", "duration_check_pct",
            "amplitude_check_pct")
 
+# two span points say nothing of the curve between them
+SPAN_END_FIGURES = tuple(name for name in FIGURES if name != "nonlinearity_pct")
+
 # ----------------------------------------------------------------------------
 # Synthetic bench
 # ----------------------------------------------------------------------------
@@ -71,6 +74,8 @@ def pulse(t, point):
         gain = point["gain"] or slope(0.2, point["width"])
         x = gain * (t - CENTRE) * np.exp(-u * u / 2)
         return np.where(u < 0, point["lower"] * x, x)
+    if point["shape"] == "none":
+        return np.zeros_like(t)
     if point["shape"] == "hat":
         return (point["gain"] or 0.2) * (1 - u * u) * np.exp(-u * u / 2)
     return (point["gain"] or 0.2) * np.exp(-u * u / 2)
@@ -149,18 +154,25 @@ def write_point(folder, index, point):
     write_table(folder / f"op_{index}.dat", op_names, [[value] for value in op_values])
 
 
-def build_run(folder, *points, measures=None):
+# span points of each folder, handed to the script as --points
+RUN_POINTS = {}
+
+
+def build_run(folder, *points, measures=None, indices=None):
     folder.mkdir(parents=True, exist_ok=True)
     points = [{**DEFAULT, **point} for point in points]
-    for index, point in enumerate(points):
+    indices = list(indices or range(len(points)))
+    for index, point in zip(indices, points):
         write_point(folder, index, point)
     if measures is None:
         first = points[0]
         gain = first["gain"] or slope(0.2, first["width"])
-        measures = (0, derivative_duration(first["width"]), 2 * gain * first["width"] * math.exp(-0.5))
+        measures = (indices[0], derivative_duration(first["width"]),
+                    2 * gain * first["width"] * math.exp(-0.5))
     write_table(folder / "measures.dat",
                 ["time", "meas_point", "meas_duration", "meas_amplitude"],
                 [[0.0], [measures[0]], [measures[1]], [measures[2]]])
+    RUN_POINTS[folder] = ",".join(str(index) for index in indices)
     return folder
 
 
@@ -168,16 +180,22 @@ def build_run(folder, *points, measures=None):
 # Running the script
 # ----------------------------------------------------------------------------
 
-def command(folder=None, signoff_dir=None):
+# Without points of its own a run gets those of its folder, and a folder
+# not built here gets the script's default.
+def command(folder=None, signoff_dir=None, points=None):
     env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
     if signoff_dir is not None:
         env["SIGNOFF_DIR"] = str(signoff_dir)
     arguments = [] if folder is None else [str(folder)]
+    if points is None:
+        points = RUN_POINTS.get(folder or signoff_dir)
+    if points is not None:
+        arguments.append(f"--points={points}")
     return [sys.executable, str(SCRIPT), *arguments], env
 
 
-def run_script(folder=None, signoff_dir=None):
-    arguments, env = command(folder, signoff_dir)
+def run_script(folder=None, signoff_dir=None, points=None):
+    arguments, env = command(folder, signoff_dir, points)
     return subprocess.run(arguments, capture_output=True, text=True, env=env, timeout=60)
 
 
@@ -199,6 +217,7 @@ def run_together(*folders):
 def figures(result):
     assert result.returncode == 0, result.stderr
     values = {}
+    count = 0
     for line in result.stdout.splitlines():
         if " = " in line:
             name, value = line.split(" = ")
@@ -206,7 +225,8 @@ def figures(result):
             values[name] = float(value)
         else:
             assert line.startswith("point "), line
-    assert sorted(values) == sorted(FIGURES)
+            count += 1
+    assert sorted(values) == sorted(FIGURES if count > 2 else SPAN_END_FIGURES)
     return values
 
 
@@ -318,6 +338,19 @@ def test_dead_lobe(tmp_path):
     assert first["tuning_ratio"] == 0
 
 
+# A shorted tail in cell 1 leaves FRE and SFE flat and no pulse at all.
+def test_no_pulse(tmp_path):
+    flat = dict(shape="none", fre_flat=True)
+    values = figures(run_script(build_run(tmp_path / "run", flat, flat, flat)))
+    assert values["amplitude_mv"] == 0
+    assert values["duration_ns"] == 0
+    assert values["tuning_ratio"] == 0
+    assert values["return_spacing_ps"] == -100000
+    assert values["correlation"] == 0
+    assert values["net_area_pct"] == 100
+    assert values["nonlinearity_pct"] == 100
+
+
 # A fall of FRE while the trigger is still high is no return edge, so the
 # spacing is taken from the fall after the falling trigger edge.
 def test_return_after_falling_trigger(tmp_path):
@@ -420,10 +453,22 @@ def test_nonlinearity(tmp_path):
     settings = (0.4, 0.6, 0.8)
     curved = build_run(tmp_path / "curved", *[dict(width=width, vsrc=setting)
                                               for width, setting in zip(widths, settings)])
-    flat = build_run(tmp_path / "flat", dict(vsrc=0.4), dict(vsrc=0.8))
+    flat = build_run(tmp_path / "flat", dict(vsrc=0.4), dict(vsrc=0.6), dict(vsrc=0.8))
     curved, flat = [figures(result) for result in run_together(curved, flat)]
     assert curved["nonlinearity_pct"] == pytest.approx(25, abs=0.01)
     assert flat["nonlinearity_pct"] == 100
+
+
+# The mismatch bench runs the span ends alone, as points 0 and 4.
+def test_span_ends(tmp_path):
+    folder = build_run(tmp_path / "run", *[dict(gain=GAIN, width=width) for width in WIDTHS],
+                       indices=(0, 4))
+    result = run_script(folder)
+    values = figures(result)
+    assert values["tuning_ratio"] == pytest.approx(1.5, abs=1e-3)
+    assert values["duration_ns"] == pytest.approx(1e9 * derivative_duration(WIDTHS[1]), abs=5e-4)
+    assert values["duration_check_pct"] < 0.05
+    assert [line[0] for line in point_lines(result)] == [0, 4]
 
 
 # ----------------------------------------------------------------------------
@@ -493,7 +538,9 @@ def remove(*names):
 
 
 def blank(name):
-    return lambda folder: (folder / name).write_text("")
+    def apply(folder):
+        (folder / name).write_text("")
+    return apply
 
 
 def shorten(name, stop):
@@ -504,13 +551,27 @@ def shorten(name, stop):
     return apply
 
 
+def with_points(points, change=None):
+    def apply(folder):
+        if change:
+            change(folder)
+        return points
+    return apply
+
+
+def add_copy(name, copy):
+    def apply(folder):
+        (folder / copy).write_text((folder / name).read_text())
+    return apply
+
+
 TWO = [dict(), dict()]
 
 BROKEN = [
     # case, points, change of the folder, file named in the message
     ("no_points",     TWO,                       remove("monocycle_0.dat", "monocycle_1.dat"),
      "monocycle_"),
-    ("single_point",  [dict()],                  None,                                  "monocycle_0.dat"),
+    ("single_point",  [dict()],                  with_points("0,1"),                    "monocycle_1.dat"),
     ("gap",           [dict()] * 3,              remove("monocycle_1.dat"),             "monocycle_1.dat"),
     ("empty",         TWO,                       blank("monocycle_1.dat"),              "monocycle_1.dat"),
     ("column",        TWO,                       rename("monocycle_0.dat", "v(trig)", "v(trg)"),
@@ -529,15 +590,25 @@ BROKEN = [
     ("meas_point",    TWO,                       put("measures.dat", 1, 1, "2"),        "measures.dat"),
     ("meas_fraction", TWO,                       put("measures.dat", 1, 1, "0.5"),      "measures.dat"),
     ("meas_negative", TWO,                       put("measures.dat", 1, 2, "-1e-9"),    "measures.dat"),
+    ("ends_default",  TWO,                       with_points("0,1,2,3,4"),              "monocycle_2.dat"),
+    ("ends_extra",    TWO,                       with_points("0,4", add_copy("monocycle_0.dat", "monocycle_4.dat")),
+     "monocycle_1.dat"),
+    ("ends_meas",     TWO,                       with_points("0,1", put("measures.dat", 1, 1, "4")),
+     "measures.dat"),
+    ("points_one",    TWO,                       with_points("0"),                      "points '0'"),
+    ("points_order",  TWO,                       with_points("1,0"),                    "points '1,0'"),
+    ("points_twice",  TWO,                       with_points("0,1,1"),                  "points '0,1,1'"),
+    ("points_minus",  TWO,                       with_points("-1,1"),                   "points '-1,1'"),
+    ("points_text",   TWO,                       with_points("0;1"),                    "points '0;1'"),
+    ("points_empty",  TWO,                       with_points(""),                       "points ''"),
 ]
 
 
 @pytest.mark.parametrize("case, points, change, named", BROKEN, ids=[row[0] for row in BROKEN])
 def test_broken_input(tmp_path, case, points, change, named):
     folder = build_run(tmp_path / "run", *points)
-    if change:
-        change(folder)
-    result = run_script(folder)
+    override = change(folder) if change else None
+    result = run_script(folder, points=override)
     assert result.returncode != 0
     assert named in result.stderr
     assert " = " not in result.stdout

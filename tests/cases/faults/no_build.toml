@@ -1,0 +1,4 @@
+[[fault]]
+name  = "first"
+patch = "tests/faults/first.patch"
+fails = "spec:amplitude"

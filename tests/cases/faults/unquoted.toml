@@ -1,0 +1,7 @@
+include = "signoff/pulsegen.limits.toml"
+
+[[fault]]
+name  = "first"
+patch = "tests/faults/first.patch"
+fails = "spec:amplitude"
+build = make kits

@@ -1,0 +1,366 @@
+# ----------------------------------------------------------------------------
+# mismatch_study.test  mismatch study reading, statistics and limits
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval mismatch_test {
+    variable root  [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases mismatch_study]
+    variable tool  [file join $root benches mismatch_study.tcl]
+    variable tclsh [info nameofexecutable]
+}
+source $mismatch_test::tool
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+proc mismatch_test::case {name} {
+    variable cases
+    file join $cases $name
+}
+
+proc mismatch_test::judged {name} {
+    study::judge [dict get [study::read_folder [case $name]] samples]
+}
+
+proc mismatch_test::row {judged figure} {
+    foreach row [dict get $judged rows] {
+        if {[dict get $row figure] eq $figure} {
+            return $row
+        }
+    }
+    error "no row $figure"
+}
+
+proc mismatch_test::field {judged figure key} {
+    dict get [row $judged $figure] $key
+}
+
+# Kept, least, mean, sigma, greatest, worst sample and value, and past count
+# of one row, as printed.
+proc mismatch_test::summary {name figure} {
+    set row [row [judged $name] $figure]
+    lassign [dict get $row worst] number value
+    list [dict get $row kept] \
+        [study::decimals [dict get $row least]] [study::decimals [dict get $row mean]] \
+        [study::decimals [dict get $row sigma]] [study::decimals [dict get $row greatest]] \
+        $number [study::decimals $value] [dict get $row past]
+}
+
+proc mismatch_test::band {name} {
+    set band [dict get [judged $name] bands idle_error_mv]
+    list [study::decimals [dict get $band low]] [study::decimals [dict get $band high]] \
+        [dict get $band failed]
+}
+
+# Error of a report, with the folder of the cases taken out.
+proc mismatch_test::failure {args} {
+    variable cases
+    set folders {}
+    foreach name $args {
+        lappend folders [case $name]
+    }
+    if {![catch {study::report $folders} message]} {
+        return "no error"
+    }
+    return [string map [list $cases/ {}] $message]
+}
+
+# Exit status and output of the script run as a command.
+proc mismatch_test::command {args} {
+    variable cases
+    variable tool
+    variable tclsh
+    set status 0
+    if {[catch {exec $tclsh $tool {*}$args} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    list $status [string map [list $cases/ {}] $output]
+}
+
+# Lines of a report with runs of blanks squeezed to one.
+proc mismatch_test::report_lines {args} {
+    variable cases
+    set folders {}
+    foreach name $args {
+        lappend folders [case $name]
+    }
+    set lines {}
+    foreach line [split [string trimright [study::report $folders] \n] \n] {
+        lappend lines [regsub -all { +} [string map [list $cases/ {}] $line] { }]
+    }
+    return $lines
+}
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+test read-1 {point lines, empty lines and unjudged figures are passed over} {
+    set values [study::read_log [mismatch_test::case point_lines/mismatch/tt_sample_1/post.log]]
+    list [dict get $values duration_ns] [dict get $values idle_error_mv] \
+        [dict get $values duration_check_pct]
+} {1.0831 8.249 0.0}
+
+test read-2 {samples are taken in numeric order with their corner} {
+    set study [study::read_folder [mismatch_test::case three_samples]]
+    list [dict get $study corner] [dict keys [dict get $study samples]]
+} {tt {1 2 3}}
+
+test read-3 {a leading zero is read as decimal} {
+    list [study::value post.log:1 duration_ns 010] [study::value post.log:1 duration_ns -.5]
+} {10.0 -0.5}
+
+test read-4 {an exponent out of range is refused} -body {
+    study::value post.log:1 duration_ns 1e999
+} -returnCodes error -result {post.log:1: duration_ns '1e999' is not a finite number}
+
+test read-5 {a hexadecimal value is refused} -body {
+    study::value post.log:1 duration_ns 0x1F
+} -returnCodes error -result {post.log:1: duration_ns '0x1F' is not a finite number}
+
+# ----------------------------------------------------------------------------
+# Statistics
+# ----------------------------------------------------------------------------
+
+# duration_ns 1.2, 1.0, 1.4: mean 3.6 / 3 = 1.2, squares 0 + 0.04 + 0.04 =
+# 0.08, sigma sqrt(0.08 / 2) = 0.2, worst the greatest, 1.4 in sample 3
+test stats-1 {least, mean, sigma, greatest and worst of a max figure} {
+    mismatch_test::summary three_samples duration_ns
+} {3 1.0000 1.2000 0.2000 1.4000 3 1.4000 0}
+
+# amplitude_mv 210, 200, 230: mean 640 / 3 = 213.3333, squares 11.1111 +
+# 177.7778 + 277.7778 = 466.6667, sigma sqrt(466.6667 / 2) = 15.2753, worst
+# the least, 200 in sample 2
+test stats-2 {least, mean, sigma, greatest and worst of a min figure} {
+    mismatch_test::summary three_samples amplitude_mv
+} {3 200.0000 213.3333 15.2753 230.0000 2 200.0000 0}
+
+test stats-3 {one value has no sigma} {
+    study::statistics {1.5}
+} {least 1.5 mean 1.5 sigma {} greatest 1.5}
+
+test stats-4 {no value has no figures} {
+    study::statistics {}
+} {least {} mean {} sigma {} greatest {}}
+
+# ----------------------------------------------------------------------------
+# Worst sample
+# ----------------------------------------------------------------------------
+
+test worst-1 {greatest duration, first sample then second} {
+    list [mismatch_test::field [mismatch_test::judged worst_first] duration_ns worst] \
+        [mismatch_test::field [mismatch_test::judged worst_second] duration_ns worst]
+} {{1 1.3} {2 1.3}}
+
+test worst-2 {least amplitude, first sample then second} {
+    list [mismatch_test::field [mismatch_test::judged worst_first] amplitude_mv worst] \
+        [mismatch_test::field [mismatch_test::judged worst_second] amplitude_mv worst]
+} {{1 180.0} {2 180.0}}
+
+test worst-3 {idle error of -9 mV is worse than +8 mV, in both orders} {
+    list [mismatch_test::field [mismatch_test::judged worst_first] idle_error_mv worst] \
+        [mismatch_test::field [mismatch_test::judged worst_second] idle_error_mv worst]
+} {{1 -9.0} {2 -9.0}}
+
+test worst-4 {a tie goes to the first sample} {
+    list [study::worst max {1 2.0 2 2.0}] [study::worst min {4 1.0 7 1.0}] \
+        [study::worst band {1 -3.0 2 3.0}]
+} {{1 2.0} {4 1.0} {1 -3.0}}
+
+# ----------------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------------
+
+test limit-1 {samples just past duration, amplitude and op excursion fail} {
+    dict get [mismatch_test::judged just_past] failed
+} {{1 duration_ns 1.5001} {2 amplitude_mv 149.99} {3 op_excursion_v 0.1001}}
+
+test limit-2 {the sample past op excursion is kept out of every other row} {
+    set judged [mismatch_test::judged just_past]
+    list [dict get $judged excluded] \
+        [mismatch_test::field $judged duration_ns kept] \
+        [mismatch_test::field $judged duration_ns greatest] \
+        [mismatch_test::field $judged amplitude_mv least] \
+        [mismatch_test::field $judged op_excursion_v kept] \
+        [mismatch_test::field $judged op_excursion_v worst]
+} {3 3 1.5001 149.99 4 {3 0.1001}}
+
+test limit-3 {each figure past its limit counts once} {
+    set judged [mismatch_test::judged just_past]
+    list [mismatch_test::field $judged duration_ns past] \
+        [mismatch_test::field $judged amplitude_mv past] \
+        [mismatch_test::field $judged op_excursion_v past]
+} {1 1 1}
+
+test limit-4 {samples just inside duration, amplitude and op excursion pass} {
+    set judged [mismatch_test::judged just_inside]
+    list [dict get $judged failed] [dict get $judged excluded] \
+        [mismatch_test::field $judged duration_ns past] \
+        [mismatch_test::field $judged amplitude_mv past] \
+        [mismatch_test::field $judged op_excursion_v past] \
+        [mismatch_test::field $judged duration_ns kept]
+} {{} {} 0 0 0 3}
+
+test limit-5 {stretch rows count samples past them but list none as failed} {
+    set judged [mismatch_test::judged point_lines]
+    list [mismatch_test::field $judged correlation past] \
+        [mismatch_test::field $judged net_area_pct past] [dict get $judged failed]
+} {1 1 {}}
+
+test limit-6 {a value on its limit passes} {
+    list [study::past duration_ns 1.5] [study::past amplitude_mv 150] \
+        [study::past op_excursion_v 0.1] [study::past idle_error_mv -50] \
+        [study::past idle_error_mv 50]
+} {0 0 0 0 0}
+
+test limit-7 {idle error past the limits on either side fails} {
+    list [study::past idle_error_mv -50.0001] [study::past idle_error_mv 50.0001]
+} {1 1}
+
+# ----------------------------------------------------------------------------
+# Idle error at three sigma
+# ----------------------------------------------------------------------------
+
+# idle_error_mv -16.66, 0, 16.66: mean 0, sigma sqrt(2 x 16.66^2 / 2) =
+# 16.66, so three sigma reaches -49.98 and 49.98
+test idle-1 {three sigma just inside 50 mV passes} {
+    mismatch_test::band idle_inside
+} {-49.9800 49.9800 0}
+
+# as idle-1 with 16.67, which reaches -50.01 and 50.01
+test idle-2 {three sigma just past 50 mV fails} {
+    mismatch_test::band idle_past
+} {-50.0100 50.0100 1}
+
+test idle-3 {every sample of the failing spread is itself inside the limits} {
+    set judged [mismatch_test::judged idle_past]
+    list [mismatch_test::field $judged idle_error_mv past] [dict get $judged failed]
+} {0 {}}
+
+test idle-4 {one kept sample cannot give a spread, so the check fails} {
+    set text [join [mismatch_test::report_lines point_lines]]
+    list [mismatch_test::band point_lines] \
+        [string match {*cannot be taken from 1 sample, so its check fails.*} $text]
+} {{n/a n/a 1} 1}
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+test report-1 {first line names the command as given} {
+    lindex [mismatch_test::report_lines three_samples] 0
+} {.. generated by tclsh benches/mismatch_study.tcl three_samples, do not edit}
+
+test report-2 {a row of the table} {
+    lsearch -inline -glob [mismatch_test::report_lines three_samples] {``duration_ns``*}
+} {``duration_ns`` ns at most 1.5 3 1.0000 1.2000 0.2000 1.4000 1.4000 3 0}
+
+test report-3 {failed samples are listed with corner, figure, value and limit} {
+    lsearch -all -inline -glob [mismatch_test::report_lines just_past] {ss *}
+} {{ss 1 ``duration_ns`` 1.5001 at most 1.5 ns} {ss 2 ``amplitude_mv`` 149.9900 at least 150 mV} {ss 3 ``op_excursion_v`` 0.1001 at most 0.1 V}}
+
+test report-4 {no failed sample is said so} {
+    lindex [mismatch_test::report_lines just_inside] end
+} {No sample failed a binding limit. The stretch rows are reported only.}
+
+test report-5 {a failing three-sigma spread is named after the failed samples} {
+    lrange [mismatch_test::report_lines idle_past] end-1 end
+} {{} {``idle_error_mv`` fails its three-sigma check at tt.}}
+
+test report-6 {the kept-out sample is named above the table} {
+    set text [join [mismatch_test::report_lines just_past]]
+    list [string match {*Sample 3 failed the operating point check*} $text] \
+        [string match {*which leaves 3 samples.*} $text]
+} {1 1}
+
+# ----------------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------------
+
+test fail-1 {no folder} {
+    catch {study::report {}} message
+    set message
+} {usage: tclsh benches/mismatch_study.tcl FOLDER ...}
+
+test fail-2 {a missing folder} {
+    mismatch_test::failure nothing
+} {nothing: no such folder}
+
+test fail-3 {a folder without mismatch runs} {
+    mismatch_test::failure no_mismatch
+} {no_mismatch/mismatch: no such folder}
+
+test fail-4 {no sample folders} {
+    mismatch_test::failure no_samples
+} {no_samples/mismatch: no sample folders}
+
+test fail-5 {a sample folder without post.log} {
+    mismatch_test::failure no_post
+} {no_post/mismatch/tt_sample_2/post.log: no such file}
+
+test fail-6 {a judged figure missing} {
+    mismatch_test::failure missing_figure
+} {missing_figure/mismatch/tt_sample_1/post.log: no tuning_ratio}
+
+test fail-7 {a figure given twice} {
+    mismatch_test::failure twice
+} {twice/mismatch/tt_sample_1/post.log:12: duration_ns given twice}
+
+test fail-8 {a garbled value} {
+    mismatch_test::failure garbled
+} {garbled/mismatch/tt_sample_1/post.log:1: duration_ns '1.0x31' is not a finite number}
+
+test fail-9 {not a number} {
+    mismatch_test::failure nan_value
+} {nan_value/mismatch/tt_sample_1/post.log:2: amplitude_mv 'nan' is not a finite number}
+
+test fail-10 {an infinite value} {
+    mismatch_test::failure inf_value
+} {inf_value/mismatch/tt_sample_1/post.log:2: amplitude_mv 'inf' is not a finite number}
+
+test fail-11 {an empty value is not taken as zero} {
+    mismatch_test::failure empty_value
+} {empty_value/mismatch/tt_sample_1/post.log:1: duration_ns '' is not a finite number}
+
+test fail-12 {a line that is no figure} {
+    mismatch_test::failure unreadable
+} {unreadable/mismatch/tt_sample_1/post.log:12: unreadable line 'ringing 0.0200'}
+
+test fail-13 {samples of two corners in one folder} {
+    mismatch_test::failure two_corners
+} {two_corners/mismatch: samples of more than one corner (ss, tt)}
+
+test fail-14 {a folder not named CORNER_sample_N} {
+    mismatch_test::failure bad_name
+} {bad_name/mismatch/tt_run_2: not a CORNER_sample_N folder}
+
+test fail-15 {a sample number with a leading zero} {
+    mismatch_test::failure padded_number
+} {padded_number/mismatch/tt_sample_01: not a CORNER_sample_N folder}
+
+test fail-16 {one corner given by two folders} {
+    mismatch_test::failure three_samples idle_inside
+} {idle_inside: corner tt is already given by another folder}
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+test command-1 {a report exits 0} {
+    lassign [mismatch_test::command [mismatch_test::case three_samples]] status output
+    list $status [lindex [split $output \n] 0]
+} {0 {.. generated by tclsh benches/mismatch_study.tcl three_samples, do not edit}}
+
+test command-2 {an error exits 1 with the tool's name} {
+    mismatch_test::command [mismatch_test::case nothing]
+} {1 {mismatch_study: nothing: no such folder}}
+
+test command-3 {no argument exits 1} {
+    mismatch_test::command
+} {1 {mismatch_study: usage: tclsh benches/mismatch_study.tcl FOLDER ...}}
+
+cleanupTests
