@@ -99,26 +99,26 @@ proc mismatch_test::report_lines {args} {
 # Reading
 # ----------------------------------------------------------------------------
 
-test read-1 {point lines, empty lines and unjudged figures are passed over} {
+test study-read-1 {point lines, empty lines and unjudged figures are passed over} {
     set values [study::read_log [mismatch_test::case point_lines/mismatch/tt_sample_1/post.log]]
     list [dict get $values duration_ns] [dict get $values idle_error_mv] \
         [dict get $values duration_check_pct]
 } {1.0831 8.249 0.0}
 
-test read-2 {samples are taken in numeric order with their corner} {
+test study-read-2 {samples are taken in numeric order with their corner} {
     set study [study::read_folder [mismatch_test::case three_samples]]
     list [dict get $study corner] [dict keys [dict get $study samples]]
 } {tt {1 2 3}}
 
-test read-3 {a leading zero is read as decimal} {
+test study-read-3 {a leading zero is read as decimal} {
     list [study::value post.log:1 duration_ns 010] [study::value post.log:1 duration_ns -.5]
 } {10.0 -0.5}
 
-test read-4 {an exponent out of range is refused} -body {
+test study-read-4 {an exponent out of range is refused} -body {
     study::value post.log:1 duration_ns 1e999
 } -returnCodes error -result {post.log:1: duration_ns '1e999' is not a finite number}
 
-test read-5 {a hexadecimal value is refused} -body {
+test study-read-5 {a hexadecimal value is refused} -body {
     study::value post.log:1 duration_ns 0x1F
 } -returnCodes error -result {post.log:1: duration_ns '0x1F' is not a finite number}
 
@@ -128,22 +128,22 @@ test read-5 {a hexadecimal value is refused} -body {
 
 # duration_ns 1.2, 1.0, 1.4: mean 3.6 / 3 = 1.2, squares 0 + 0.04 + 0.04 =
 # 0.08, sigma sqrt(0.08 / 2) = 0.2, worst the greatest, 1.4 in sample 3
-test stats-1 {least, mean, sigma, greatest and worst of a max figure} {
+test study-stats-1 {least, mean, sigma, greatest and worst of a max figure} {
     mismatch_test::summary three_samples duration_ns
 } {3 1.0000 1.2000 0.2000 1.4000 3 1.4000 0}
 
 # amplitude_mv 210, 200, 230: mean 640 / 3 = 213.3333, squares 11.1111 +
 # 177.7778 + 277.7778 = 466.6667, sigma sqrt(466.6667 / 2) = 15.2753, worst
 # the least, 200 in sample 2
-test stats-2 {least, mean, sigma, greatest and worst of a min figure} {
+test study-stats-2 {least, mean, sigma, greatest and worst of a min figure} {
     mismatch_test::summary three_samples amplitude_mv
 } {3 200.0000 213.3333 15.2753 230.0000 2 200.0000 0}
 
-test stats-3 {one value has no sigma} {
+test study-stats-3 {one value has no sigma} {
     study::statistics {1.5}
 } {least 1.5 mean 1.5 sigma {} greatest 1.5}
 
-test stats-4 {no value has no figures} {
+test study-stats-4 {no value has no figures} {
     study::statistics {}
 } {least {} mean {} sigma {} greatest {}}
 
@@ -151,22 +151,22 @@ test stats-4 {no value has no figures} {
 # Worst sample
 # ----------------------------------------------------------------------------
 
-test worst-1 {greatest duration, first sample then second} {
+test study-worst-1 {greatest duration, first sample then second} {
     list [mismatch_test::field [mismatch_test::judged worst_first] duration_ns worst] \
         [mismatch_test::field [mismatch_test::judged worst_second] duration_ns worst]
 } {{1 1.3} {2 1.3}}
 
-test worst-2 {least amplitude, first sample then second} {
+test study-worst-2 {least amplitude, first sample then second} {
     list [mismatch_test::field [mismatch_test::judged worst_first] amplitude_mv worst] \
         [mismatch_test::field [mismatch_test::judged worst_second] amplitude_mv worst]
 } {{1 180.0} {2 180.0}}
 
-test worst-3 {idle error of -9 mV is worse than +8 mV, in both orders} {
+test study-worst-3 {idle error of -9 mV is worse than +8 mV, in both orders} {
     list [mismatch_test::field [mismatch_test::judged worst_first] idle_error_mv worst] \
         [mismatch_test::field [mismatch_test::judged worst_second] idle_error_mv worst]
 } {{1 -9.0} {2 -9.0}}
 
-test worst-4 {a tie goes to the first sample} {
+test study-worst-4 {a tie goes to the first sample} {
     list [study::worst max {1 2.0 2 2.0}] [study::worst min {4 1.0 7 1.0}] \
         [study::worst band {1 -3.0 2 3.0}]
 } {{1 2.0} {4 1.0} {1 -3.0}}
@@ -175,11 +175,11 @@ test worst-4 {a tie goes to the first sample} {
 # Limits
 # ----------------------------------------------------------------------------
 
-test limit-1 {samples just past duration, amplitude and op excursion fail} {
+test study-limit-1 {samples just past duration, amplitude and op excursion fail} {
     dict get [mismatch_test::judged just_past] failed
 } {{1 duration_ns 1.5001} {2 amplitude_mv 149.99} {3 op_excursion_v 0.1001}}
 
-test limit-2 {the sample past op excursion is kept out of every other row} {
+test study-limit-2 {the sample past op excursion is kept out of every other row} {
     set judged [mismatch_test::judged just_past]
     list [dict get $judged excluded] \
         [mismatch_test::field $judged duration_ns kept] \
@@ -189,14 +189,14 @@ test limit-2 {the sample past op excursion is kept out of every other row} {
         [mismatch_test::field $judged op_excursion_v worst]
 } {3 3 1.5001 149.99 4 {3 0.1001}}
 
-test limit-3 {each figure past its limit counts once} {
+test study-limit-3 {each figure past its limit counts once} {
     set judged [mismatch_test::judged just_past]
     list [mismatch_test::field $judged duration_ns past] \
         [mismatch_test::field $judged amplitude_mv past] \
         [mismatch_test::field $judged op_excursion_v past]
 } {1 1 1}
 
-test limit-4 {samples just inside duration, amplitude and op excursion pass} {
+test study-limit-4 {samples just inside duration, amplitude and op excursion pass} {
     set judged [mismatch_test::judged just_inside]
     list [dict get $judged failed] [dict get $judged excluded] \
         [mismatch_test::field $judged duration_ns past] \
@@ -205,19 +205,19 @@ test limit-4 {samples just inside duration, amplitude and op excursion pass} {
         [mismatch_test::field $judged duration_ns kept]
 } {{} {} 0 0 0 3}
 
-test limit-5 {stretch rows count samples past them but list none as failed} {
+test study-limit-5 {stretch rows count samples past them but list none as failed} {
     set judged [mismatch_test::judged point_lines]
     list [mismatch_test::field $judged correlation past] \
         [mismatch_test::field $judged net_area_pct past] [dict get $judged failed]
 } {1 1 {}}
 
-test limit-6 {a value on its limit passes} {
+test study-limit-6 {a value on its limit passes} {
     list [study::past duration_ns 1.5] [study::past amplitude_mv 150] \
         [study::past op_excursion_v 0.1] [study::past idle_error_mv -50] \
         [study::past idle_error_mv 50]
 } {0 0 0 0 0}
 
-test limit-7 {idle error past the limits on either side fails} {
+test study-limit-7 {idle error past the limits on either side fails} {
     list [study::past idle_error_mv -50.0001] [study::past idle_error_mv 50.0001]
 } {1 1}
 
@@ -227,21 +227,21 @@ test limit-7 {idle error past the limits on either side fails} {
 
 # idle_error_mv -16.66, 0, 16.66: mean 0, sigma sqrt(2 x 16.66^2 / 2) =
 # 16.66, so three sigma reaches -49.98 and 49.98
-test idle-1 {three sigma just inside 50 mV passes} {
+test study-idle-1 {three sigma just inside 50 mV passes} {
     mismatch_test::band idle_inside
 } {-49.9800 49.9800 0}
 
 # as idle-1 with 16.67, which reaches -50.01 and 50.01
-test idle-2 {three sigma just past 50 mV fails} {
+test study-idle-2 {three sigma just past 50 mV fails} {
     mismatch_test::band idle_past
 } {-50.0100 50.0100 1}
 
-test idle-3 {every sample of the failing spread is itself inside the limits} {
+test study-idle-3 {every sample of the failing spread is itself inside the limits} {
     set judged [mismatch_test::judged idle_past]
     list [mismatch_test::field $judged idle_error_mv past] [dict get $judged failed]
 } {0 {}}
 
-test idle-4 {one kept sample cannot give a spread, so the check fails} {
+test study-idle-4 {one kept sample cannot give a spread, so the check fails} {
     set text [join [mismatch_test::report_lines point_lines]]
     list [mismatch_test::band point_lines] \
         [string match {*cannot be taken from 1 sample, so its check fails.*} $text]
@@ -251,27 +251,27 @@ test idle-4 {one kept sample cannot give a spread, so the check fails} {
 # Report
 # ----------------------------------------------------------------------------
 
-test report-1 {first line names the command as given} {
+test study-report-1 {first line names the command as given} {
     lindex [mismatch_test::report_lines three_samples] 0
 } {.. generated by tclsh benches/mismatch_study.tcl three_samples, do not edit}
 
-test report-2 {a row of the table} {
+test study-report-2 {a row of the table} {
     lsearch -inline -glob [mismatch_test::report_lines three_samples] {``duration_ns``*}
 } {``duration_ns`` ns at most 1.5 3 1.0000 1.2000 0.2000 1.4000 1.4000 3 0}
 
-test report-3 {failed samples are listed with corner, figure, value and limit} {
+test study-report-3 {failed samples are listed with corner, figure, value and limit} {
     lsearch -all -inline -glob [mismatch_test::report_lines just_past] {ss *}
 } {{ss 1 ``duration_ns`` 1.5001 at most 1.5 ns} {ss 2 ``amplitude_mv`` 149.9900 at least 150 mV} {ss 3 ``op_excursion_v`` 0.1001 at most 0.1 V}}
 
-test report-4 {no failed sample is said so} {
+test study-report-4 {no failed sample is said so} {
     lindex [mismatch_test::report_lines just_inside] end
 } {No sample failed a binding limit. The stretch rows are reported only.}
 
-test report-5 {a failing three-sigma spread is named after the failed samples} {
+test study-report-5 {a failing three-sigma spread is named after the failed samples} {
     lrange [mismatch_test::report_lines idle_past] end-1 end
 } {{} {``idle_error_mv`` fails its three-sigma check at tt.}}
 
-test report-6 {the kept-out sample is named above the table} {
+test study-report-6 {the kept-out sample is named above the table} {
     set text [join [mismatch_test::report_lines just_past]]
     list [string match {*Sample 3 failed the operating point check*} $text] \
         [string match {*which leaves 3 samples.*} $text]
@@ -281,68 +281,68 @@ test report-6 {the kept-out sample is named above the table} {
 # Failures
 # ----------------------------------------------------------------------------
 
-test fail-1 {no folder} {
+test study-fail-1 {no folder} {
     catch {study::report {}} message
     set message
 } {usage: tclsh benches/mismatch_study.tcl FOLDER ...}
 
-test fail-2 {a missing folder} {
+test study-fail-2 {a missing folder} {
     mismatch_test::failure nothing
 } {nothing: no such folder}
 
-test fail-3 {a folder without mismatch runs} {
+test study-fail-3 {a folder without mismatch runs} {
     mismatch_test::failure no_mismatch
 } {no_mismatch/mismatch: no such folder}
 
-test fail-4 {no sample folders} {
+test study-fail-4 {no sample folders} {
     mismatch_test::failure no_samples
 } {no_samples/mismatch: no sample folders}
 
-test fail-5 {a sample folder without post.log} {
+test study-fail-5 {a sample folder without post.log} {
     mismatch_test::failure no_post
 } {no_post/mismatch/tt_sample_2/post.log: no such file}
 
-test fail-6 {a judged figure missing} {
+test study-fail-6 {a judged figure missing} {
     mismatch_test::failure missing_figure
 } {missing_figure/mismatch/tt_sample_1/post.log: no tuning_ratio}
 
-test fail-7 {a figure given twice} {
+test study-fail-7 {a figure given twice} {
     mismatch_test::failure twice
 } {twice/mismatch/tt_sample_1/post.log:12: duration_ns given twice}
 
-test fail-8 {a garbled value} {
+test study-fail-8 {a garbled value} {
     mismatch_test::failure garbled
 } {garbled/mismatch/tt_sample_1/post.log:1: duration_ns '1.0x31' is not a finite number}
 
-test fail-9 {not a number} {
+test study-fail-9 {not a number} {
     mismatch_test::failure nan_value
 } {nan_value/mismatch/tt_sample_1/post.log:2: amplitude_mv 'nan' is not a finite number}
 
-test fail-10 {an infinite value} {
+test study-fail-10 {an infinite value} {
     mismatch_test::failure inf_value
 } {inf_value/mismatch/tt_sample_1/post.log:2: amplitude_mv 'inf' is not a finite number}
 
-test fail-11 {an empty value is not taken as zero} {
+test study-fail-11 {an empty value is not taken as zero} {
     mismatch_test::failure empty_value
 } {empty_value/mismatch/tt_sample_1/post.log:1: duration_ns '' is not a finite number}
 
-test fail-12 {a line that is no figure} {
+test study-fail-12 {a line that is no figure} {
     mismatch_test::failure unreadable
 } {unreadable/mismatch/tt_sample_1/post.log:12: unreadable line 'ringing 0.0200'}
 
-test fail-13 {samples of two corners in one folder} {
+test study-fail-13 {samples of two corners in one folder} {
     mismatch_test::failure two_corners
 } {two_corners/mismatch: samples of more than one corner (ss, tt)}
 
-test fail-14 {a folder not named CORNER_sample_N} {
+test study-fail-14 {a folder not named CORNER_sample_N} {
     mismatch_test::failure bad_name
 } {bad_name/mismatch/tt_run_2: not a CORNER_sample_N folder}
 
-test fail-15 {a sample number with a leading zero} {
+test study-fail-15 {a sample number with a leading zero} {
     mismatch_test::failure padded_number
 } {padded_number/mismatch/tt_sample_01: not a CORNER_sample_N folder}
 
-test fail-16 {one corner given by two folders} {
+test study-fail-16 {one corner given by two folders} {
     mismatch_test::failure three_samples idle_inside
 } {idle_inside: corner tt is already given by another folder}
 
@@ -350,16 +350,16 @@ test fail-16 {one corner given by two folders} {
 # Command
 # ----------------------------------------------------------------------------
 
-test command-1 {a report exits 0} {
+test study-command-1 {a report exits 0} {
     lassign [mismatch_test::command [mismatch_test::case three_samples]] status output
     list $status [lindex [split $output \n] 0]
 } {0 {.. generated by tclsh benches/mismatch_study.tcl three_samples, do not edit}}
 
-test command-2 {an error exits 1 with the tool's name} {
+test study-command-2 {an error exits 1 with the tool's name} {
     mismatch_test::command [mismatch_test::case nothing]
 } {1 {mismatch_study: nothing: no such folder}}
 
-test command-3 {no argument exits 1} {
+test study-command-3 {no argument exits 1} {
     mismatch_test::command
 } {1 {mismatch_study: usage: tclsh benches/mismatch_study.tcl FOLDER ...}}
 
