@@ -86,9 +86,11 @@ layout: $(SIZE)
 # ----------------------------------------------------------------------------
 
 # Both configurations run, and the first failure sets the exit status.
+SIGNOFF_RUNS = signoff run signoff/pulsegen.toml; sky130=$$?; \
+	       signoff run signoff/pulsegen_sg13g2.toml && exit $$sky130
+
 signoff: kits layout
-	signoff run signoff/pulsegen.toml; sky130=$$?; \
-	    signoff run signoff/pulsegen_sg13g2.toml && exit $$sky130
+	$(SIGNOFF_RUNS)
 
 # the bench test simulates the extracted output stage, so the build comes first
 check: kits layout
@@ -96,8 +98,7 @@ check: kits layout
 	python3 -m pytest -q -p no:cacheprovider tests
 
 test: check char-check
-	signoff run signoff/pulsegen.toml; sky130=$$?; \
-	    signoff run signoff/pulsegen_sg13g2.toml && exit $$sky130
+	$(SIGNOFF_RUNS)
 
 # ----------------------------------------------------------------------------
 # Mismatch study
