@@ -57,8 +57,13 @@ proc char::kit {folder name} {
 # Runs
 # ----------------------------------------------------------------------------
 
+# The kit's behaviour is set as sign-off sets it, because multi-finger
+# devices read differently without it.
 proc char::spiceinit {kit} {
     set lines [list "set num_threads=1"]
+    if {[dict get $kit behaviour] ne ""} {
+        lappend lines "set ngbehavior=[dict get $kit behaviour]"
+    }
     foreach path [dict get $kit osdi_paths] {
         lappend lines "osdi '$path'"
     }

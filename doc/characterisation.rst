@@ -11,7 +11,15 @@ as many processes at a time as the machine has cores. Each kit has one main
 deck for each corner and one transition deck at tt. The models are loaded from
 the kit's own library under ``$PDK_ROOT`` (SKY130
 ``libs.tech/combined/sky130.lib.spice``, SG13G2 ``cornerMOSlv.lib`` with the
-PSP models compiled for ngspice).
+PSP models compiled for ngspice). The SKY130 runs set ngspice's behaviour
+to ``hsa``, as sign-off does for that kit, and the SG13G2 runs leave it at
+ngspice's default, as sign-off does for that kit.
+
+The committed SKY130 tables were made before the behaviour was set. Run
+again with it (``make char-check``), every SKY130 figure stayed within
+0.75 % of its committed value (main table 0.75 %, pair table 0.30 %,
+threshold and transition tables unchanged), inside the comparison's 1 %, so
+the tables were not renewed.
 
 The corners are listed in the following table. Resistors and capacitors are
 not characterised, so the corner of each is not set.

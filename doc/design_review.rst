@@ -357,8 +357,8 @@ failing case, severity, fix and the test or run that covers it.
      - The crossover of the two driver paths is a difference of two paths
        of about 90 ps, so a hand estimate cannot tell -8 ps from +8 ps.
      - Medium
-     - Each path's delay is checked by hand, and the sign and scale are
-       checked on a copy with a gap of +159 ps.
+     - Each path's delay will be checked by hand, and the sign and scale
+       will be checked on a copy with a gap of +159 ps.
      - None yet. The crossover figure of the output-stage bench is not
        built.
    * - R21
@@ -414,4 +414,85 @@ failing case, severity, fix and the test or run that covers it.
        layout (the architecture, section 10).
      - None yet. The SG13G2 kit file still carries the SKY130 term, and the
        SG13G2 stage-delay row and pre-layout netlists are not built.
-
+   * - R26
+     - The 0.2 ns between the sizer's 1.3 ns hold and the 1.5 ns limit was
+       spent before the wire estimate's error. Three sigma of mismatch
+       (0.12 ns), a 5 % prediction error (0.065 ns) and a ramp extracted at
+       3 fF against a 2 fF estimate (26 ps at ss, top of the span) give
+       1.511 ns.
+     - High
+     - The hold moves to VDD 1.71 V, every estimated net (inner nets and
+       ramps included) is compared with its extraction, and the estimate is
+       corrected where the summed effect passes 30 ps (the architecture,
+       sections 3 and 7).
+     - None yet. The sizer holds its window at 1.8 V only, and no cell of
+       the delay path is extracted.
+   * - R27
+     - Figures that sit near zero never settle within 0.5 % of themselves,
+       and a 5 ps largest step quadruples a run, which takes about 80
+       SKY130 span-point runs to 33 minutes on 2 cores.
+     - High
+     - Accuracy is judged within 0.5 % of the value or of the row's limit,
+       against a 2.5 ps reference run made once, reached by the cheapest
+       means and costed against the run budget (the architecture, sections
+       6 and 12).
+     - None yet. No reference run or accuracy table exists.
+   * - R28
+     - The sizer held its window at 1.8 V while binding own rows sit at
+       1.71 V. A design held to 1.3 ns at 1.8 V gives about 1.357 ns at
+       1.71 V at ss, and the driver loses about 10 %, so the 165 mV window
+       falls to about 150 mV.
+     - High
+     - The sizer predicts and holds every window limit at 1.71 V as well,
+       and the window table carries 1.71 V entries (the architecture,
+       sections 1.5 and 3).
+     - None yet. The 1.71 V rows, the window tables and the sizer's 1.71 V
+       prediction are not built.
+   * - R29
+     - signoff fails a binding row whose layout is missing, so SG13G2
+       binding own rows stay pending through this release, and the locked
+       pending list had no pattern for an SG13G2 fault not caught yet.
+     - Medium
+     - Kept, because the stretch-only form leaves an open error row as
+       well and the next-release rows hold the release already. The locked
+       pending list allows ``pulsegen_sg13g2:faults:*`` (the architecture,
+       section 10).
+     - The SG13G2 configuration holds the own binding rows
+       duration_binding, amplitude_binding and tuning_ratio_binding, listed
+       pending while the kit has no layout. ``signoff run
+       signoff/pulsegen_sg13g2.toml`` runs its spec check and catches both
+       of its faults on them: tail_short by a tuning ratio of 0 at every
+       corner, nmos_quarter by 124.5 mV at ss.
+   * - R30
+     - Each 1.71 V run solves its own operating point, and those runs did
+       not hold op_excursion, so a false point there would pass quietly.
+     - Low
+     - The same runs hold op_excursion and return_spacing (the
+       architecture, section 2).
+     - None yet. The 1.71 V runs are not built.
+   * - R31
+     - With the bias between the cells, the tap's 27 um MIM puts 30 um or
+       more of route on D1, 3 fF to 5 fF against a 1 fF estimate, unmatched
+       in the positive lobe.
+     - Low
+     - The cells sit side by side with the bias beside them, and the
+       decoupled tap net takes the long route (the architecture, section 7).
+     - None yet. The top layout is not drawn.
+   * - R32
+     - SG13G2 rows are judged on the pre-layout netlists, whose gate edges
+       are slower than the bare schematic's, so a window table read on the
+       schematic is in the wrong view.
+     - Low
+     - That kit's window table comes from the pre-layout output-stage
+       netlist (the architecture, section 10).
+     - None yet. Neither the pre-layout netlists nor the window tables are
+       built.
+   * - R33
+     - A ramp switch sized for a 39 mV drop is about 30/0.35 um and holds
+       about 85 fC, five times what the ramp gathers over the narrowest ff
+       lobe, and 2 % of it on the ramp moves the duration about 28 ps.
+     - Low
+     - The sizer bounds and models the injected share, or steers the ramp
+       current into a dummy branch (the architecture, section 1.5).
+     - None yet. The switch is still 2/0.35 um and the charge is not
+       modelled.

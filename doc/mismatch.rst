@@ -95,10 +95,11 @@ section 2).
 The least, greatest and worst sample of every row of the study, and the idle
 error's three-sigma band, agree with the summary that ``signoff sim`` prints
 for the same runs (``build/study/tt.log`` and its neighbours), which reads the
-same post-step figures. The figures themselves come from the metrics script,
-whose second method at the top of the span differed from the deck's own
-measures by at most 0.0001 % in duration and 0 % in amplitude over all 600
-samples.
+same post-step figures. The figures themselves come from the metrics script.
+Its agreement with the deck's own measures at the top of the span is not
+tabulated by the study, so no figure of it is given for the study. On the
+monocycle bench the same comparison is held at mid-span at every corner by
+the rows duration_check and amplitude_check.
 
 4 SG13G2
 --------

@@ -123,6 +123,7 @@ proc methods::figures {} {
     close $handle
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set num_threads=1"
+    puts $handle "set ngbehavior=hsa"
     close $handle
 
     set here [pwd]

@@ -48,6 +48,9 @@ proc bench::run {{map {}}} {
     puts $handle ".include [file join $root benches delaycell.cir]"
     puts $handle ".end"
     close $handle
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1\nset ngbehavior=hsa"
+    close $handle
     set output [exec sh -c "cd '$folder' && ngspice -b deck.sp 2>&1; true"]
     # A measure of a cell that never switches fails by design.
     foreach line [split $output \n] {

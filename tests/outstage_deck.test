@@ -79,7 +79,10 @@ proc deck::simulate {extra} {
     set handle [open $path w]
     puts -nonewline $handle [compose $extra]
     close $handle
-    catch {exec ngspice -b $path 2>@1} output
+    set handle [open [file join $here .spiceinit] w]
+    puts $handle "set num_threads=1\nset ngbehavior=hsa"
+    close $handle
+    catch {exec sh -c "cd '$here' && ngspice -b outstage_stub.sp 2>&1"} output
     return [figures $output]
 }
 

@@ -82,6 +82,9 @@ proc taper::simulate {design} {
     set handle [open [file join $folder taper.sp] w]
     puts -nonewline $handle [deck $design]
     close $handle
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1\nset ngbehavior=hsa"
+    close $handle
     set output [exec sh -c "cd '$folder' && ngspice -b taper.sp 2>&1"]
     if {[regexp -line {^Error.*$} $output problem]} {
         error "ngspice: $problem"

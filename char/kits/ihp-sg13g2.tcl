@@ -3,11 +3,13 @@
 # ----------------------------------------------------------------------------
 
 # The PSP models take sizes in metres and work the junctions out from w and ng,
-# so the deck writes each size with a u suffix and no junction areas.
+# so the deck writes each size with a u suffix and no junction areas. No
+# ngspice behaviour is set, as sign-off sets none for this kit.
 return [dict create \
     name            ihp-sg13g2 \
     vdd             1.2 \
     library         {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib} \
+    behaviour       {} \
     osdi            {
         $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
         $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi

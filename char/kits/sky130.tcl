@@ -9,6 +9,7 @@ return [dict create \
     vdd             1.8 \
     library         {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice} \
     osdi            {} \
+    behaviour       hsa \
     corners         {
         tt {section tt temp 27}
         ss {section ss temp 85}

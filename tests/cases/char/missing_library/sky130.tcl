@@ -6,6 +6,7 @@ return [dict create \
     name      sky130 \
     vdd       1.8 \
     library   {$PDK_ROOT/sky130A/libs.tech/combined/missing.lib.spice} \
+    behaviour hsa \
     osdi      {} \
     corners   {tt {section tt temp 27}} \
 ]
