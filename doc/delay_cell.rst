@@ -267,5 +267,6 @@ the design review table.
   run of a SKY130 cell with MIM sides of 3, 4.3, 6 and 8 um at tt, and
   SG13G2 uses the same figure.
 - The return model runs 51 % to 72 % short of the bench at tt.
-- The SG13G2 mismatch and stage-delay benches are not built, and CI does
-  not run the SG13G2 configuration yet.
+- The SG13G2 cells run in CI on their schematic only. The SG13G2
+  pre-layout netlists with the sizer's wire estimate are not written, so
+  the SG13G2 stage-delay row reads 93 % on the bare schematic.
