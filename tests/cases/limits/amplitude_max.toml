@@ -1,0 +1,5 @@
+[[spec]]
+name   = "amplitude"
+figure = "monocycle.amplitude_mv"
+max    = 150
+unit   = "mV"

@@ -1,0 +1,1 @@
+include = "tests/cases/limits/circular.toml"

@@ -1,0 +1,3 @@
+[[spec]]
+name   = "upper"
+max    = 1.5

@@ -1,0 +1,4 @@
+[[spec]]
+name   = "upper"
+figure = "bench.upper_ns"
+unit   = "ns"

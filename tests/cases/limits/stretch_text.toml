@@ -1,0 +1,5 @@
+[[spec]]
+name    = "goal"
+figure  = "bench.goal"
+min     = 0.9
+stretch = "yes"

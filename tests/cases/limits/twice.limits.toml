@@ -1,0 +1,5 @@
+[[spec]]
+name   = "included"
+figure = "bench.included_pct"
+max    = 10
+unit   = "%"

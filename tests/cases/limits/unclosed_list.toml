@@ -1,0 +1,6 @@
+[[spec]]
+name    = "upper"
+figure  = "bench.upper_ns"
+max     = 1.5
+corners = ["tt", "ss"
+reason  = "a list left open"
