@@ -121,7 +121,7 @@ mismatch-study: kits layout
 	    grep -q '^Not a sign-off' $(STUDY)/$$corner.log || { tail -5 $(STUDY)/$$corner.log; exit 1; }; \
 	    cp -r $(BUILD)/signoff/pulsegen.sim.mismatch/spec $(STUDY)/$$corner; \
 	done
-	tclsh benches/mismatch_study.tcl $(STUDY)/tt $(STUDY)/ss $(STUDY)/ff > doc/mismatch_study.rst
+	tclsh benches/mismatch_study.tcl signoff/pulsegen.toml $(STUDY)/tt $(STUDY)/ss $(STUDY)/ff > doc/mismatch_study.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -2,49 +2,79 @@
 # mismatch_study.tcl  distribution of the mismatch study figures
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizer limits.tcl]
+
 namespace eval study {
-    # figure             unit  kind  limit     weight
+    # figure             unit  row
     variable figures {
-        duration_ns         ns    max   1.5       binding
-        amplitude_mv        mV    min   150       binding
-        tuning_ratio        {}    min   1.5       binding
-        return_spacing_ps   ps    min   50        binding
-        vtune_error_mv      mV    max   10        binding
-        idle_error_mv       mV    band  {-50 50}  binding
-        op_excursion_v      V     max   0.1       binding
-        supply_ma           mA    max   5         binding
-        ringing_pct         %     max   10        binding
-        correlation         {}    min   0.9       stretch
-        net_area_pct        %     max   10        stretch
+        duration_ns         ns    duration_mc
+        amplitude_mv        mV    amplitude_mc
+        tuning_ratio        {}    tuning_ratio_mc
+        return_spacing_ps   ps    return_spacing_mc
+        vtune_error_mv      mV    vtune_error_mc
+        idle_error_mv       mV    idle_error_mc
+        op_excursion_v      V     op_excursion_mc
+        supply_ma           mA    supply_current
+        ringing_pct         %     ringing
+        correlation         {}    correlation
+        net_area_pct        %     net_area
     }
 
     # a sample past this figure is kept out of every other row
     variable operating_point op_excursion_v
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # unit, kind, limit and weight of every figure, from the configuration
+    variable criteria {}
 }
 
 # ----------------------------------------------------------------------------
 # Figures and limits
 # ----------------------------------------------------------------------------
 
+# Takes each figure's limit, its kind and its weight from the row it is
+# judged against. The row must be of the same figure and unit, so that a
+# limit is never applied to a figure it was not written for.
+proc study::configure {path} {
+    variable figures
+    variable criteria
+    set rows [limits::read $path]
+    set result {}
+    foreach {figure unit name} $figures {
+        set row [limits::row $rows $name $path]
+        set where [dict get $row where]
+        if {[lindex [split [dict get $row figure] .] end] ne $figure} {
+            error "$where: row $name judges [dict get $row figure], not $figure"
+        }
+        if {[dict get $row unit] ne $unit} {
+            error "$where: row $name is in '[dict get $row unit]', $figure in '$unit'"
+        }
+        dict set result $figure [dict create unit $unit kind [limits::kind $row] \
+                limit [limits::limit $row] \
+                weight [expr {[dict get $row stretch] ? "stretch" : "binding"}]]
+    }
+    set criteria $result
+}
+
 proc study::names {} {
     variable figures
     set names {}
-    foreach {figure unit kind limit weight} $figures {
+    foreach {figure unit name} $figures {
         lappend names $figure
     }
     return $names
 }
 
 proc study::figure {figure} {
-    variable figures
-    foreach {name unit kind limit weight} $figures {
-        if {$name eq $figure} {
-            return [dict create unit $unit kind $kind limit $limit weight $weight]
-        }
+    variable criteria
+    if {$criteria eq ""} {
+        error "no configuration read"
     }
-    error "no figure $figure"
+    if {![dict exists $criteria $figure]} {
+        error "no figure $figure"
+    }
+    return [dict get $criteria $figure]
 }
 
 proc study::past {figure value} {
@@ -451,13 +481,15 @@ proc study::failures_text {corners} {
 }
 
 proc study::report {arguments} {
-    if {[llength $arguments] == 0} {
-        error "usage: tclsh benches/mismatch_study.tcl FOLDER ..."
+    if {[llength $arguments] < 2} {
+        error "usage: tclsh benches/mismatch_study.tcl CONFIGURATION FOLDER ..."
     }
+    set folders [lassign $arguments configuration]
+    configure $configuration
 
     set corners {}
     set sections {}
-    foreach folder $arguments {
+    foreach folder $folders {
         set study  [read_folder $folder]
         set corner [dict get $study corner]
         if {[dict exists $corners $corner]} {

@@ -64,13 +64,35 @@ Every row is met. The generator is not laid out, so each row also stands in
 
 The study runs 200 samples at tt, ss and ff (``make mismatch-study``, which
 runs ``signoff sim signoff/pulsegen.toml mismatch --corner C --samples 200``
-for each corner and then ``tclsh benches/mismatch_study.tcl`` on the copied
-run folders). It was made once on the committed views and is not part of
-CI. For every figure the tables give the least, the mean, the sample
-deviation, the greatest, the worst sample for the figure's limit, and the
-count of samples past it. A sample whose operating point leaves the rails by
-more than 0.1 V is reported as failed and kept out of every other figure. No
-sample did so.
+for each corner and then ``tclsh benches/mismatch_study.tcl
+signoff/pulsegen.toml`` on the copied run folders). It was made once on the
+committed views and is not part of CI. For every figure the tables give the
+least, the mean, the sample deviation, the greatest, the worst sample for the
+figure's limit, and the count of samples past it. A sample whose operating
+point leaves the rails by more than 0.1 V is reported as failed and kept out
+of every other figure. No sample did so.
+
+The script holds no limit of its own. Each figure is judged against a row of
+the configuration named first on its command line, which gives the limit,
+whether it is a least, a greatest or a band, and whether the row is a stretch
+row. A row that the configuration lacks, or one of another figure or unit,
+stops the script. The rows are listed in the following table.
+
+===================== =================
+Figure                Row
+===================== =================
+``duration_ns``       duration_mc
+``amplitude_mv``      amplitude_mc
+``tuning_ratio``      tuning_ratio_mc
+``return_spacing_ps`` return_spacing_mc
+``vtune_error_mv``    vtune_error_mc
+``idle_error_mv``     idle_error_mc
+``op_excursion_v``    op_excursion_mc
+``supply_ma``         supply_current
+``ringing_pct``       ringing
+``correlation``       correlation
+``net_area_pct``      net_area
+===================== =================
 
 .. include:: mismatch_study.rst
 

@@ -1,0 +1,8 @@
+include = "tests/cases/mismatch_study/study.limits.toml"
+
+[[spec]]
+name    = "duration_mc"
+figure  = "mismatch.duration_ns"
+max     = 1.5
+unit    = "ns"
+samples = 10

@@ -1,0 +1,15 @@
+include = "tests/cases/mismatch_study/study.limits.toml"
+
+[[spec]]
+name    = "duration_mc"
+figure  = "mismatch.duration_ns"
+max     = 1.3999
+unit    = "ns"
+samples = 10
+
+[[spec]]
+name    = "net_area"
+figure  = "monocycle.net_area_pct"
+max     = 10
+unit    = "%"
+stretch = true
