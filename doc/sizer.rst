@@ -19,7 +19,10 @@ sizer's files (``views.tcl``).
 
 The kit file ``sizer/kits/KIT.tcl`` names the devices, their xschem symbols,
 the minimum sizes, the grid and VDD, and holds the sizing constants of
-section 3 with the run that gave each. ``make size`` runs the sizer into
+section 3 with the run that gave each. Its key ``configuration`` names the
+kit's sign-off configuration relative to the project root
+(``signoff/pulsegen.toml``, ``signoff/pulsegen_sg13g2.toml``), whose
+amplitude row the sizer reads (section 3.1). ``make size`` runs the sizer into
 ``build/sizer/KIT``, and ``make kits`` sizes both kits and writes their
 schematics, symbols and netlists. The default-target views are committed
 (``sizer/KIT.devices``, ``sizer/KIT.stages`` and ``xschem/KIT``), each
@@ -78,9 +81,9 @@ fault of section 6 moves.
 3.1 Output stage
 ~~~~~~~~~~~~~~~~
 
-The drivers are sized for 1.3 times the specification's 150 mV at ss, into
-50 Ohm in parallel with the divider. That amplitude is split between the two
-lobes in inverse proportion to their gains from ss to tt (the kit key
+The drivers are sized for 1.3 times the specification's least amplitude at
+ss, into 50 Ohm in parallel with the divider. That amplitude is split between
+the two lobes in inverse proportion to their gains from ss to tt (the kit key
 ``lobe_gain``), so that the lobe peaks match at tt and the pulse keeps little
 net area. The
 lobe current per um is the saturation current at ss at the driver's finger
@@ -91,6 +94,12 @@ on a 0.1 um step. The n-side inverter drives the n driver at a fan-out of 2,
 and the p-side inverter is sized so that it turns its driver on in the same
 predicted time. Each gate drives its inverter at a fan-out of 1.5, and the
 NAND2 and NOR2 double the width of their series pair.
+
+The least amplitude is the min of the amplitude row of the kit's sign-off
+configuration (150 mV on both kits), and the sizer stops if that row is
+missing, has no min or is not in mV. The factor of 1.3 is the sizer's own
+margin and is held in ``sizer/sizer.tcl``, as are its ratio and duration
+holds of section 3.5.
 
 The deratings are listed in the following table with the runs that gave
 them.

@@ -28,13 +28,15 @@ namespace eval limits {
 
 # Returns a dict of every [[spec]] row of a configuration and the files it
 # includes, by row name. A relative configuration path is taken from the
-# working folder, an include from the project root, as sign-off takes them.
-proc limits::read {path} {
-    if {![file isfile $path]} {
+# given folder or else the working one, an include from the project root, as
+# sign-off takes them. Messages show each path as it was written.
+proc limits::read {path {folder {}}} {
+    set full [file normalize [file join $folder $path]]
+    if {![file isfile $full]} {
         error "$path: no such file"
     }
     set rows {}
-    load $path [file normalize $path] {} rows
+    load $path $full {} rows
     return $rows
 }
 

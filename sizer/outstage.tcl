@@ -75,14 +75,31 @@ proc sizer::drivers {kit} {
     return $result
 }
 
+# Least amplitude of the specification, mV, from the amplitude row of the
+# kit's sign-off configuration.
+proc sizer::amplitude_mv {kit} {
+    variable root
+    if {![dict exists $kit configuration]} {
+        error "kit [dict get $kit name] names no sign-off configuration (configuration)"
+    }
+    set path [dict get $kit configuration]
+    set row [limits::row [limits::read $path $root] amplitude $path]
+    if {[dict get $row min] eq ""} {
+        error "[dict get $row where]: row amplitude has no min"
+    }
+    if {[dict get $row unit] ne "mV"} {
+        error "[dict get $row where]: row amplitude is in '[dict get $row unit]', not mV"
+    }
+    return [dict get $row min]
+}
+
 # Current of each lobe at ss, mA, p first.
 proc sizer::lobe_currents {kit} {
-    variable amplitude_mv
     variable amplitude_margin
     set load [dict get $kit load_ohm]
     set divider [dict get $kit divider_ohm]
     set ohm [expr {double($load) * $divider / ($load + $divider)}]
-    set total_ma [expr {$amplitude_mv * $amplitude_margin / $ohm}]
+    set total_ma [expr {double([amplitude_mv $kit]) * $amplitude_margin / $ohm}]
     foreach type {p n} {
         if {![dict exists $kit lobe_gain $type]} {
             error "kit [dict get $kit name] gives no $type lobe gain (lobe_gain)"

@@ -5,12 +5,12 @@
 set sizer_here [file dirname [file normalize [info script]]]
 source [file join $sizer_here devtable.tcl]
 source [file join $sizer_here model.tcl]
+source [file join $sizer_here limits.tcl]
 
 namespace eval sizer {
     variable root [file dirname $::sizer_here]
 
-    # specification figures and the sizer's holds on its own prediction
-    variable amplitude_mv     150.0
+    # the sizer's holds on its own prediction
     variable amplitude_margin 1.3
     variable ratio_hold       1.7
     variable duration_hold_ns 1.3

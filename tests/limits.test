@@ -82,6 +82,11 @@ test limits-read-10 {both sign-off configurations are read whole} {
         [dict size [limits::read [file join $limits_test::root signoff pulsegen_sg13g2.toml]]]
 } {30 29}
 
+test limits-read-11 {a relative path is taken from the folder given} {
+    set rows [limits::read tests/cases/limits/rows.toml $limits_test::root]
+    dict get $rows upper where
+} {tests/cases/limits/rows.toml:32}
+
 # ----------------------------------------------------------------------------
 # Rows refused
 # ----------------------------------------------------------------------------
@@ -173,5 +178,9 @@ test limits-fail-21 {a string left open} {
 test limits-fail-22 {a single spec table} {
     limits_test::failure spec_table
 } {tests/cases/limits/spec_table.toml:1: [spec] cannot be read, only [[spec]] rows}
+
+test limits-fail-23 {a missing configuration under the folder given} -body {
+    limits::read tests/cases/limits/absent.toml $limits_test::root
+} -returnCodes error -result {tests/cases/limits/absent.toml: no such file}
 
 cleanupTests

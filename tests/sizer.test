@@ -207,6 +207,61 @@ test sizer-lobes-text {a lobe gain that is no number is refused} -body {
 } -returnCodes error -result {kit sky130 gives the p lobe gain 'high', which is not a positive number}
 
 # ----------------------------------------------------------------------------
+# Specified amplitude
+# ----------------------------------------------------------------------------
+
+# Kit of the committed tables that reads its limits from another
+# configuration of the cases.
+proc sizing::kit_reading {name} {
+    dict replace [load] configuration tests/cases/limits/$name
+}
+
+test sizer-amplitude-kits {both kits read 150 mV from their amplitude rows} -body {
+    list [sizer::amplitude_mv [devtable::kit sky130]] [sizer::amplitude_mv [devtable::kit ihp-sg13g2]]
+} -result {150 150}
+
+# 200 mV against 150 mV raises the total and both lobes by 4/3
+test sizer-amplitude-read {the lobe currents follow the row's least amplitude} -body {
+    set base [sizer::lobe_currents [sizing::load]]
+    set raised [sizer::lobe_currents [sizing::kit_reading amplitude_200.toml]]
+    list [format %.4f [expr {[dict get $raised p] / [dict get $base p]}]] \
+         [format %.4f [expr {[dict get $raised n] / [dict get $base n]}]]
+} -result {1.3333 1.3333}
+
+test sizer-amplitude-missing_row {a configuration without an amplitude row is refused} -body {
+    sizer::lobe_currents [sizing::kit_reading rows.toml]
+} -returnCodes error -result {tests/cases/limits/rows.toml: no row amplitude}
+
+test sizer-amplitude-max {an amplitude row without a min is refused} -body {
+    sizer::lobe_currents [sizing::kit_reading amplitude_max.toml]
+} -returnCodes error -result {tests/cases/limits/amplitude_max.toml:1: row amplitude has no min}
+
+test sizer-amplitude-unit {an amplitude row in volts is refused} -body {
+    sizer::lobe_currents [sizing::kit_reading amplitude_volts.toml]
+} -returnCodes error -result {tests/cases/limits/amplitude_volts.toml:1: row amplitude is in 'V', not mV}
+
+test sizer-amplitude-garbled {a garbled configuration is refused} -body {
+    sizer::lobe_currents [sizing::kit_reading garbled_limit.toml]
+} -returnCodes error -result {tests/cases/limits/garbled_limit.toml:4: max '1.5x' is not a number}
+
+test sizer-amplitude-absent {a missing configuration is refused} -body {
+    sizer::lobe_currents [sizing::kit_reading absent.toml]
+} -returnCodes error -result {tests/cases/limits/absent.toml: no such file}
+
+test sizer-amplitude-no_key {a kit that names no configuration is refused} -body {
+    sizer::lobe_currents [dict remove [sizing::load] configuration]
+} -returnCodes error -result {kit sky130 names no sign-off configuration (configuration)}
+
+test sizer-amplitude-run {a kit without its configuration stops the run with nothing written} -body {
+    set kits [sizing::scratch]
+    set handle [open $kits/sky130.tcl w]
+    puts $handle "set kit \[source [file join $sizing::root sizer kits sky130.tcl]\]"
+    puts $handle "return \[dict remove \$kit configuration\]"
+    close $handle
+    sizing::run -kits $kits sky130
+} -result {1 {sizer: kit sky130 names no sign-off configuration (configuration)} {}}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
