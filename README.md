@@ -56,7 +56,7 @@ Sign-off is the machine's `signoff` command, configured by `signoff/pulsegen.tom
 | Folder   | Contents                                                         |
 |----------|------------------------------------------------------------------|
 | char/    | characterisation benches, their driver and the tables per kit    |
-| sizer/   | sizer, delay model, kit files, generated device tables and stage predictions, table reader, xschem writer and netlister |
+| sizer/   | sizer, delay model, kit files, generated device tables and stage predictions, table reader, reader of the configuration's specification rows, xschem writer and netlister |
 | xschem/  | generated schematics and symbols per kit                         |
 | layout/  | Magic Tcl generator of the cells                                 |
 | benches/ | bench decks and the waveform metrics script                      |
