@@ -122,7 +122,7 @@ proc pg::draw_gate2 {name cell frame gds} {
 # ----------------------------------------------------------------------------
 
 proc pg::place {cell x name {mirror 0}} {
-    box values [i $x] 0 [i $x] 0
+    box values [internal_units $x] 0 [internal_units $x] 0
     getcell $cell
     identify $name
     if {$mirror} {
@@ -141,7 +141,7 @@ proc pg::resistor {device name l cx} {
     set half_y [expr {[lindex $fixed 3] / 200.0}]
     set cy [expr {$ring_inset + $half_y}]
     select cell $name
-    shift [expr {[i $cx] + [lindex $fixed 0]}] [expr {[i $cy] + [lindex $fixed 1]}]
+    shift [expr {[internal_units $cx] + [lindex $fixed 0]}] [expr {[internal_units $cy] + [lindex $fixed 1]}]
     select clear
 
     # terminal pads of the generator, measured from the centre
@@ -188,7 +188,7 @@ proc pg::divider {cell frame x out_y} {
             }
             set cx [expr {$x + $margin + $ring + $pitch * [llength $segments]}]
             select cell $leg$k
-            shift [i $cx] 0
+            shift [internal_units $cx] 0
             select clear
             dict set segment cx $cx
             lappend segments $segment

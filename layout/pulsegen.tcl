@@ -24,7 +24,7 @@ namespace eval pg {
 # Drawing primitives
 # ----------------------------------------------------------------------------
 
-proc pg::i {um} {
+proc pg::internal_units {um} {
     return [expr {int(round($um * 200.0))}]
 }
 
@@ -33,7 +33,7 @@ proc pg::paint {layer x1 y1 x2 y2} {
     set right  [expr {max($x1, $x2)}]
     set bottom [expr {min($y1, $y2)}]
     set top    [expr {max($y1, $y2)}]
-    box values [i $left] [i $bottom] [i $right] [i $top]
+    box values [internal_units $left] [internal_units $bottom] [internal_units $right] [internal_units $top]
     if {[catch {magic::paint $layer} problem]} {
         error "paint $layer $x1 $y1 $x2 $y2 failed: $problem"
     }
@@ -136,7 +136,7 @@ proc pg::fet {type name finger nf l cx cy} {
     set cell  [generate $generator $name w $finger l $l nf $nf guard 1 {*}$ring_via]
     set fixed [cellname property $cell FIXED_BBOX]
     select cell $name
-    shift [expr {[i $cx] + [lindex $fixed 0]}] [expr {[i $cy] + [lindex $fixed 1]}]
+    shift [expr {[internal_units $cx] + [lindex $fixed 0]}] [expr {[internal_units $cy] + [lindex $fixed 1]}]
     select clear
 
     set pitch [expr {$l + 0.33}]
@@ -333,7 +333,7 @@ proc pg::column {frame x0 direction n_spec p_spec args} {
         set half [expr {[dict get $probe ringx] + $ring_half}]
         set cx [expr {$edge + $direction * $half}]
         select cell $name
-        shift [i $cx] 0
+        shift [internal_units $cx] 0
         select clear
         dict set probe cx $cx
         set columns {}
