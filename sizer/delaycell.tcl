@@ -93,7 +93,7 @@ proc sizer::drain_ff {type corner edge device} {
 # fixed-point iteration on the diode's gate-source voltage.
 proc sizer::reference_ua {kit bias corner} {
     variable reference_memo
-    set ohm [resistor_ohm $kit reference $corner [dict get $bias rb] [dict get $bias nrb]]
+    set ohm [resistor_ohm $kit reference $corner [dict get $bias resistor_l] [dict get $bias resistor_segments]]
     set diode [dict get $bias diode]
     set key [list [dict get $kit name] [dict get $kit vdd] $corner $ohm $diode [dict get $kit reference_ua]]
     if {[info exists reference_memo($key)]} {
@@ -112,10 +112,11 @@ proc sizer::reference_ua {kit bias corner} {
 # Crossing level of the pairs, V, for a source setting behind source_ohm.
 proc sizer::tap_v {kit bias corner vtune} {
     set vdd [dict get $kit vdd]
-    set total [resistor_ohm $kit reference $corner [dict get $bias rd] \
-                   [expr {[dict get $bias ntop] + [dict get $bias nbot]}]]
+    set total [resistor_ohm $kit reference $corner [dict get $bias divider_l] \
+                   [expr {[dict get $bias top_segments] + [dict get $bias bottom_segments]}]]
     set pin [expr {$vtune + ($vdd - $vtune) * [dict get $kit source_ohm] / ($total + [dict get $kit source_ohm])}]
-    set fraction [expr {double([dict get $bias nbot]) / ([dict get $bias ntop] + [dict get $bias nbot])}]
+    set fraction [expr {double([dict get $bias bottom_segments])
+                        / ([dict get $bias top_segments] + [dict get $bias bottom_segments])}]
     return [dict create pin $pin tap [expr {$pin + ($vdd - $pin) * $fraction}] \
                 current_ua [expr {($vdd - $pin) / $total * 1e6}]]
 }
@@ -139,10 +140,10 @@ proc sizer::bias {kit} {
     set diode [analog $kit [dict get $kit reference_fet w] [dict get $kit reference_fet l]]
     set current [dict get $kit reference_ua]
     set vgs [model::vgs [dict get $kit nfet] tt [dict get $diode l] 0 [expr {double($current) / [dict get $diode w]}]]
-    lassign [segments $kit reference [expr {($vdd - $vgs) / ($current * 1e-6)}]] rb nrb
+    lassign [segments $kit reference [expr {($vdd - $vgs) / ($current * 1e-6)}]] length count
     dict set bias diode $diode
-    dict set bias rb $rb
-    dict set bias nrb $nrb
+    dict set bias resistor_l $length
+    dict set bias resistor_segments $count
     dict set bias source [analog $kit [dict get $kit source_fet w] [dict get $kit source_fet l]]
 
     # VTUNE divider
@@ -163,13 +164,13 @@ proc sizer::bias {kit} {
     set total [expr {($vdd - $bottom) / ([dict get $kit pin_current_ua] * 1e-6) / $lowest}]
     set per_segment [expr {$total / $count}]
     lassign [dict get $kit reference_ohm_um] per_um ends
-    set rd [grid_round $kit [expr {($per_segment - $ends) / $per_um}]]
-    if {$rd < [dict get $kit reference_lmin]} {
-        error "the VTUNE divider needs segments of $rd um, below the least [dict get $kit reference_lmin] um"
+    set segment [grid_round $kit [expr {($per_segment - $ends) / $per_um}]]
+    if {$segment < [dict get $kit reference_lmin]} {
+        error "the VTUNE divider needs segments of $segment um, below the least [dict get $kit reference_lmin] um"
     }
-    dict set bias rd [format %.3f $rd]
-    dict set bias ntop [expr {$count - $lower}]
-    dict set bias nbot $lower
+    dict set bias divider_l [format %.3f $segment]
+    dict set bias top_segments [expr {$count - $lower}]
+    dict set bias bottom_segments $lower
     dict set bias tap_side [mim_side $kit [expr {[dict get $kit tap_pf] * 1e3}]]
 
     # pedestal
@@ -214,9 +215,9 @@ proc sizer::cell_devices {kit bias} {
     }
     dict set cell input [dict create kind inv wn [dict get $kit input_fet wn] nfn 1 \
                              wp [dict get $kit input_fet wp] nfp 1]
-    lassign [segments $kit load [expr {[dict get $kit load_swing] / ($tail_ua * 1e-6)}]] rl nrl
-    dict set cell rl $rl
-    dict set cell nrl $nrl
+    lassign [segments $kit load [expr {[dict get $kit load_swing] / ($tail_ua * 1e-6)}]] length count
+    dict set cell load_l $length
+    dict set cell load_segments $count
     return $cell
 }
 
@@ -269,7 +270,7 @@ proc sizer::fixed_ps {kit bias cell corner tin out_ff} {
 
     set restore [dict get $cell restore]
     set drain [expr {[drain_ff n $corner fall [dict get $cell pair]] + [gate_ff $kit p $corner fall $restore]}]
-    set load [resistor_ohm $kit load $corner [dict get $cell rl] [dict get $cell nrl]]
+    set load [resistor_ohm $kit load $corner [dict get $cell load_l] [dict get $cell load_segments]]
     set decide [expr {log(2) * $load * $drain * 1e-3}]
 
     set out [expr {$out_ff + [drain_ff p $corner rise $restore] + [drain_ff n $corner rise [dict get $cell sink]]}]
@@ -302,7 +303,7 @@ proc sizer::return_ps {kit bias cell corner vtune tin out_ff} {
 
     set restore [dict get $cell restore]
     set drain [expr {[drain_ff n $corner rise [dict get $cell pair]] + [gate_ff $kit p $corner rise $restore]}]
-    set load [resistor_ohm $kit load $corner [dict get $cell rl] [dict get $cell nrl]]
+    set load [resistor_ohm $kit load $corner [dict get $cell load_l] [dict get $cell load_segments]]
     set out [expr {$out_ff + [drain_ff p $corner fall $restore] + [drain_ff n $corner fall [dict get $cell sink]]}]
     set sink [dict get [currents $kit $bias $cell $corner] sink]
     return [expr {$first + $discharge + log(2) * $load * $drain * 1e-3 + $out * $vdd / 2.0 / $sink * 1e3}]
@@ -399,16 +400,18 @@ proc sizer::pin_current {kit bias} {
 }
 
 proc sizer::bias_line {kit bias} {
-    set diode  [dict get $bias diode]
-    set source [dict get $bias source]
-    set pedestal [dict get $bias pedestal]
-    return [format "%-9s %-24s wb %s  nfb %s  lb %s  wpb %s  nfpb %s  lpb %s  wv %s  nfv %s  lv %s  rb %s  nrb %s  rd %s  ntop %s  nbot %s  wc %s" \
-                bias pulsegen_bias \
-                [decimal [dict get $diode w]] [dict get $diode nf] [decimal [dict get $diode l]] \
-                [decimal [dict get $source w]] [dict get $source nf] [decimal [dict get $source l]] \
-                [decimal [dict get $pedestal w]] [dict get $pedestal nf] [decimal [dict get $pedestal l]] \
-                [decimal [dict get $bias rb]] [dict get $bias nrb] [decimal [dict get $bias rd]] \
-                [dict get $bias ntop] [dict get $bias nbot] [decimal [dict get $bias tap_side]]]
+    set words {}
+    foreach key {reference source pedestal} device {diode source pedestal} {
+        set values [dict get $bias $device]
+        lappend words ${key}_w [decimal [dict get $values w]] ${key}_nf [dict get $values nf] \
+            ${key}_l [decimal [dict get $values l]]
+    }
+    lappend words resistor_l [decimal [dict get $bias resistor_l]] \
+        resistor_segments [dict get $bias resistor_segments] \
+        divider_l [decimal [dict get $bias divider_l]] \
+        top_segments [dict get $bias top_segments] bottom_segments [dict get $bias bottom_segments] \
+        tap_side [decimal [dict get $bias tap_side]]
+    return [table_line bias pulsegen_bias $words]
 }
 
 proc sizer::cell_line {kit name cell} {
@@ -418,25 +421,31 @@ proc sizer::cell_line {kit name cell} {
         }
     }
     set input [dict get $cell input]
-    set words [list wni [decimal [dict get $input wn]] wpi [decimal [dict get $input wp]] \
-                   li [decimal [dict get $kit lmin]]]
-    foreach {prefix key} {r ramp s switch z reset q pair t tail o restore k sink} {
+    set words [list input_nfet_w [decimal [dict get $input wn]] input_pfet_w [decimal [dict get $input wp]] \
+                   input_l [decimal [dict get $kit lmin]]]
+    foreach key {ramp switch reset pair tail restore sink} {
         set device [dict get $cell $key]
-        lappend words w$prefix [decimal [dict get $device w]]
-        if {$prefix in {r q t}} {
-            lappend words nf$prefix [dict get $device nf]
+        set prefix [expr {$key eq "ramp" ? "source" : $key}]
+        lappend words ${prefix}_w [decimal [dict get $device w]]
+        if {$key in {ramp pair tail}} {
+            lappend words ${prefix}_nf [dict get $device nf]
         }
-        lappend words l$prefix [decimal [dict get $device l]]
-        if {$prefix eq "z"} {
-            lappend words wc [decimal [dict get $cell side]]
+        lappend words ${prefix}_l [decimal [dict get $device l]]
+        if {$key eq "reset"} {
+            lappend words ramp_side [decimal [dict get $cell side]]
         }
-        if {$prefix eq "t"} {
-            lappend words rl [decimal [dict get $cell rl]] nrl [dict get $cell nrl]
+        if {$key eq "tail"} {
+            lappend words load_l [decimal [dict get $cell load_l]] load_segments [dict get $cell load_segments]
         }
     }
-    set text [format "%-9s %-24s" delaycell $name]
+    return [table_line delaycell $name $words]
+}
+
+# device-table line in the columns of the gate lines
+proc sizer::table_line {kind name words} {
+    set pairs {}
     foreach {key value} $words {
-        append text "  $key $value"
+        lappend pairs "$key $value"
     }
-    return $text
+    return [format "%-9s %-24s %s" $kind $name [join $pairs "  "]]
 }

@@ -14,13 +14,21 @@ namespace eval devtable {
                    wdp width nfdp count wdn width nfdn count l length
                    rl rlength nrl count}
         chains    {taper cells:inv ffe cells:inv fre cells:inv sfe cells:inv}
-        bias      {wb width nfb count lb length wpb width nfpb count lpb plength
-                   wv width nfv count lv length rb xlength nrb count
-                   rd xlength ntop count nbot count wc side}
-        delaycell {wni finger wpi finger li length wr width nfr count lr plength
-                   ws finger ls plength wz finger lz length wc side
-                   wq width nfq count lq length wt width nft count lt length
-                   rl rlength nrl count wo finger lo plength wk finger lk length}
+        bias      {reference_w width      reference_nf count     reference_l length
+                   source_w width         source_nf count        source_l plength
+                   pedestal_w width       pedestal_nf count      pedestal_l length
+                   resistor_l xlength     resistor_segments count
+                   divider_l xlength      top_segments count     bottom_segments count
+                   tap_side side}
+        delaycell {input_nfet_w finger    input_pfet_w finger    input_l length
+                   source_w width         source_nf count        source_l plength
+                   switch_w finger        switch_l plength
+                   reset_w finger         reset_l length         ramp_side side
+                   pair_w width           pair_nf count          pair_l length
+                   tail_w width           tail_nf count          tail_l length
+                   load_l rlength         load_segments count
+                   restore_w finger       restore_l plength
+                   sink_w finger          sink_l length}
         generator {chains cell:chains bias cell:bias delay1 cell:delaycell
                    delay2 cell:delaycell outstage cell:outstage}
     }
@@ -233,14 +241,14 @@ proc devtable::read_text {text path} {
                 check_fingers $where $cell wdn nfdn $kit
             }
             bias {
-                check_fingers $where $cell wb nfb $kit
-                check_fingers $where $cell wpb nfpb $kit
-                check_fingers $where $cell wv nfv $kit
+                check_fingers $where $cell reference_w reference_nf $kit
+                check_fingers $where $cell source_w source_nf $kit
+                check_fingers $where $cell pedestal_w pedestal_nf $kit
             }
             delaycell {
-                check_fingers $where $cell wr nfr $kit
-                check_fingers $where $cell wq nfq $kit
-                check_fingers $where $cell wt nft $kit
+                check_fingers $where $cell source_w source_nf $kit
+                check_fingers $where $cell pair_w pair_nf $kit
+                check_fingers $where $cell tail_w tail_nf $kit
             }
         }
         dict set cell line $number

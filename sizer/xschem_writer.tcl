@@ -396,36 +396,36 @@ proc xschem_writer::schematic {table table_name name} {
         }
         bias {
             # reference
-            resistor_leg RB    0 -320  $rb $nrb  VDD NB reference
-            device nfet      MB      0 -120  $wb  $nfb  $lb   {D NB  G NB  S VSS  B VSS}
+            resistor_leg RB    0 -320  $resistor_l $resistor_segments  VDD NB reference
+            device nfet      MB      0 -120  $reference_w $reference_nf $reference_l  {D NB  G NB  S VSS  B VSS}
 
             # mirrors and pedestal
-            device nfet      MBP   240 -120  $wb  $nfb  $lb   {D PB  G NB  S VSS  B VSS}
-            device pfet_lvt  MPB   480 -120  $wpb $nfpb $lpb  {D PB  G PB  S VDD  B VDD}
-            device pfet_lvt  MPV   720 -120  $wpb $nfpb $lpb  {D V0  G PB  S VDD  B VDD}
-            device nfet      MV    960 -120  $wv  $nfv  $lv   {D V0  G V0  S VSS  B VSS}
+            device nfet      MBP   240 -120  $reference_w $reference_nf $reference_l  {D PB  G NB  S VSS  B VSS}
+            device pfet_lvt  MPB   480 -120  $source_w    $source_nf    $source_l     {D PB  G PB  S VDD  B VDD}
+            device pfet_lvt  MPV   720 -120  $source_w    $source_nf    $source_l     {D V0  G PB  S VDD  B VDD}
+            device nfet      MV    960 -120  $pedestal_w  $pedestal_nf  $pedestal_l   {D V0  G V0  S VSS  B VSS}
 
             # tuning divider
-            resistor_leg RDB   0   80  $rd $nbot VTUNE VX reference
-            resistor_leg RDT   0  240  $rd $ntop VX VDD reference
-            capacitor    CT    0  400  $wc  VX VSS
+            resistor_leg RDB   0   80  $divider_l $bottom_segments VTUNE VX reference
+            resistor_leg RDT   0  240  $divider_l $top_segments    VX VDD reference
+            capacitor    CT    0  400  $tap_side  VX VSS
         }
         delaycell {
             # input inverter, ramp and restore
-            device pfet      MPI     0 -320  $wpi 1    $li  {D inb    G IN     S VDD   B VDD}
-            device pfet_lvt  MR    240 -320  $wr  $nfr $lr  {D src    G PB     S VDD   B VDD}
-            device pfet_lvt  MS    480 -320  $ws  1    $ls  {D ramp   G inb    S src   B VDD}
-            device pfet_lvt  MO    720 -320  $wo  1    $lo  {D OUT    G drain  S VDD   B VDD}
-            device nfet      MNI     0 -120  $wni 1    $li  {D inb    G IN     S VSS   B VSS}
-            device nfet_lvt  MZ    240 -120  $wz  1    $lz  {D ramp   G inb    S V0    B VSS}
-            device nfet      MK    480 -120  $wk  1    $lk  {D OUT    G NB     S VSS   B VSS}
-            capacitor    CR    0   80  $wc  ramp VSS
+            device pfet      MPI     0 -320  $input_pfet_w  1         $input_l    {D inb    G IN     S VDD   B VDD}
+            device pfet_lvt  MR    240 -320  $source_w      $source_nf $source_l  {D src    G PB     S VDD   B VDD}
+            device pfet_lvt  MS    480 -320  $switch_w      1         $switch_l   {D ramp   G inb    S src   B VDD}
+            device pfet_lvt  MO    720 -320  $restore_w     1         $restore_l  {D OUT    G drain  S VDD   B VDD}
+            device nfet      MNI     0 -120  $input_nfet_w  1         $input_l    {D inb    G IN     S VSS   B VSS}
+            device nfet_lvt  MZ    240 -120  $reset_w       1         $reset_l    {D ramp   G inb    S V0    B VSS}
+            device nfet      MK    480 -120  $sink_w        1         $sink_l     {D OUT    G NB     S VSS   B VSS}
+            capacitor    CR    0   80  $ramp_side  ramp VSS
 
             # comparator pair and load
-            device nfet_lvt  M1      0  280  $wq  $nfq $lq  {D drain  G ramp   S tail  B VSS}
-            device nfet_lvt  M2    240  280  $wq  $nfq $lq  {D VDD    G VX     S tail  B VSS}
-            device nfet      MT    480  280  $wt  $nft $lt  {D tail   G NB     S VSS   B VSS}
-            resistor_leg RL    0  480  $rl $nrl  VDD drain
+            device nfet_lvt  M1      0  280  $pair_w  $pair_nf $pair_l  {D drain  G ramp   S tail  B VSS}
+            device nfet_lvt  M2    240  280  $pair_w  $pair_nf $pair_l  {D VDD    G VX     S tail  B VSS}
+            device nfet      MT    480  280  $tail_w  $tail_nf $tail_l  {D tail   G NB     S VSS   B VSS}
+            resistor_leg RL    0  480  $load_l $load_segments  VDD drain
         }
         generator {
             # Cell 2 starts from the restored output of cell 1, ahead of the

@@ -93,8 +93,8 @@ test devtable-delaycell-order {the delay cell sample lists the chains sample, th
 
 test devtable-delaycell-keys {a delay cell keeps its keys as the table gives them} -body {
     set cell [dict get [devtable::read [file join $cases delaycell_sample.devices]] cells pulsegen_delay1]
-    dict filter $cell key kind wni li wc rl nrl lo
-} -result {kind delaycell wni 0.42 li 0.15 wc 4.3 rl 7 nrl 2 lo 0.35}
+    dict filter $cell key kind input_nfet_w input_l ramp_side load_l load_segments restore_l
+} -result {kind delaycell input_nfet_w 0.42 input_l 0.15 ramp_side 4.3 load_l 7 load_segments 2 restore_l 0.35}
 
 test devtable-delaycell-ports {the bias and delay cell ports, in order} -body {
     list [devtable::ports bias] [devtable::ports delaycell]
@@ -179,31 +179,31 @@ foreach {name line message} {
     short_resistor            10  {rl 0.45 is below the resistor minimum 0.50 um}
     unlisted_nor              10  {nor names 'pulsegen_nor2_spare', which the table does not list}
     nor_names_inv             10  {nor names 'pulsegen_inv_osp', which is not a nor2}
-    bias_short_pfet           5   {lpb 0.345 is below the low-Vt pfet minimum 0.35 um}
-    bias_short_reference      5   {rb 0.495 is below the reference resistor minimum 0.50 um}
-    bias_short_divider        5   {rd 0.495 is below the reference resistor minimum 0.50 um}
-    bias_small_mim            5   {wc 1.995 is below the MIM minimum 2.0 um}
+    bias_short_pfet           5   {source_l 0.345 is below the low-Vt pfet minimum 0.35 um}
+    bias_short_reference      5   {resistor_l 0.495 is below the reference resistor minimum 0.50 um}
+    bias_short_divider        5   {divider_l 0.495 is below the reference resistor minimum 0.50 um}
+    bias_small_mim            5   {tap_side 1.995 is below the MIM minimum 2.0 um}
     bias_narrow_finger        5   {finger width 0.415 um is below the kit minimum 0.42 um}
-    bias_offgrid_side         5   {wc 27.002 is off the 0.005 um grid}
-    bias_negative_pfet        5   {lpb -1 must be positive}
-    bias_zero_segments        5   {nrb '0' must be a whole number of at least 1}
-    bias_text_side            5   {wc 'square' is not a number}
-    delaycell_short_switch    5   {ls 0.345 is below the low-Vt pfet minimum 0.35 um}
-    delaycell_short_load      5   {rl 0.495 is below the resistor minimum 0.50 um}
-    delaycell_small_mim       5   {wc 1.995 is below the MIM minimum 2.0 um}
-    delaycell_narrow_reset    5   {wz 0.415 is below the kit minimum 0.42 um}
-    delaycell_short_pair      5   {lq 0.145 is below the kit minimum 0.15 um}
-    delaycell_short_inverter  5   {li 0.145 is below the kit minimum 0.15 um}
+    bias_offgrid_side         5   {tap_side 27.002 is off the 0.005 um grid}
+    bias_negative_pfet        5   {source_l -1 must be positive}
+    bias_zero_segments        5   {resistor_segments '0' must be a whole number of at least 1}
+    bias_text_side            5   {tap_side 'square' is not a number}
+    delaycell_short_switch    5   {switch_l 0.345 is below the low-Vt pfet minimum 0.35 um}
+    delaycell_short_load      5   {load_l 0.495 is below the resistor minimum 0.50 um}
+    delaycell_small_mim       5   {ramp_side 1.995 is below the MIM minimum 2.0 um}
+    delaycell_narrow_reset    5   {reset_w 0.415 is below the kit minimum 0.42 um}
+    delaycell_short_pair      5   {pair_l 0.145 is below the kit minimum 0.15 um}
+    delaycell_short_inverter  5   {input_l 0.145 is below the kit minimum 0.15 um}
     delaycell_narrow_finger   5   {finger width 0.415 um is below the kit minimum 0.42 um}
-    delaycell_offgrid_finger  5   {wq 8.005 over nfq 2 gives an off-grid finger of 4.0025 um}
-    delaycell_missing_key     5   {cell 'pulsegen_delay1' lacks key 'lk'}
+    delaycell_offgrid_finger  5   {pair_w 8.005 over pair_nf 2 gives an off-grid finger of 4.0025 um}
+    delaycell_missing_key     5   {cell 'pulsegen_delay1' lacks key 'sink_l'}
     generator_wrong_kind      22  {chains names 'pulsegen_delay1', which is not a chains}
     generator_unlisted        22  {outstage names 'pulsegen_outstage_spare', which the table does not list}
     generator_missing_key     22  {cell 'pulsegen' lacks key 'delay2'}
-    sg13g2_short_pfet         5   {lpb 0.125 is below the low-Vt pfet minimum 0.13 um}
-    sg13g2_short_reference    5   {rb 0.955 is below the reference resistor minimum 0.96 um}
-    sg13g2_short_load         5   {rl 0.955 is below the resistor minimum 0.96 um}
-    sg13g2_small_mim          5   {wc 1.135 is below the MIM minimum 1.14 um}
+    sg13g2_short_pfet         5   {source_l 0.125 is below the low-Vt pfet minimum 0.13 um}
+    sg13g2_short_reference    5   {resistor_l 0.955 is below the reference resistor minimum 0.96 um}
+    sg13g2_short_load         5   {load_l 0.955 is below the resistor minimum 0.96 um}
+    sg13g2_small_mim          5   {ramp_side 1.135 is below the MIM minimum 1.14 um}
     nan_width                 5   {wn *}
     infinite_width            5   {wn *}
     hex_width                 5   {wn *}

@@ -109,18 +109,19 @@ test cells-hand-reference {the reference current solves the resistor into the di
     set kit  [dict get $design kit]
     set bias [dict get $design bias]
     set current [sizer::reference_ua $kit $bias ss]
-    set ohm [expr {1.15 * 7376 * [dict get $bias rb]}]
+    set ohm [expr {1.15 * 7376 * [dict get $bias resistor_l]}]
     set vgs [model::vgs sky130_fd_pr__nfet_01v8 ss 1 0 [expr {$current / [dict get $bias diode w]}]]
     format %.3f [expr {(1.8 - $vgs) / $ohm * 1e6 / $current}]
 } -result 1.000
 
-# The tap moves by 1 - nbot / (ntop + nbot) of the source setting, less the
-# pin's drop across the source resistance.
+# The tap moves by 1 - bottom / (top + bottom) segments of the source
+# setting, less the pin's drop across the source resistance.
 test cells-hand-tap {the tap's share of a change of VTUNE} -body {
     set design [cells::design]
     set kit  [dict get $design kit]
     set bias [dict get $design bias]
-    set share [expr {1.0 - double([dict get $bias nbot]) / ([dict get $bias ntop] + [dict get $bias nbot])}]
+    set bottom [dict get $bias bottom_segments]
+    set share [expr {1.0 - double($bottom) / ([dict get $bias top_segments] + $bottom)}]
     set low  [dict get [sizer::tap_v $kit $bias tt 0.6] tap]
     set high [dict get [sizer::tap_v $kit $bias tt 1.2] tap]
     format %.2f [expr {($high - $low) / (0.6 * $share)}]
