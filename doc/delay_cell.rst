@@ -99,6 +99,13 @@ lobe or of the duration, or a duration over 1.3 ns at ss at the top of the
 span. A refusal names every limit that failed, worst first, with the
 window's computed limits, and leaves no file.
 
+The reference current at each corner, and the pair's source node under the
+body effect, are solved by fixed-point iteration. The reference current is
+taken when a step changes it by less than one part in 10^9, and the source
+node when a step moves it by less than 1 uV. If either has not settled
+after 30 or 20 steps respectively, the sizer stops with a message that
+names the corner, the count and the last change.
+
 The sizer's prediction for the default target is given in the following
 table, from ``tclsh sizer/sizer.tcl -out build/sizer/sky130 sky130``
 (SKY130, window 0.440 ns to 0.776 ns).

@@ -17,6 +17,14 @@ namespace eval sizer {
     # reference currents already solved, by kit, corner and sizes
     variable reference_memo
     array set reference_memo {}
+
+    # Fixed-point limits. Each step cuts the error of the reference current
+    # about tenfold and that of the pair's source node about sixfold, so the
+    # default designs of both kits settle in under ten steps.
+    variable reference_steps      30
+    variable reference_tolerance  1e-9
+    variable source_steps         20
+    variable source_tolerance_v   1e-6
 }
 
 # ----------------------------------------------------------------------------
@@ -89,21 +97,36 @@ proc sizer::drain_ff {type corner edge device} {
 # Bias and VTUNE input
 # ----------------------------------------------------------------------------
 
-# Reference current at a corner: the resistor from VDD into the diode, by
-# fixed-point iteration on the diode's gate-source voltage.
+# Reference current at a corner, set by the resistor from VDD into the
+# diode. It is solved by fixed-point iteration on the diode's gate-source
+# voltage until a step changes it by less than reference_tolerance of itself.
 proc sizer::reference_ua {kit bias corner} {
     variable reference_memo
+    variable reference_steps
+    variable reference_tolerance
     set ohm [resistor_ohm $kit reference $corner [dict get $bias rb] [dict get $bias nrb]]
+    if {!($ohm > 0)} {
+        error [format "the reference resistor at %s is %s ohm, not positive" $corner $ohm]
+    }
     set diode [dict get $bias diode]
     set key [list [dict get $kit name] [dict get $kit vdd] $corner $ohm $diode [dict get $kit reference_ua]]
     if {[info exists reference_memo($key)]} {
         return $reference_memo($key)
     }
     set current [dict get $kit reference_ua]
-    for {set step 0} {$step < 30} {incr step} {
+    for {set step 1} {1} {incr step} {
         set vgs [model::vgs [dict get $kit nfet] $corner [dict get $diode l] 0 \
                      [expr {double($current) / [dict get $diode w]}]]
-        set current [expr {([dict get $kit vdd] - $vgs) / $ohm * 1e6}]
+        set next [expr {([dict get $kit vdd] - $vgs) / $ohm * 1e6}]
+        set change [expr {abs($next - $current)}]
+        set current $next
+        if {$change <= $reference_tolerance * abs($current)} {
+            break
+        }
+        if {$step >= $reference_steps} {
+            error [format "the reference current at %s did not converge in %d steps, last change %.3g uA" \
+                       $corner $reference_steps $change]
+        }
     }
     set reference_memo($key) $current
     return $current
@@ -316,6 +339,8 @@ proc sizer::return_ps {kit bias cell corner vtune tin out_ff} {
 # at the top, and the pedestal's distance below the bottom tap, per corner.
 proc sizer::common_mode {kit bias cell corner} {
     variable threshold_density
+    variable source_steps
+    variable source_tolerance_v
     lassign [dict get $kit span] bottom top
     set vdd [dict get $kit vdd]
     set currents [currents $kit $bias $cell $corner]
@@ -325,10 +350,22 @@ proc sizer::common_mode {kit bias cell corner} {
 
     set low [dict get [tap_v $kit $bias $corner $bottom] tap]
     set density [expr {[dict get $currents tail] / 2.0 / [dict get $pair w]}]
+
+    # pair source node, by fixed-point iteration through the body effect
     set node 0.0
-    for {set step 0} {$step < 20} {incr step} {
-        set node [expr {$low - [model::vgs [dict get $kit nfet_lvt] $corner [dict get $pair l] $node $density]}]
+    for {set step 1} {1} {incr step} {
+        set next [expr {$low - [model::vgs [dict get $kit nfet_lvt] $corner [dict get $pair l] $node $density]}]
+        set change [expr {abs($next - $node)}]
+        set node $next
+        if {$change <= $source_tolerance_v} {
+            break
+        }
+        if {$step >= $source_steps} {
+            error [format "the pair's source node at %s did not converge in %d steps, last change %.3g V" \
+                       $corner $source_steps $change]
+        }
     }
+
     set tail_density [expr {[dict get $currents tail] / [dict get $tail w]}]
     set saturation [expr {[model::vgs [dict get $kit nfet] $corner [dict get $tail l] 0 $tail_density]
                           - [model::vgs [dict get $kit nfet] $corner [dict get $tail l] 0 $threshold_density]}]

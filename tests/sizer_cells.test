@@ -277,6 +277,63 @@ test cells-report-least {the report names the corner of each least headroom} -bo
 } -result {{sizer: least headroom 0.159 V tail (ss), 0.193 V ramp (ff), 0.257 V pedestal (ff)}}
 
 # ----------------------------------------------------------------------------
+# Fixed-point iterations
+# ----------------------------------------------------------------------------
+
+# Runs a script with one of the sizer's step counts set, and with no
+# reference current remembered from before or after.
+proc cells::with_steps {name count script} {
+    set saved [set ::sizer::$name]
+    set ::sizer::$name $count
+    array unset ::sizer::reference_memo *
+    set code [catch {uplevel 1 $script} result options]
+    set ::sizer::$name $saved
+    array unset ::sizer::reference_memo *
+    return -options $options $result
+}
+
+# The SKY130 reference current at tt settles in six steps and the pair's
+# source node at tt in nine.
+test cells-reference-steps_6 {six steps settle the reference current at tt} -body {
+    set design [cells::design]
+    set kit  [dict get $design kit]
+    set bias [dict get $design bias]
+    set settled [cells::with_steps reference_steps 30 {sizer::reference_ua $kit $bias tt}]
+    set short [cells::with_steps reference_steps 6 {sizer::reference_ua $kit $bias tt}]
+    expr {abs($short - $settled) <= 1e-9 * $settled}
+} -result 1
+
+test cells-reference-steps_5 {five steps stop the reference current at tt} -body {
+    set design [cells::design]
+    set kit  [dict get $design kit]
+    set bias [dict get $design bias]
+    cells::with_steps reference_steps 5 {sizer::reference_ua $kit $bias tt}
+} -returnCodes error -result {the reference current at tt did not converge in 5 steps, last change 1.7e-07 uA}
+
+test cells-reference-zero_ohm {a reference resistor of no length is refused} -body {
+    set design [cells::design]
+    set bias [dict replace [dict get $design bias] rb 0]
+    cells::with_steps reference_steps 30 {sizer::reference_ua [dict get $design kit] $bias tt}
+} -returnCodes error -result {the reference resistor at tt is 0.0 ohm, not positive}
+
+test cells-source-steps_9 {nine steps settle the pair's source node at tt} -body {
+    set design [cells::design]
+    set kit  [dict get $design kit]
+    set bias [dict get $design bias]
+    set cell [dict get $design cell]
+    set settled [cells::with_steps source_steps 20 {sizer::common_mode $kit $bias $cell tt}]
+    set short [cells::with_steps source_steps 9 {sizer::common_mode $kit $bias $cell tt}]
+    expr {abs([dict get $short tail] - [dict get $settled tail]) <= 1e-6}
+} -result 1
+
+test cells-source-steps_8 {eight steps stop the pair's source node at tt} -body {
+    set design [cells::design]
+    cells::with_steps source_steps 8 {
+        sizer::common_mode [dict get $design kit] [dict get $design bias] [dict get $design cell] tt
+    }
+} -returnCodes error -result {the pair's source node at tt did not converge in 8 steps, last change 1.05e-06 V}
+
+# ----------------------------------------------------------------------------
 # Missing and garbled inputs
 # ----------------------------------------------------------------------------
 
