@@ -144,6 +144,15 @@ that starts it, so the chains, the taper and both fixed parts are sized
 together over three passes. The matching holds at tt, and the sizer prints
 the delay that each lobe keeps at ss and ff.
 
+The passes end on their count without a convergence test, because the
+SG13G2 design does not settle. From one pass to the next its FRE chain changes between four and
+six stages and its FFE chain between nine and eleven, as each FRE chain
+gives cell 1 an output edge that calls for the other length. The SG13G2
+design is that of the third pass, and its negative lobe keeps 10 ps at tt
+(``tclsh sizer/sizer.tcl -out build/sizer/ihp-sg13g2 ihp-sg13g2``). On
+SKY130 one more pass leaves every chain and the taper as they are. The test
+cases sizer-passes-sky130 and sizer-passes-sg13g2 run that comparison.
+
 3.3 Taper
 ~~~~~~~~~
 

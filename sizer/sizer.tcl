@@ -20,6 +20,12 @@ namespace eval sizer {
     variable longest_chain    41
     variable search_steps     50
 
+    # Passes over the chains, taper and fixed delays. On SKY130 a fourth pass
+    # leaves every device as the third does. On SG13G2 the FRE chain changes
+    # between four and six stages from pass to pass and never settles, so its
+    # design is that of the third pass.
+    variable chain_passes     3
+
     # edge that each path delivers on the rising trigger
     variable path_edges {taper rise ffe fall fre rise sfe fall}
 
@@ -37,16 +43,17 @@ foreach part {outstage chains delaycell window views} {
 # Whole design
 # ----------------------------------------------------------------------------
 
-# The chains are matched in pairs at tt: the FRE chain equals cell 2's fixed
-# delay and the SFE chain, and the FFE chain cell 1's fixed delay and the FRE
-# chain, each corrected by the output-stage paths that open and close the
-# lobe. Each fixed delay depends on the chain that its cell drives and on
+# The chains are matched in pairs at tt. The FRE chain equals cell 2's fixed
+# delay and the SFE chain, and the FFE chain equals cell 1's fixed delay and
+# the FRE chain, each corrected by the output-stage paths that open and close
+# the lobe. Each fixed delay depends on the chain that its cell drives and on
 # the edge that starts it, so the chains, the taper and the fixed delays are
 # sized together over three passes. The ramp capacitor comes last, for the
 # target at mid-span at tt.
 proc sizer::design {kit target} {
     variable delaycell_keys
     variable trigger_ps
+    variable chain_passes
     foreach key $delaycell_keys {
         if {![dict exists $kit $key]} {
             error "kit [dict get $kit name] lacks the delay-cell key $key"
@@ -68,7 +75,7 @@ proc sizer::design {kit target} {
 
     set ab_tin $sharp
     set tout1 $sharp
-    for {set pass 0} {$pass < 3} {incr pass} {
+    for {set pass 0} {$pass < $chain_passes} {incr pass} {
         # cell 2 and the SFE chain
         set sfe [chain $kit sfe $tout1 [dict get $loads sfe] 0.0]
         set out2 [expr {[model::input_ff tt [lindex $sfe 0] rise] + [wire_ff $kit 1 [widest [lindex $sfe 0]]]}]

@@ -166,6 +166,57 @@ test sizer-taper-small {a load under the first stage still takes 2 stages} -body
 } -result {2 1.000}
 
 # ----------------------------------------------------------------------------
+# Chain length and passes
+# ----------------------------------------------------------------------------
+
+# Runs a script with one of the sizer's counts set, and restores it after.
+proc sizing::with_count {name count script} {
+    set saved [set ::sizer::$name]
+    set ::sizer::$name $count
+    set code [catch {uplevel 1 $script} result options]
+    set ::sizer::$name $saved
+    return -options $options $result
+}
+
+# The slowest SFE chains into 20 fF after a 50 ps edge take 159 ps in three
+# stages and 238 ps in five, so a 200 ps target needs five.
+test sizer-chain-count_5 {a 200 ps SFE chain takes five stages when five are allowed} -body {
+    set kit [sizing::load]
+    sizing::with_count longest_chain 5 {llength [sizer::chain $kit sfe 50.0 20.0 200.0]}
+} -result 5
+
+test sizer-chain-count_3 {a 200 ps SFE chain stops at three stages with what it reaches} -body {
+    set kit [sizing::load]
+    sizing::with_count longest_chain 3 {sizer::chain $kit sfe 50.0 20.0 200.0}
+} -returnCodes error -result {the sfe chain reaches only 159 ps of its 200 ps target in 3 stages}
+
+# Paths whose stages change when the design takes one pass more than it does.
+proc sizing::pass_changes {kit_name} {
+    variable root
+    set kit [devtable::kit $kit_name]
+    model::load $kit [file join $root char]
+    set passes $::sizer::chain_passes
+    set before [sizer::design $kit 0.7]
+    set after [sizing::with_count chain_passes [expr {$passes + 1}] {sizer::design $kit 0.7}]
+    set changed {}
+    foreach path {taper ffe fre sfe} {
+        set key [expr {$path eq "taper" ? {taper stages} : $path}]
+        if {[dict get $before {*}$key] ne [dict get $after {*}$key]} {
+            lappend changed $path
+        }
+    }
+    return $changed
+}
+
+test sizer-passes-sky130 {one more pass leaves every SKY130 chain as it is} -body {
+    sizing::pass_changes sky130
+} -result {}
+
+test sizer-passes-sg13g2 {one more pass leaves every SG13G2 chain as it is} -body {
+    sizing::pass_changes ihp-sg13g2
+} -result {}
+
+# ----------------------------------------------------------------------------
 # Lobe balance
 # ----------------------------------------------------------------------------
 
