@@ -58,8 +58,10 @@ proc sizer::geometric {kit count first_ff load_ff} {
 }
 
 # The chain of the path's parity whose delay at tt comes nearest to the
-# target: the fewest stages that reach it from the smallest first stage,
-# then the first stage that meets it, by bisection.
+# target. It has the fewest stages that reach the target from the smallest
+# first stage, and its first stage is then found by bisection. Fifty halvings
+# of the range from the smallest stage to the load leave it far below the
+# capacitance of one grid step of width.
 proc sizer::chain {kit path tin load target} {
     variable longest_chain
     variable search_steps
@@ -103,7 +105,8 @@ proc sizer::chain {kit path tin load target} {
 }
 
 # Taper of an even number of stages from the first stage of the kit file to
-# the load on AB, with the fan-out nearest 4.
+# the load on AB, with the fan-out nearest 4. Counts up to 12 cover a load
+# 4^12 times the first stage at that fan-out.
 proc sizer::taper {kit load} {
     set first [inverter $kit [dict get $kit taper_first wn] \
                    [expr {[dict get $kit taper_first wp] / double([dict get $kit taper_first wn])}]]

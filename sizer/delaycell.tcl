@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# delaycell.tcl  sizes the tunable delay cells, their bias and VTUNE input
+# delaycell.tcl  sizes the delay cells, their bias and VTUNE input
 # ----------------------------------------------------------------------------
 
 namespace eval sizer {
@@ -170,6 +170,10 @@ proc sizer::bias {kit} {
 
     # VTUNE divider
     set fraction [dict get $kit tap_fraction]
+
+    # The first count within 0.005 of the fraction is taken. Otherwise the
+    # nearest count up to 40 is kept, which is within 1/80 of any fraction
+    # from 1/40 to 39/40.
     set best {}
     for {set count 2} {$count <= 40} {incr count} {
         set lower [expr {max(1, min($count - 1, round($fraction * $count)))}]
@@ -208,8 +212,8 @@ proc sizer::bias {kit} {
 # Cell devices
 # ----------------------------------------------------------------------------
 
-# A copy of a diode for a current ratio: whole fingers of the diode's where
-# the ratio gives them, else one device of the ratio's width.
+# A copy of a diode for a current ratio. It takes whole fingers of the diode
+# where the ratio gives them, and otherwise one device of the ratio's width.
 proc sizer::mirror {kit diode ratio} {
     set fingers [expr {$ratio * [dict get $diode nf]}]
     if {$fingers >= 1 && abs($fingers - round($fingers)) < 0.02} {
@@ -243,8 +247,9 @@ proc sizer::cell_devices {kit bias} {
     return $cell
 }
 
-# Capacitance on the ramp node other than the MIM: the share of the pair
-# device's gate that the ramp charges, and the switch drains.
+# Capacitance on the ramp node besides the MIM, fF. It holds the share of
+# the pair device's gate that the ramp charges and the drains of both
+# switches.
 proc sizer::ramp_parasitic_ff {kit cell corner} {
     return [expr {[dict get $kit ramp_gate_share] * [gate_ff $kit n $corner rise [dict get $cell pair]]
                   + [drain_ff p $corner rise [dict get $cell switch]]
@@ -281,9 +286,9 @@ proc sizer::crossing_ps {kit bias cell corner vtune} {
     return [expr {[ramp_ff $kit $cell $corner] * $rise / $ramp * 1e3}]
 }
 
-# The fixed part of a cell at a corner, ps: its input inverter, the pair's
-# load resistor charging the drain, and the restore device driving out_ff.
-# Returns the delay and the restore stage's output transition.
+# The fixed part of a cell at a corner in ps, and the restore stage's output
+# transition. The delay adds the input inverter, the pair's load resistor
+# charging the drain, and the restore device driving out_ff.
 proc sizer::fixed_ps {kit bias cell corner tin out_ff} {
     set input [dict get $cell input]
     set gates [expr {[gate_ff $kit p $corner fall [dict get $cell switch]]
@@ -304,7 +309,7 @@ proc sizer::fixed_ps {kit bias cell corner tin out_ff} {
                 input $first decide $decide restore $drive]
 }
 
-# Return of a cell on the falling input edge, ps: the reset switch pulls the
+# Return of a cell on the falling input edge, ps. The reset switch pulls the
 # ramp from VDD back through the tap, the pair returns, and the sink pulls
 # the output down to half VDD.
 proc sizer::return_ps {kit bias cell corner vtune tin out_ff} {
@@ -318,6 +323,12 @@ proc sizer::return_ps {kit bias cell corner vtune tin out_ff} {
     set reset [dict get $cell reset]
     set pedestal [pedestal_v $kit $bias $corner]
     set threshold [model::vgs [dict get $kit nfet_lvt] $corner [dict get $cell pair l] 0 $threshold_density]
+
+    # The table's saturation current is taken at full gate drive, so it is
+    # scaled by the square of the reset switch's overdrive with its source at
+    # the pedestal, as for a square-law device. The overdrive is held at 50 mV
+    # or more so that a pedestal within a threshold of VDD gives a slow return
+    # instead of a zero or negative current.
     set drive [expr {max(0.05, $vdd - $pedestal - $threshold) / ($vdd - $threshold)}]
     set reset_ua [expr {[model::figure n $corner isat [dict get $reset w]] * [dict get $reset w] * $drive * $drive}]
     set tap [dict get [tap_v $kit $bias $corner $vtune] tap]
@@ -401,8 +412,8 @@ proc sizer::common_mode_failures {kit bias cell} {
     return [lmap failure [lsort -real -index 0 $failures] {lindex $failure 1}]
 }
 
-# The corner at which a figure is least, and its value; figures is a dict
-# of corner to value.
+# The corner at which a figure is least, and its value, from a dict of
+# corner to value.
 proc sizer::least_corner {figures} {
     set worst {}
     dict for {corner value} $figures {

@@ -212,7 +212,9 @@ proc model::vgs {device corner length vsb density} {
 }
 
 # Current density in uA/um at which a device needs a gate-source voltage,
-# by bisection over the table's densities. Outside them it is an error.
+# by bisection over the table's densities. Outside them it is an error. Each
+# step halves the logarithm of the range, so 60 steps leave even ten decades
+# within a factor of 1 + 1e-16.
 proc model::density {device corner length vsb voltage} {
     variable pair
     set key [lindex [pair_keys $device $corner] 0]

@@ -109,7 +109,8 @@ proc sizer::driver_gate_ff {drivers} {
 }
 
 # Smallest n width in [low, high] at which the stage delay falls to the wanted
-# delay, by bisection. make builds the stage from a width.
+# delay, by bisection. make builds the stage from a width. Fifty halvings of
+# the 10 um range that the output stage gives leave it under 1e-14 um wide.
 proc sizer::width_for_delay {make edge load tin wanted low high} {
     variable search_steps
     for {set step 0} {$step < $search_steps} {incr step} {

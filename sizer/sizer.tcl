@@ -163,9 +163,9 @@ proc sizer::predict {design corner} {
     return [dict create stages $result fixed1 $fixed1 fixed2 $fixed2]
 }
 
-# Fixed delay that each lobe keeps at a corner, ps: what the matched chains
-# and the output-stage paths leave over of the cells' fixed delays.
-# Positive widens the lobe.
+# Fixed delay that each lobe keeps at a corner in ps, which is what the
+# matched chains and the output-stage paths leave over of the cells' fixed
+# delays. Positive widens the lobe.
 proc sizer::residuals {design corner} {
     if {[dict exists $design residual $corner]} {
         return [dict get $design residual $corner]
@@ -188,7 +188,8 @@ proc sizer::residuals {design corner} {
 }
 
 # Return spacings on the falling trigger edge at a corner and source
-# setting, ps: FFE to FRE at the NOR inputs, FRE to SFE at the NAND inputs.
+# setting in ps, from FFE to FRE at the NOR inputs and from FRE to SFE at the
+# NAND inputs.
 proc sizer::return_spacing {design corner vtune} {
     variable trigger_ps
     set kit   [dict get $design kit]

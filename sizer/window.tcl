@@ -20,9 +20,9 @@ proc sizer::lobes {design corner vtune {residual {}}} {
                 duration [expr {$positive + $negative + [dict get $kit tails_ns $corner] * 1e3}]]
 }
 
-# Figures of the window check at the design as sized: per corner the ratio
-# of each lobe and of the duration between the span ends, and the duration
-# at ss at the top of the span in ns.
+# Figures of the window check at the design as sized. They hold, per corner,
+# the ratio of each lobe and of the duration between the span ends, and the
+# duration at ss at the top of the span in ns.
 proc sizer::window_figures {design} {
     variable corners
     set kit [dict get $design kit]
@@ -44,7 +44,8 @@ proc sizer::window_figures {design} {
 }
 
 # Least and greatest target at mid-span at tt that the window holds, by
-# bisection on the mid-span lobe with the chains as sized.
+# bisection on the mid-span lobe with the chains as sized. Fifty halvings of
+# the 1 ps to 5000 ps range leave it under 1e-11 ps wide.
 proc sizer::window {design} {
     variable search_steps
     set kit [dict get $design kit]
@@ -91,10 +92,8 @@ proc sizer::check_cells {design} {
 # Limits
 # ----------------------------------------------------------------------------
 
-# Window limits on the predicted figures: figures holds, per corner, the
-# ratio of each lobe and of the duration between the span ends, and the
-# duration at ss with VTUNE at the top. Returns the limits that failed,
-# the ratios first.
+# Window limits on the figures of window_figures. Returns the limits that
+# failed, the ratios first.
 proc sizer::window_failures {figures} {
     return [concat [ratio_failures $figures] [duration_failures $figures]]
 }
@@ -108,6 +107,10 @@ proc sizer::ratio_failures {figures} {
     foreach corner $corners {
         foreach key {positive negative duration} {
             set ratio [dict get $figures $corner $key]
+
+            # Rounding to six decimals lets a ratio that meets the hold within
+            # floating-point error pass. The test is negated so that a figure
+            # that compares false either way (NaN) is never passed.
             if {!([format %.6f $ratio] >= $ratio_hold)} {
                 lappend failures [format "the %s ratio is %.3f at %s, below %.2f" \
                                       [expr {$key eq "duration" ? "duration" : "$key-lobe"}] $ratio $corner $ratio_hold]
@@ -120,6 +123,8 @@ proc sizer::ratio_failures {figures} {
 proc sizer::duration_failures {figures} {
     variable duration_hold_ns
     set longest [dict get $figures longest_ns]
+
+    # rounded and negated as for the ratios
     if {!([format %.6f $longest] <= $duration_hold_ns)} {
         return [list [format "the duration at ss at the top of the span is %.3f ns, above %.2f ns" \
                           $longest $duration_hold_ns]]
