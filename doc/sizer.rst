@@ -141,17 +141,19 @@ bounded count of 50 steps and at most 41 stages. Stage widths are on a
 
 Each cell's fixed part depends on the chain that it drives and on the edge
 that starts it, so the chains, the taper and both fixed parts are sized
-together over three passes. The matching holds at tt, and the sizer prints
-the delay that each lobe keeps at ss and ff.
+together in passes. A pass that leaves every stage, cell 1's output edge and
+the edge at AB (both to 0.01 ps) as the pass before ends the sizing, and a
+design that has not settled after 12 passes is refused with both edges. The
+default SKY130 design settles in eight passes and the SG13G2 design in four.
+The matching holds at tt, and the sizer prints the delay that each lobe
+keeps at ss and ff.
 
-The passes end on their count without a convergence test, because the
-SG13G2 design does not settle. From one pass to the next its FRE chain changes between four and
-six stages and its FFE chain between nine and eleven, as each FRE chain
-gives cell 1 an output edge that calls for the other length. The SG13G2
-design is that of the third pass, and its negative lobe keeps 10 ps at tt
-(``tclsh sizer/sizer.tcl -out build/sizer/ihp-sg13g2 ihp-sg13g2``). On
-SKY130 one more pass leaves every chain and the taper as they are. The test
-cases sizer-passes-sky130 and sizer-passes-sg13g2 run that comparison.
+The FRE chain is sized with the edge that cell 1 gives into each candidate
+first stage, since a wide first stage loads the cell and slows that edge.
+When the chain was sized for the edge of the previous pass instead, the
+SG13G2 passes never settled: its FRE chain changed between four and six
+stages and its FFE chain between nine and eleven from one pass to the next,
+as each FRE chain gave cell 1 an edge that called for the other length.
 
 3.3 Taper
 ~~~~~~~~~
@@ -315,6 +317,6 @@ cell itself under a free name, and ``tests/layout.test`` holds a table of
 -----------
 
 The sizer alone took 1.6 s for SKY130 and 1.4 s for SG13G2, most of it in
-the three passes of chain sizing. Sizing and writing the schematics, symbols and
+the passes of chain sizing. Sizing and writing the schematics, symbols and
 netlists of one kit (``make netlists``, xschem in batch) took 3.3 s for
 SKY130 and 2.7 s for SG13G2.

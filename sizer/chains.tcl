@@ -62,7 +62,7 @@ proc sizer::geometric {kit count first_ff load_ff} {
 # first stage, and its first stage is then found by bisection. Fifty halvings
 # of the range from the smallest stage to the load leave it far below the
 # capacitance of one grid step of width.
-proc sizer::chain {kit path tin load target} {
+proc sizer::chain {kit path tin load target {source {}}} {
     variable longest_chain
     variable search_steps
     set least [model::input_ff tt [inverter $kit 0.0] rise]
@@ -71,7 +71,7 @@ proc sizer::chain {kit path tin load target} {
     set best {}
     for {} {$count <= $longest_chain} {incr count 2} {
         set slowest [geometric $kit $count $least $load]
-        set delay [total_ps [walk $kit $path $slowest tt $tin $load]]
+        set delay [total_ps [walk $kit $path $slowest tt [input_edge $tin $source $slowest] $load]]
         if {$best eq "" || abs($delay - $target) < abs([lindex $best 1] - $target)} {
             set best [list $slowest $delay]
         }
@@ -85,7 +85,7 @@ proc sizer::chain {kit path tin load target} {
         for {set step 0} {$step < $search_steps} {incr step} {
             set middle [expr {($low + $high) / 2.0}]
             set stages [geometric $kit $count $middle $load]
-            set delay [total_ps [walk $kit $path $stages tt $tin $load]]
+            set delay [total_ps [walk $kit $path $stages tt [input_edge $tin $source $stages] $load]]
             if {abs($delay - $target) < abs([lindex $best 1] - $target)} {
                 set best [list $stages $delay]
             }
@@ -102,6 +102,16 @@ proc sizer::chain {kit path tin load target} {
                    $path [lindex $best 1] $target $longest_chain]
     }
     return [lindex $best 0]
+}
+
+# Input transition of a candidate chain. A source, where given, is a command
+# that takes the chain's first stage and returns the edge that the stage
+# driving the chain gives into it.
+proc sizer::input_edge {tin source stages} {
+    if {$source eq ""} {
+        return $tin
+    }
+    return [{*}$source [lindex $stages 0]]
 }
 
 # Taper of an even number of stages from the first stage of the kit file to

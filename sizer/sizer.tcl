@@ -20,11 +20,9 @@ namespace eval sizer {
     variable longest_chain    41
     variable search_steps     50
 
-    # Passes over the chains, taper and fixed delays. On SKY130 a fourth pass
-    # leaves every device as the third does. On SG13G2 the FRE chain changes
-    # between four and six stages from pass to pass and never settles, so its
-    # design is that of the third pass.
-    variable chain_passes     3
+    # Most passes over the chains, taper and fixed delays. Both kits settle
+    # in eight passes or fewer at the default target.
+    variable chain_passes     12
 
     # edge that each path delivers on the rising trigger
     variable path_edges {taper rise ffe fall fre rise sfe fall}
@@ -48,8 +46,8 @@ foreach part {outstage chains delaycell window views} {
 # the FRE chain, each corrected by the output-stage paths that open and close
 # the lobe. Each fixed delay depends on the chain that its cell drives and on
 # the edge that starts it, so the chains, the taper and the fixed delays are
-# sized together over three passes. The ramp capacitor comes last, for the
-# target at mid-span at tt.
+# sized together in passes until they settle. The ramp capacitor comes last,
+# for the target at mid-span at tt.
 proc sizer::design {kit target} {
     variable delaycell_keys
     variable trigger_ps
@@ -75,7 +73,8 @@ proc sizer::design {kit target} {
 
     set ab_tin $sharp
     set tout1 $sharp
-    for {set pass 0} {$pass < $chain_passes} {incr pass} {
+    set settled {}
+    for {set pass 1} {1} {incr pass} {
         # cell 2 and the SFE chain
         set sfe [chain $kit sfe $tout1 [dict get $loads sfe] 0.0]
         set out2 [expr {[model::input_ff tt [lindex $sfe 0] rise] + [wire_ff $kit 1 [widest [lindex $sfe 0]]]}]
@@ -84,9 +83,9 @@ proc sizer::design {kit target} {
 
         # FRE chain, after cell 1
         set fre_target [expr {[dict get $fixed2 delay] + $sfe_ps + [dict get $paths n_off] - [dict get $paths n_on]}]
-        set fre [chain $kit fre $tout1 [dict get $loads fre] $fre_target]
-        set out1 [expr {[model::input_ff tt [lindex $fre 0] rise] + $input_ff
-                        + [wire_ff $kit 1 [widest [lindex $fre 0]]]}]
+        set fre [chain $kit fre $tout1 [dict get $loads fre] $fre_target \
+                     [list sizer::cell1_edge $kit $bias $cell $ab_tin $input_ff]]
+        set out1 [cell1_load $kit $input_ff [lindex $fre 0]]
         set fixed1 [fixed_ps $kit $bias $cell tt $ab_tin $out1]
         set tout1 [dict get $fixed1 tout]
         set fre_ps [total_ps [walk $kit fre $fre tt $tout1 [dict get $loads fre]]]
@@ -99,18 +98,44 @@ proc sizer::design {kit target} {
         set taper [taper $kit $ab_load]
         set walked [walk $kit taper [dict get $taper stages] tt [expr {0.8 * $trigger_ps}] $ab_load]
         set ab_tin [dict get [lindex $walked end] tout]
+
+        # A pass that leaves every stage, and both fed-back edges to 0.01 ps,
+        # as the pass before has settled.
+        set state [list $sfe $fre $ffe [dict get $taper stages] [format %.2f $tout1] [format %.2f $ab_tin]]
+        if {$state eq $settled} {
+            break
+        }
+        if {$pass >= $chain_passes} {
+            error [format "the chains did not settle in %d passes, cell 1's edge last at %.2f ps and AB's at %.2f ps" \
+                       $chain_passes $tout1 $ab_tin]
+        }
+        set settled $state
     }
 
     set design [dict create kit $kit target $target stage $stage loads $loads \
                     taper $taper ab_load $ab_load ffe $ffe fre $fre sfe $sfe \
                     fre_target $fre_target ffe_target $ffe_target \
-                    bias $bias cell $cell out1 $out1 out2 $out2]
+                    bias $bias cell $cell out1 $out1 out2 $out2 passes $pass]
     foreach corner {tt ss ff} {
         dict set design residual $corner [residuals $design $corner]
     }
     dict set design lobe_ps [lobe_ps $design $target]
     dict set design cell side [side_for_lobe $design [dict get $design lobe_ps]]
     return $design
+}
+
+# Load on cell 1's output, fF, which is the first FRE stage, cell 2's input
+# and the wire between them.
+proc sizer::cell1_load {kit input_ff first} {
+    return [expr {[model::input_ff tt $first rise] + $input_ff + [wire_ff $kit 1 [widest $first]]}]
+}
+
+# Output transition of cell 1 at tt into a first FRE stage. The FRE chain is
+# sized with it, because a chain sized for the edge of another first stage
+# loads the cell differently, and on SG13G2 the passes then flip between two
+# chain lengths.
+proc sizer::cell1_edge {kit bias cell tin input_ff first} {
+    return [dict get [fixed_ps $kit $bias $cell tt $tin [cell1_load $kit $input_ff $first]] tout]
 }
 
 # Mid-span lobe at tt that gives a target duration, ps, with the tails and

@@ -190,31 +190,37 @@ test sizer-chain-count_3 {a 200 ps SFE chain stops at three stages with what it 
     sizing::with_count longest_chain 3 {sizer::chain $kit sfe 50.0 20.0 200.0}
 } -returnCodes error -result {the sfe chain reaches only 159 ps of its 200 ps target in 3 stages}
 
-# Paths whose stages change when the design takes one pass more than it does.
-proc sizing::pass_changes {kit_name} {
+test sizer-input-edge-given {a chain with no source takes the transition it is given} -body {
+    sizer::input_edge 42.0 {} {{wn 1} {wn 2}}
+} -result 42.0
+
+test sizer-input-edge-source {a chain with a source takes the edge into its first stage} -body {
+    sizer::input_edge 42.0 {apply {{stage} {expr {10 * [dict get $stage wn]}}}} {{wn 3} {wn 2}}
+} -result 30
+
+# Passes that the design of a kit takes to settle, with at most count.
+proc sizing::passes {kit_name {count 12}} {
     variable root
     set kit [devtable::kit $kit_name]
     model::load $kit [file join $root char]
-    set passes $::sizer::chain_passes
-    set before [sizer::design $kit 0.7]
-    set after [sizing::with_count chain_passes [expr {$passes + 1}] {sizer::design $kit 0.7}]
-    set changed {}
-    foreach path {taper ffe fre sfe} {
-        set key [expr {$path eq "taper" ? {taper stages} : $path}]
-        if {[dict get $before {*}$key] ne [dict get $after {*}$key]} {
-            lappend changed $path
-        }
-    }
-    return $changed
+    sizing::with_count chain_passes $count {dict get [sizer::design $kit 0.7] passes}
 }
 
-test sizer-passes-sky130 {one more pass leaves every SKY130 chain as it is} -body {
-    sizing::pass_changes sky130
-} -result {}
+test sizer-passes-sky130 {the SKY130 chains settle in eight passes} -body {
+    sizing::passes sky130
+} -result 8
 
-test sizer-passes-sg13g2 {one more pass leaves every SG13G2 chain as it is} -body {
-    sizing::pass_changes ihp-sg13g2
-} -result {}
+test sizer-passes-sg13g2 {the SG13G2 chains settle in four passes} -body {
+    sizing::passes ihp-sg13g2
+} -result 4
+
+test sizer-passes-count_8 {eight passes allowed are enough for SKY130} -body {
+    sizing::passes sky130 8
+} -result 8
+
+test sizer-passes-count_7 {seven passes allowed stop the SKY130 design with a message} -body {
+    sizing::passes sky130 7
+} -returnCodes error -match glob -result {the chains did not settle in 7 passes, cell 1's edge last at * ps and AB's at * ps}
 
 # ----------------------------------------------------------------------------
 # Lobe balance
