@@ -185,7 +185,7 @@ The sizer holds each lobe and the duration to a ratio of 1.7 between the
 span ends at every corner, and the duration to 1.3 ns at ss at the top of
 the span (Tunable delay cells and bias, section 3). The window is found by
 bisection on the mid-span lobe with the chains as sized: 0.442 ns to
-0.776 ns at mid-span at tt on SKY130 and 0.595 ns to 0.934 ns on SG13G2
+0.776 ns at mid-span at tt on SKY130 and 0.594 ns to 0.935 ns on SG13G2
 (the first line of ``tclsh sizer/sizer.tcl -out DIR KIT`` for each kit),
 where the duration ratio sets the least target and the duration at ss the
 greatest.
@@ -230,7 +230,7 @@ Corner SKY130 positive SKY130 negative SKY130       SG13G2        SG13G2        
        lobe            lobe            crossover    positive lobe negative lobe crossover
 ====== =============== =============== ============ ============= ============= ============
 tt     +1 ps           0 ps            +3 ps        0 ps          +10 ps        +11 ps
-ss     -5 ps           -13 ps          +7 ps        -54 ps        -27 ps        +17 ps
+ss     -5 ps           -13 ps          +7 ps        -55 ps        -27 ps        +17 ps
 ff     -1 ps           +3 ps           0 ps         +21 ps        +22 ps        +8 ps
 ====== =============== =============== ============ ============= ============= ============
 
