@@ -150,8 +150,19 @@ bounded count of 50 steps and at most 41 stages. Stage widths are on a
 
 Each cell's fixed part depends on the chain that it drives and on the edge
 that starts it, so the chains, the taper and both fixed parts are sized
-together over three passes. The matching holds at tt, and the sizer prints
-the delay that each lobe keeps at ss and ff.
+together in passes. A pass that leaves every stage, cell 1's output edge and
+the edge at AB (both to 0.01 ps) as the pass before ends the sizing, and a
+design that has not settled after 12 passes is refused with both edges. The
+default SKY130 design settles in eight passes and the SG13G2 design in four.
+The matching holds at tt, and the sizer prints the delay that each lobe
+keeps at ss and ff.
+
+The FRE chain is sized with the edge that cell 1 gives into each candidate
+first stage, since a wide first stage loads the cell and slows that edge.
+When the chain was sized for the edge of the previous pass instead, the
+SG13G2 passes never settled: its FRE chain changed between four and six
+stages and its FFE chain between nine and eleven from one pass to the next,
+as each FRE chain gave cell 1 an edge that called for the other length.
 
 3.3 Taper
 ~~~~~~~~~
@@ -183,7 +194,7 @@ The sizer holds each lobe and the duration to a ratio of 1.7 between the
 span ends at every corner, and the duration to 1.3 ns at ss at the top of
 the span (Tunable delay cells and bias, section 3). The window is found by
 bisection on the mid-span lobe with the chains as sized: 0.442 ns to
-0.776 ns at mid-span at tt on SKY130 and 0.595 ns to 0.934 ns on SG13G2
+0.776 ns at mid-span at tt on SKY130 and 0.594 ns to 0.935 ns on SG13G2
 (the first line of ``tclsh sizer/sizer.tcl -out DIR KIT`` for each kit),
 where the duration ratio sets the least target and the duration at ss the
 greatest.
@@ -228,7 +239,7 @@ Corner SKY130 positive SKY130 negative SKY130       SG13G2        SG13G2        
        lobe            lobe            crossover    positive lobe negative lobe crossover
 ====== =============== =============== ============ ============= ============= ============
 tt     +1 ps           0 ps            +3 ps        0 ps          +10 ps        +11 ps
-ss     -5 ps           -13 ps          +7 ps        -54 ps        -27 ps        +17 ps
+ss     -5 ps           -13 ps          +7 ps        -55 ps        -27 ps        +17 ps
 ff     -1 ps           +3 ps           0 ps         +21 ps        +22 ps        +8 ps
 ====== =============== =============== ============ ============= ============= ============
 
@@ -315,6 +326,6 @@ cell itself under a free name, and ``tests/layout.test`` holds a table of
 -----------
 
 The sizer alone took 1.6 s for SKY130 and 1.4 s for SG13G2, most of it in
-the three passes of chain sizing. Sizing and writing the schematics, symbols and
+the passes of chain sizing. Sizing and writing the schematics, symbols and
 netlists of one kit (``make netlists``, xschem in batch) took 3.3 s for
 SKY130 and 2.7 s for SG13G2.

@@ -58,9 +58,11 @@ proc sizer::geometric {kit count first_ff load_ff} {
 }
 
 # The chain of the path's parity whose delay at tt comes nearest to the
-# target: the fewest stages that reach it from the smallest first stage,
-# then the first stage that meets it, by bisection.
-proc sizer::chain {kit path tin load target} {
+# target. It has the fewest stages that reach the target from the smallest
+# first stage, and its first stage is then found by bisection. Fifty halvings
+# of the range from the smallest stage to the load leave it far below the
+# capacitance of one grid step of width.
+proc sizer::chain {kit path tin load target {source {}}} {
     variable longest_chain
     variable search_steps
     set least [model::input_ff tt [inverter $kit 0.0] rise]
@@ -69,7 +71,7 @@ proc sizer::chain {kit path tin load target} {
     set best {}
     for {} {$count <= $longest_chain} {incr count 2} {
         set slowest [geometric $kit $count $least $load]
-        set delay [total_ps [walk $kit $path $slowest tt $tin $load]]
+        set delay [total_ps [walk $kit $path $slowest tt [input_edge $tin $source $slowest] $load]]
         if {$best eq "" || abs($delay - $target) < abs([lindex $best 1] - $target)} {
             set best [list $slowest $delay]
         }
@@ -83,7 +85,7 @@ proc sizer::chain {kit path tin load target} {
         for {set step 0} {$step < $search_steps} {incr step} {
             set middle [expr {($low + $high) / 2.0}]
             set stages [geometric $kit $count $middle $load]
-            set delay [total_ps [walk $kit $path $stages tt $tin $load]]
+            set delay [total_ps [walk $kit $path $stages tt [input_edge $tin $source $stages] $load]]
             if {abs($delay - $target) < abs([lindex $best 1] - $target)} {
                 set best [list $stages $delay]
             }
@@ -102,8 +104,19 @@ proc sizer::chain {kit path tin load target} {
     return [lindex $best 0]
 }
 
+# Input transition of a candidate chain. A source, where given, is a command
+# that takes the chain's first stage and returns the edge that the stage
+# driving the chain gives into it.
+proc sizer::input_edge {tin source stages} {
+    if {$source eq ""} {
+        return $tin
+    }
+    return [{*}$source [lindex $stages 0]]
+}
+
 # Taper of an even number of stages from the first stage of the kit file to
-# the load on AB, with the fan-out nearest 4.
+# the load on AB, with the fan-out nearest 4. Counts up to 12 cover a load
+# 4^12 times the first stage at that fan-out.
 proc sizer::taper {kit load} {
     set first [inverter $kit [dict get $kit taper_first wn] \
                    [expr {[dict get $kit taper_first wp] / double([dict get $kit taper_first wn])}]]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# delaycell.tcl  sizes the tunable delay cells, their bias and VTUNE input
+# delaycell.tcl  sizes the delay cells, their bias and VTUNE input
 # ----------------------------------------------------------------------------
 
 namespace eval sizer {
@@ -17,6 +17,14 @@ namespace eval sizer {
     # reference currents already solved, by kit, corner and sizes
     variable reference_memo
     array set reference_memo {}
+
+    # Fixed-point limits. Each step cuts the error of the reference current
+    # about tenfold and that of the pair's source node about sixfold, so the
+    # default designs of both kits settle in under ten steps.
+    variable reference_steps      30
+    variable reference_tolerance  1e-9
+    variable source_steps         20
+    variable source_tolerance_v   1e-6
 }
 
 # ----------------------------------------------------------------------------
@@ -89,21 +97,36 @@ proc sizer::drain_ff {type corner edge device} {
 # Bias and VTUNE input
 # ----------------------------------------------------------------------------
 
-# Reference current at a corner: the resistor from VDD into the diode, by
-# fixed-point iteration on the diode's gate-source voltage.
+# Reference current at a corner, set by the resistor from VDD into the
+# diode. It is solved by fixed-point iteration on the diode's gate-source
+# voltage until a step changes it by less than reference_tolerance of itself.
 proc sizer::reference_ua {kit bias corner} {
     variable reference_memo
+    variable reference_steps
+    variable reference_tolerance
     set ohm [resistor_ohm $kit reference $corner [dict get $bias resistor_l] [dict get $bias resistor_segments]]
+    if {!($ohm > 0)} {
+        error [format "the reference resistor at %s is %s ohm, not positive" $corner $ohm]
+    }
     set diode [dict get $bias diode]
     set key [list [dict get $kit name] [dict get $kit vdd] $corner $ohm $diode [dict get $kit reference_ua]]
     if {[info exists reference_memo($key)]} {
         return $reference_memo($key)
     }
     set current [dict get $kit reference_ua]
-    for {set step 0} {$step < 30} {incr step} {
+    for {set step 1} {1} {incr step} {
         set vgs [model::vgs [dict get $kit nfet] $corner [dict get $diode l] 0 \
                      [expr {double($current) / [dict get $diode w]}]]
-        set current [expr {([dict get $kit vdd] - $vgs) / $ohm * 1e6}]
+        set next [expr {([dict get $kit vdd] - $vgs) / $ohm * 1e6}]
+        set change [expr {abs($next - $current)}]
+        set current $next
+        if {$change <= $reference_tolerance * abs($current)} {
+            break
+        }
+        if {$step >= $reference_steps} {
+            error [format "the reference current at %s did not converge in %d steps, last change %.3g uA" \
+                       $corner $reference_steps $change]
+        }
     }
     set reference_memo($key) $current
     return $current
@@ -148,6 +171,10 @@ proc sizer::bias {kit} {
 
     # VTUNE divider
     set fraction [dict get $kit tap_fraction]
+
+    # The first count within 0.005 of the fraction is taken. Otherwise the
+    # nearest count up to 40 is kept, which is within 1/80 of any fraction
+    # from 1/40 to 39/40.
     set best {}
     for {set count 2} {$count <= 40} {incr count} {
         set lower [expr {max(1, min($count - 1, round($fraction * $count)))}]
@@ -186,8 +213,8 @@ proc sizer::bias {kit} {
 # Cell devices
 # ----------------------------------------------------------------------------
 
-# A copy of a diode for a current ratio: whole fingers of the diode's where
-# the ratio gives them, else one device of the ratio's width.
+# A copy of a diode for a current ratio. It takes whole fingers of the diode
+# where the ratio gives them, and otherwise one device of the ratio's width.
 proc sizer::mirror {kit diode ratio} {
     set fingers [expr {$ratio * [dict get $diode nf]}]
     if {$fingers >= 1 && abs($fingers - round($fingers)) < 0.02} {
@@ -221,8 +248,9 @@ proc sizer::cell_devices {kit bias} {
     return $cell
 }
 
-# Capacitance on the ramp node other than the MIM: the share of the pair
-# device's gate that the ramp charges, and the switch drains.
+# Capacitance on the ramp node besides the MIM, fF. It holds the share of
+# the pair device's gate that the ramp charges and the drains of both
+# switches.
 proc sizer::ramp_parasitic_ff {kit cell corner} {
     return [expr {[dict get $kit ramp_gate_share] * [gate_ff $kit n $corner rise [dict get $cell pair]]
                   + [drain_ff p $corner rise [dict get $cell switch]]
@@ -259,9 +287,9 @@ proc sizer::crossing_ps {kit bias cell corner vtune} {
     return [expr {[ramp_ff $kit $cell $corner] * $rise / $ramp * 1e3}]
 }
 
-# The fixed part of a cell at a corner, ps: its input inverter, the pair's
-# load resistor charging the drain, and the restore device driving out_ff.
-# Returns the delay and the restore stage's output transition.
+# The fixed part of a cell at a corner in ps, and the restore stage's output
+# transition. The delay adds the input inverter, the pair's load resistor
+# charging the drain, and the restore device driving out_ff.
 proc sizer::fixed_ps {kit bias cell corner tin out_ff} {
     set input [dict get $cell input]
     set gates [expr {[gate_ff $kit p $corner fall [dict get $cell switch]]
@@ -282,7 +310,7 @@ proc sizer::fixed_ps {kit bias cell corner tin out_ff} {
                 input $first decide $decide restore $drive]
 }
 
-# Return of a cell on the falling input edge, ps: the reset switch pulls the
+# Return of a cell on the falling input edge, ps. The reset switch pulls the
 # ramp from VDD back through the tap, the pair returns, and the sink pulls
 # the output down to half VDD.
 proc sizer::return_ps {kit bias cell corner vtune tin out_ff} {
@@ -296,6 +324,12 @@ proc sizer::return_ps {kit bias cell corner vtune tin out_ff} {
     set reset [dict get $cell reset]
     set pedestal [pedestal_v $kit $bias $corner]
     set threshold [model::vgs [dict get $kit nfet_lvt] $corner [dict get $cell pair l] 0 $threshold_density]
+
+    # The table's saturation current is taken at full gate drive, so it is
+    # scaled by the square of the reset switch's overdrive with its source at
+    # the pedestal, as for a square-law device. The overdrive is held at 50 mV
+    # or more so that a pedestal within a threshold of VDD gives a slow return
+    # instead of a zero or negative current.
     set drive [expr {max(0.05, $vdd - $pedestal - $threshold) / ($vdd - $threshold)}]
     set reset_ua [expr {[model::figure n $corner isat [dict get $reset w]] * [dict get $reset w] * $drive * $drive}]
     set tap [dict get [tap_v $kit $bias $corner $vtune] tap]
@@ -317,6 +351,8 @@ proc sizer::return_ps {kit bias cell corner vtune tin out_ff} {
 # at the top, and the pedestal's distance below the bottom tap, per corner.
 proc sizer::common_mode {kit bias cell corner} {
     variable threshold_density
+    variable source_steps
+    variable source_tolerance_v
     lassign [dict get $kit span] bottom top
     set vdd [dict get $kit vdd]
     set currents [currents $kit $bias $cell $corner]
@@ -326,10 +362,22 @@ proc sizer::common_mode {kit bias cell corner} {
 
     set low [dict get [tap_v $kit $bias $corner $bottom] tap]
     set density [expr {[dict get $currents tail] / 2.0 / [dict get $pair w]}]
+
+    # pair source node, by fixed-point iteration through the body effect
     set node 0.0
-    for {set step 0} {$step < 20} {incr step} {
-        set node [expr {$low - [model::vgs [dict get $kit nfet_lvt] $corner [dict get $pair l] $node $density]}]
+    for {set step 1} {1} {incr step} {
+        set next [expr {$low - [model::vgs [dict get $kit nfet_lvt] $corner [dict get $pair l] $node $density]}]
+        set change [expr {abs($next - $node)}]
+        set node $next
+        if {$change <= $source_tolerance_v} {
+            break
+        }
+        if {$step >= $source_steps} {
+            error [format "the pair's source node at %s did not converge in %d steps, last change %.3g V" \
+                       $corner $source_steps $change]
+        }
     }
+
     set tail_density [expr {[dict get $currents tail] / [dict get $tail w]}]
     set saturation [expr {[model::vgs [dict get $kit nfet] $corner [dict get $tail l] 0 $tail_density]
                           - [model::vgs [dict get $kit nfet] $corner [dict get $tail l] 0 $threshold_density]}]
@@ -365,8 +413,8 @@ proc sizer::common_mode_failures {kit bias cell} {
     return [lmap failure [lsort -real -index 0 $failures] {lindex $failure 1}]
 }
 
-# The corner at which a figure is least, and its value; figures is a dict
-# of corner to value.
+# The corner at which a figure is least, and its value, from a dict of
+# corner to value.
 proc sizer::least_corner {figures} {
     set worst {}
     dict for {corner value} $figures {

@@ -166,6 +166,63 @@ test sizer-taper-small {a load under the first stage still takes 2 stages} -body
 } -result {2 1.000}
 
 # ----------------------------------------------------------------------------
+# Chain length and passes
+# ----------------------------------------------------------------------------
+
+# Runs a script with one of the sizer's counts set, and restores it after.
+proc sizing::with_count {name count script} {
+    set saved [set ::sizer::$name]
+    set ::sizer::$name $count
+    set code [catch {uplevel 1 $script} result options]
+    set ::sizer::$name $saved
+    return -options $options $result
+}
+
+# The slowest SFE chains into 20 fF after a 50 ps edge take 159 ps in three
+# stages and 238 ps in five, so a 200 ps target needs five.
+test sizer-chain-count_5 {a 200 ps SFE chain takes five stages when five are allowed} -body {
+    set kit [sizing::load]
+    sizing::with_count longest_chain 5 {llength [sizer::chain $kit sfe 50.0 20.0 200.0]}
+} -result 5
+
+test sizer-chain-count_3 {a 200 ps SFE chain stops at three stages with what it reaches} -body {
+    set kit [sizing::load]
+    sizing::with_count longest_chain 3 {sizer::chain $kit sfe 50.0 20.0 200.0}
+} -returnCodes error -result {the sfe chain reaches only 159 ps of its 200 ps target in 3 stages}
+
+test sizer-input-edge-given {a chain with no source takes the transition it is given} -body {
+    sizer::input_edge 42.0 {} {{wn 1} {wn 2}}
+} -result 42.0
+
+test sizer-input-edge-source {a chain with a source takes the edge into its first stage} -body {
+    sizer::input_edge 42.0 {apply {{stage} {expr {10 * [dict get $stage wn]}}}} {{wn 3} {wn 2}}
+} -result 30
+
+# Passes that the design of a kit takes to settle, with at most count.
+proc sizing::passes {kit_name {count 12}} {
+    variable root
+    set kit [devtable::kit $kit_name]
+    model::load $kit [file join $root char]
+    sizing::with_count chain_passes $count {dict get [sizer::design $kit 0.7] passes}
+}
+
+test sizer-passes-sky130 {the SKY130 chains settle in eight passes} -body {
+    sizing::passes sky130
+} -result 8
+
+test sizer-passes-sg13g2 {the SG13G2 chains settle in four passes} -body {
+    sizing::passes ihp-sg13g2
+} -result 4
+
+test sizer-passes-count_8 {eight passes allowed are enough for SKY130} -body {
+    sizing::passes sky130 8
+} -result 8
+
+test sizer-passes-count_7 {seven passes allowed stop the SKY130 design with a message} -body {
+    sizing::passes sky130 7
+} -returnCodes error -match glob -result {the chains did not settle in 7 passes, cell 1's edge last at * ps and AB's at * ps}
+
+# ----------------------------------------------------------------------------
 # Lobe balance
 # ----------------------------------------------------------------------------
 
