@@ -1,0 +1,14 @@
+pulsegen tap settling bench, SKY130
+* ----------------------------------------------------------------------------
+* settling.sp  divider tap after a VTUNE step across the span, SKY130
+* ----------------------------------------------------------------------------
+
+* The deck's vdd serves runs by hand; signoff's corner value follows and wins.
+.param vdd = 1.8
+
+* Span from the sizer's delay-cell include.
+.include $ROOT/build/sizer/sky130/delaycell.inc
+
+.include $ROOT/benches/settling.cir
+
+.end

@@ -1,0 +1,14 @@
+pulsegen tap settling bench, SG13G2
+* ----------------------------------------------------------------------------
+* settling_sg13g2.sp  divider tap after a VTUNE step across the span, SG13G2
+* ----------------------------------------------------------------------------
+
+* The deck's vdd serves runs by hand; signoff's corner value follows and wins.
+.param vdd = 1.2
+
+* Span from the sizer's delay-cell include.
+.include $ROOT/build/sizer/ihp-sg13g2/delaycell.inc
+
+.include $ROOT/benches/settling.cir
+
+.end
