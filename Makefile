@@ -24,7 +24,7 @@ SIZE     := size
 endif
 
 .PHONY: all char char-check size schematics netlists kits views layout signoff check test \
-        mismatch-study clean
+        mismatch-study draws clean
 
 all: signoff
 
@@ -122,6 +122,33 @@ mismatch-study: kits layout
 	    cp -r $(BUILD)/signoff/pulsegen.sim.mismatch/spec $(STUDY)/$$corner; \
 	done
 	tclsh benches/mismatch_study.tcl $(STUDY)/tt $(STUDY)/ss $(STUDY)/ff > doc/mismatch_study.rst
+
+# ----------------------------------------------------------------------------
+# Size draws
+# ----------------------------------------------------------------------------
+
+# Made by hand, not in CI. Each case is the committed table with one size
+# changed, built in a folder of its own. The decks read their includes from
+# the default build, so the kits come first, and the default build runs the
+# same benches for comparison. A draw may miss a row, which makes signoff sim
+# exit 1, so a run is taken when it reaches its closing line.
+DRAWS        := $(basename $(notdir $(wildcard tests/cases/draws/*.devices)))
+DRAW_BENCHES := monocycle settling
+
+draws: kits
+	for draw in $(DRAWS); do \
+	    $(MAKE) --no-print-directory netlists layout KIT=sky130 \
+	        TABLE=tests/cases/draws/$$draw.devices BUILD=$(BUILD)/draws/$$draw || exit 1; \
+	done
+	for draw in default $(DRAWS); do \
+	    folder=$(BUILD)/draws/$$draw; build=$$folder; \
+	    [ $$draw = default ] && build=$(BUILD); \
+	    mkdir -p $$folder; \
+	    signoff sim signoff/pulsegen.toml $(DRAW_BENCHES) --corner tt,ss,ff --schematic \
+	        -D build=$$build --out $$folder/signoff -j 2 > $$folder/sim.log 2>&1; \
+	    grep -q '^Not a sign-off' $$folder/sim.log || { tail -5 $$folder/sim.log; exit 1; }; \
+	    grep '^row ' $$folder/sim.log | sed "s/^/$$draw: /"; \
+	done
 
 clean:
 	rm -rf $(BUILD)
