@@ -228,7 +228,73 @@ return figure (2.50 ns and 3.24 ns at the span ends), so its predicted
 return spacings are short by as much. The error lies on the side of the
 50 ps that the return order needs.
 
-7 SG13G2
+7 Tap settling
+--------------
+
+The tap follows a change of VTUNE with one time constant, the tap
+capacitor times the resistance seen from the tap. That resistance is the
+bottom segments in series with the user's 10 kOhm, in parallel with the top
+segments. The tap comes within 1 % of its step after ln 100 (4.6) time
+constants, and the own row tap_settling holds that time to at most 5 us at
+every corner.
+
+The settling bench (``benches/settling.sp``, SG13G2:
+``benches/settling_sg13g2.sp``, both on ``benches/settling.cir``) runs the
+bias cell alone on its schematic. VTUNE is driven through 10 kOhm and
+stepped in 1 ns from the bottom to the top of the span 1 us into the run,
+and the run goes on for 16 us after the step. That is the limit plus ten
+time constants of a tap that settles just at it, so the last point gives
+the final value. The figure tap_settle_us runs from the step to the first
+time point after the last one at which the tap lies more than 1 % of its
+step from that final value, and it reads late by at most the 5 ns time
+step. A tap that is still outside the band one point before the end, or
+that moves by less than 1 % of the VTUNE step, gets the whole 16 us, so that
+a tap that never settles gives a failing figure and not a void run.
+
+The hand figure takes the resistance of each 16.085 um segment from the
+kit file's res_xhigh_po figure (7376 Ohm per um at tt, scaled by 1.15 at ss
+and 0.85 at ff) and the MIM from its capacitance per area and edge growth
+at each corner. The source's 10 kOhm is not scaled. The hand figure and the
+simulated one are given in the following table, the simulated one from
+``signoff sim signoff/pulsegen.toml settling --corner tt,ss,ff
+--schematic``.
+
+====== ========== ========== ========= ======== ========= =========
+Corner Segment    Thevenin   Tap       Time     Hand,     Simulated
+                  resistance capacitor constant x ln 100
+====== ========== ========== ========= ======== ========= =========
+tt     118.6 kOhm 464.8 kOhm 1.500 pF  0.697 us 3.210 us  3.211 us
+ss     136.4 kOhm 533.9 kOhm 1.684 pF  0.899 us 4.140 us  4.141 us
+ff     100.9 kOhm 395.7 kOhm 1.326 pF  0.525 us 2.416 us  2.416 us
+====== ========== ========== ========= ======== ========= =========
+
+The two agree within 0.1 %. Either leg alone would give 5.0 us (the bottom
+with the source) or 9.0 us (the top) at tt, so a leg left out, or a factor
+of 2 in a resistor or the capacitor, shows in the comparison. The least
+margin is at ss, 0.86 us. Note that the pin error and the settling time
+trade against each other, since a longer divider draws less current from
+the pin and charges the tap more slowly (Monocycle generator, section 9).
+
+On SG13G2 the same bench gave the figures in the following table, from
+``signoff sim signoff/pulsegen_sg13g2.toml settling --corner tt,ss,ff
+--schematic``, against the hand figure from the kit file's rhigh figure
+(3238 Ohm per um plus 321 Ohm of ends, scaled by 1.092 at ss and 0.873 at
+ff), three segments of 40.33 um below the tap and seven above, and the
+31.575 um cmim. The row is a stretch row on this kit.
+
+====== ========== ========= =========
+Corner Thevenin   Hand,     Simulated
+       resistance x ln 100
+====== ========== ========= =========
+tt     279.8 kOhm 1.933 us  1.956 us
+ss     305.1 kOhm 2.318 us  2.341 us
+ff     244.9 kOhm 1.523 us  1.541 us
+====== ========== ========= =========
+
+The simulation runs about 1 % longer than the hand figure at every
+corner, and the cause was not looked into.
+
+8 SG13G2
 --------
 
 The SG13G2 cells run on their schematic at 1.2 V with the span 0.4 V to
@@ -253,7 +319,7 @@ supply, bias                      67 uA
 prediction error at mid-span      3.0 %
 ================================= ==================
 
-8 Open items
+9 Open items
 ------------
 
 The following items are not done, and each stands in the pending list or in

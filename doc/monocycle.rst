@@ -335,8 +335,103 @@ patched copies, the quarter-width NMOS gives 152.3 mV at tt, 124.5 mV at ss
 and 186.2 mV at ff (so only ss falls under 150 mV), and the tail short
 leaves under 0.03 mV and a tuning ratio of 0 at every corner.
 
-9 Limits of this study
-----------------------
+9 Size draws
+------------
+
+A size draw changes one device of the committed SKY130 device table after
+the sizer has run, and shows which rows notice. Three draws are kept as
+cases under ``tests/cases/draws``, each the committed table with the one
+value changed. They are listed in the following table.
+
+===== ====================== ====================== === ========= =========
+Draw  Cell                   Device                 Key Committed Drawn
+===== ====================== ====================== === ========= =========
+(a)   pulsegen_inv_2p30_4p60 last FFE inverter      wp  4.6 um    2.3 um
+(b)   pulsegen_bias          VTUNE divider segments rd  16.085 um 32.17 um
+(c)   pulsegen_delay1        reset switch of cell 1 lz  0.15 um   0.6 um
+===== ====================== ====================== === ========= =========
+
+``make draws`` builds the netlists and layout of each case in a folder of
+its own (``make netlists layout KIT=sky130 TABLE=tests/cases/draws/CASE.devices
+BUILD=build/draws/CASE``) and runs ``signoff sim signoff/pulsegen.toml
+monocycle settling --corner tt,ss,ff --schematic -D build=build/draws/CASE
+--out build/draws/CASE/signoff -j 2`` on it, and the same benches on the
+default build. It is run by hand and not in CI. The draws' layouts are
+built but not checked, and no whole sign-off run was made on them here.
+The figures that move are given in the following table from that run, the
+lobe widths as positive / negative and the FFE to FRE return as the
+spacing at the NOR inputs.
+
+============================= ====== =============== =============== =============== ===============
+Figure                        Corner Default         Draw (a)        Draw (b)        Draw (c)
+============================= ====== =============== =============== =============== ===============
+duration, 0.6 / 1.2 V (ns)    tt     0.4925 / 1.0879 0.5008 / 1.0966 0.4902 / 1.0864 0.5014 / 1.0977
+                              ss     0.6476 / 1.4224 0.6557 / 1.4306 0.6456 / 1.4204 0.6595 / 1.4349
+                              ff     0.3596 / 0.8054 0.3722 / 0.8146 0.3579 / 0.8041 0.3664 / 0.8128
+lobe widths, 0.6 V (ps)       tt     153 / 160       160 / 160       152 / 159       164 / 157
+                              ss     229 / 226       238 / 226       227 / 226       238 / 228
+                              ff     96 / 108        104 / 110       95 / 107        102 / 108
+lobe widths, 1.2 V (ps)       tt     457 / 445       465 / 444       455 / 445       464 / 447
+                              ss     620 / 607       629 / 607       618 / 606       631 / 610
+                              ff     317 / 312       328 / 310       317 / 311       326 / 311
+amplitude, least (mV)         tt     223.5           224.4           223.2           224.2
+                              ss     209.6           210.0           209.7           210.2
+                              ff     207.8           208.9           206.8           208.7
+tuning ratio                  tt     2.209           2.190           2.216           2.189
+                              ss     2.196           2.182           2.200           2.176
+                              ff     2.240           2.188           2.247           2.218
+return spacing, least (ps)    tt     2861            2854            2864            3010
+                              ss     4130            4123            4135            4395
+                              ff     2146            2139            2148            2245
+FFE to FRE return, 0.6 V (ps) tt     4292            4286            4302            7566
+                              ss     6567            6560            6580            10447
+                              ff     3066            3059            3070            5508
+supply current, most (mA)     tt     0.4488          0.4489          0.4486          0.4494
+                              ss     0.4035          0.4036          0.4033          0.4042
+                              ff     0.5093          0.5095          0.5091          0.5099
+VTUNE error, most (mV)        tt     5.99            5.99            3.00            5.99
+                              ss     5.21            5.21            2.61            5.21
+                              ff     7.06            7.06            3.54            7.06
+net area, most (%)            tt     16.3            10.2            16.4            5.0
+                              ss     7.3             8.9             7.2             9.6
+                              ff     47.2            35.0            47.1            34.7
+tap settling (us)             tt     3.211           3.211           6.411           3.211
+                              ss     4.141           4.141           8.251           4.141
+                              ff     2.416           2.416           4.821           2.416
+============================= ====== =============== =============== =============== ===============
+
+Draw (a) halves the p width of the stage that drives FFE, which takes
+load off the stage before it and off its own output. On the extracted
+chains at tt (``signoff sim signoff/pulsegen.toml stagedelay --corner tt -D
+build=build/draws/pulsegen_inv_2p30_4p60_wp_2p30``, beside the same on the
+default build) the last two FFE stages gave 39.1 ps and 29.2 ps against
+43.4 ps and 33.4 ps, so FFE falls about 8.5 ps earlier. The last stage is
+now 20.2 % faster than its predicted 35.0 ps, which moved delay_agreement
+from 14.7 % to 20.2 %, inside its 25 %. The positive lobe widens by 7 ps to
+11 ps at every corner and span end, the duration grows by 8 ps to 13 ps,
+and the tuning ratio falls by up to 0.05 (ff). No row fails.
+
+Draw (b) doubles the divider's resistance. The pin current halves, and so
+does the VTUNE error, while the duration moves by 2.3 ps at most. The tap
+takes twice as long to settle, and the own row tap_settling (at most 5 us)
+fails at tt and ss with 6.41 us and 8.25 us. At ff it reads 4.82 us and
+holds. The hand figure of Tunable delay cells and bias, section 7, with the
+segments doubled gives 6.39 us, 8.25 us and 4.81 us.
+
+Draw (c) makes cell 1's reset switch four times longer. FRE then returns
+1.4 ns to 3.9 ns later on the falling trigger edge (most at the bottom of
+the span), which lengthens the FFE to FRE spacing at the NOR inputs, and
+the positive lobe widens by 6 ps to 11 ps. The duration grows by up to 13 ps (1.4349 ns at ss, top of
+the span). The switch's channel charge grows with its length, and it
+lands on the ramp when the switch opens, but this cause was not separated
+by a run. No row fails, since a later return only adds to the least
+spacing that return_spacing holds.
+
+Draws (a) and (c) move the duration by up to 13 ps and the positive lobe
+by up to 11 ps, and no row of the configuration fails on either.
+
+10 Limits of this study
+-----------------------
 
 Every figure here is on the schematic, which holds no wire. The SKY130
 generator is signed off on its extraction with wire resistance once it is laid
