@@ -343,13 +343,13 @@ the sizer has run, and shows which rows notice. Three draws are kept as
 cases under ``tests/cases/draws``, each the committed table with the one
 value changed. They are listed in the following table.
 
-===== ====================== ====================== === ========= =========
-Draw  Cell                   Device                 Key Committed Drawn
-===== ====================== ====================== === ========= =========
-(a)   pulsegen_inv_2p30_4p60 last FFE inverter      wp  4.6 um    2.3 um
-(b)   pulsegen_bias          VTUNE divider segments rd  16.085 um 32.17 um
-(c)   pulsegen_delay1        reset switch of cell 1 lz  0.15 um   0.6 um
-===== ====================== ====================== === ========= =========
+===== ====================== ====================== ========= ========= =========
+Draw  Cell                   Device                 Key       Committed Drawn
+===== ====================== ====================== ========= ========= =========
+(a)   pulsegen_inv_2p30_4p60 last FFE inverter      wp        4.6 um    2.3 um
+(b)   pulsegen_bias          VTUNE divider segments divider_l 16.085 um 32.17 um
+(c)   pulsegen_delay1        reset switch of cell 1 reset_l   0.15 um   0.6 um
+===== ====================== ====================== ========= ========= =========
 
 ``make draws`` builds the netlists and layout of each case in a folder of
 its own (``make netlists layout KIT=sky130 TABLE=tests/cases/draws/CASE.devices
@@ -403,7 +403,7 @@ tap settling (us)             tt     3.211           3.211           6.411      
 Draw (a) halves the p width of the stage that drives FFE, which takes
 load off the stage before it and off its own output. On the extracted
 chains at tt (``signoff sim signoff/pulsegen.toml stagedelay --corner tt -D
-build=build/draws/pulsegen_inv_2p30_4p60_wp_2p30``, beside the same on the
+build=build/draws/pulsegen_inv_2p30_4p60_wp_2.3``, beside the same on the
 default build) the last two FFE stages gave 39.1 ps and 29.2 ps against
 43.4 ps and 33.4 ps, so FFE falls about 8.5 ps earlier. The last stage is
 now 20.2 % faster than its predicted 35.0 ps, which moved delay_agreement
@@ -428,7 +428,10 @@ by a run. No row fails, since a later return only adds to the least
 spacing that return_spacing holds.
 
 Draws (a) and (c) move the duration by up to 13 ps and the positive lobe
-by up to 11 ps, and no row of the configuration fails on either.
+by up to 11 ps, and no row of the configuration fails on either. Both stand
+in the pending list as misses, miss:draw:pulsegen_inv_2p30_4p60_wp_2.3 and
+miss:draw:pulsegen_delay1_reset_l_0.6, and the test runner requires each
+such row to name a case kept under ``tests/cases/draws``.
 
 10 Limits of this study
 -----------------------

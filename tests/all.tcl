@@ -97,6 +97,7 @@ trace add execution ::tcltest::test leave note_end
 
 set problems {}
 set misses   {}
+set draws    {}
 
 proc problem {text} {
     lappend ::problems $text
@@ -153,6 +154,10 @@ proc read_pending {path} {
         if {[regexp -all {\S+} $reason] < 3} {
             problem "$where:$number: $key needs a reason of three words or more"
         }
+        if {[string match draw:* $name]} {
+            dict set ::draws [string range $name 5 end] $number
+            continue
+        }
         dict set ::misses $name $number
     }
     return 1
@@ -200,6 +205,17 @@ if {[read_pending $pending]} {
             }
         } elseif {[dict exists $passing $name] && ![dict exists $failing $name]} {
             problem "$where:$number: miss:$name is stale, the test passed; remove the row"
+        }
+    }
+
+    # A size draw that no row sees is run by hand, outside this suite, so its
+    # row must name a case kept under cases/draws.
+    set cases [file join [tcltest::testsDirectory] cases draws]
+    foreach name [lsort [dict keys $draws]] {
+        if {![file isfile [file join $cases $name.devices]]} {
+            problem "$where:[dict get $draws $name]: miss:draw:$name names no case in [shown $cases]"
+        } else {
+            lappend listed draw:$name
         }
     }
 }

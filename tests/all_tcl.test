@@ -100,6 +100,22 @@ test all_tcl-2.4 {a miss row without a case name} -body {
 } -match glob -result "exit 1\n*\nmiss: mixed_failing-1.1 (listed)\nmixed/nameless.pending:4: a miss row names no test\n1 passed, 1 failed"
 
 # ----------------------------------------------------------------------------
+# Size draws
+# ----------------------------------------------------------------------------
+
+test all_tcl-2.5 {a draw row that names a kept case is listed} -body {
+    all_tcl::run draws -pending draws/kept.pending
+} -match glob -result "exit 0\n*\nmiss: draw:pulsegen_bias_divider_l_32.17 (listed)\n1 passed, 0 failed"
+
+test all_tcl-2.6 {a draw row whose case is not kept} -body {
+    all_tcl::run draws -pending draws/absent.pending
+} -match glob -result "exit 1\n*\ndraws/absent.pending:3: miss:draw:pulsegen_delay1_reset_l_0.6 names no case in draws/cases/draws\n1 passed, 0 failed"
+
+test all_tcl-2.7 {a draw row with a reason of two words} -body {
+    all_tcl::run draws -pending draws/terse.pending
+} -match glob -result "exit 1\n*\nmiss: draw:pulsegen_bias_divider_l_32.17 (listed)\ndraws/terse.pending:3: miss:draw:pulsegen_bias_divider_l_32.17 needs a reason of three words or more\n1 passed, 0 failed"
+
+# ----------------------------------------------------------------------------
 # Pending list
 # ----------------------------------------------------------------------------
 
