@@ -24,7 +24,7 @@ SIZE     := size
 endif
 
 .PHONY: all char char-check size schematics netlists kits views layout signoff check test \
-        mismatch-study clean
+        mismatch-study derating clean
 
 all: signoff
 
@@ -122,6 +122,30 @@ mismatch-study: kits layout
 	    cp -r $(BUILD)/signoff/pulsegen.sim.mismatch/spec $(STUDY)/$$corner; \
 	done
 	tclsh benches/mismatch_study.tcl $(STUDY)/tt $(STUDY)/ss $(STUDY)/ff > doc/mismatch_study.rst
+
+# ----------------------------------------------------------------------------
+# Kit-file figures
+# ----------------------------------------------------------------------------
+
+# Made by hand, not in CI. Each prints its figures beside the kit file's and
+# writes no kit file.
+
+# Lobe derating at ss: the SKY130 stage extracted with wire resistance and
+# the SG13G2 stage on its schematic, each as built from its sized table.
+# The SKY130 run leaves out the mismatch samples of the stage's own rows.
+DERATING := $(BUILD)/derating
+
+derating: kits layout
+	rm -rf $(DERATING)
+	mkdir -p $(DERATING)
+	signoff sim signoff/pulsegen.toml outstage divider --corner ss --samples 0 \
+	    --out $(DERATING)/sky130 -j 2 \
+	    > $(DERATING)/sky130.log 2>&1 || { tail -5 $(DERATING)/sky130.log; exit 1; }
+	tclsh benches/derating.tcl $(BUILD)/sizer/sky130/sky130.devices $(DERATING)/sky130/spec
+	signoff sim signoff/pulsegen_sg13g2.toml outstage divider --corner ss --schematic \
+	    --out $(DERATING)/ihp-sg13g2 -j 2 \
+	    > $(DERATING)/ihp-sg13g2.log 2>&1 || { tail -5 $(DERATING)/ihp-sg13g2.log; exit 1; }
+	tclsh benches/derating.tcl $(BUILD)/sizer/ihp-sg13g2/ihp-sg13g2.devices $(DERATING)/ihp-sg13g2/spec
 
 clean:
 	rm -rf $(BUILD)
