@@ -24,7 +24,7 @@ SIZE     := size
 endif
 
 .PHONY: all char char-check size schematics netlists kits views layout signoff check test \
-        mismatch-study derating clean
+        mismatch-study ramp-share derating clean
 
 all: signoff
 
@@ -129,6 +129,30 @@ mismatch-study: kits layout
 
 # Made by hand, not in CI. Each prints its figures beside the kit file's and
 # writes no kit file.
+
+# Ramp gate share: the committed table with the ramp capacitor of both delay
+# cells at each side, drawn unsized, cell 1's ramp slope at tt, and the fit.
+# The bench reads its span and loads from $(BUILD)/sizer, hence kits first.
+RAMPSHARE  := $(BUILD)/rampshare
+RAMP_SIDES := 3 4.3 6 8
+CONFIG_sky130     := signoff/pulsegen.toml
+CONFIG_ihp-sg13g2 := signoff/pulsegen_sg13g2.toml
+
+ramp-share: kits
+	rm -rf $(RAMPSHARE)
+	for run in $(foreach kit,$(KITS),$(kit):$(CONFIG_$(kit))); do \
+	    kit=$${run%%:*}; config=$${run#*:}; logs=; \
+	    for side in $(RAMP_SIDES); do \
+	        folder=$(RAMPSHARE)/$$kit/$$side; \
+	        tclsh benches/ramp_share.tcl table sizer/$$kit.devices $$side $$folder/$$kit.devices || exit 1; \
+	        $(MAKE) --no-print-directory netlists KIT=$$kit TABLE=$$folder/$$kit.devices BUILD=$$folder \
+	            > $$folder/netlists.log 2>&1 || { tail -5 $$folder/netlists.log; exit 1; }; \
+	        signoff sim $$config rampshare --corner tt --schematic -D build=$$folder \
+	            --out $$folder/signoff -j 2 > $$folder/sim.log 2>&1 || { tail -5 $$folder/sim.log; exit 1; }; \
+	        logs="$$logs $$side $$folder/signoff/spec/rampshare/tt/run.log"; \
+	    done; \
+	    tclsh benches/ramp_share.tcl fit sizer/$$kit.devices $$logs || exit 1; \
+	done
 
 # Lobe derating at ss: the SKY130 stage extracted with wire resistance and
 # the SG13G2 stage on its schematic, each as built from its sized table.
