@@ -50,11 +50,11 @@ The delay of a cell from its input edge to its restored output is
     t(V) = C_ramp (V_x(V) - V_0) / I_ramp + t_fixed
 
 C_ramp is the MIM, taken from its side with the kit's capacitance per area
-and edge growth at the corner, plus 0.74 of the pair device's gate and the
-drains of both switches. V_x is the tap for a source setting V behind the
-user's 10 kOhm, V_0 the pedestal diode's gate-source voltage from the pair
-table at its current density, and I_ramp the reference current times the
-mirror ratio. The reference current solves (VDD - Vgs)/R for the diode at
+and edge growth at the corner, plus a share of the pair device's gate (the
+kit key ramp_gate_share, 0.74 in both kit files) and the drains of both
+switches. V_x is the tap for a source setting V behind the user's 10 kOhm,
+V_0 the pedestal diode's gate-source voltage from the pair table at its
+current density, and I_ramp the reference current times the mirror ratio. The reference current solves (VDD - Vgs)/R for the diode at
 each corner, with the resistor's sheet corner from the kit file.
 
 The fixed part is the input inverter from the per-edge model of the chains,
@@ -68,6 +68,54 @@ The return on the falling edge is the reset switch pulling the ramp from
 VDD to the tap with its saturation current at a gate drive of VDD - V0, the
 pair's drain recovering through the load, and the sink pulling the output
 to VDD/2. The predicted return spacing adds the chains' return edges.
+
+No kept run backs the share of 0.74. ``make ramp-share`` measures it again
+as follows. The committed device table is copied with the ramp capacitor of
+both cells at a side of 3, 4.3, 6 and 8 um and drawn unsized into
+``build/rampshare/KIT/SIDE``. The ramp-share bench (``benches/rampshare.sp``,
+SG13G2 ``benches/rampshare_sg13g2.sp``) runs the bias and both cells at tt
+with VTUNE at mid-span, through ``signoff sim signoff/pulsegen.toml
+rampshare --corner tt --schematic -D build=build/rampshare/sky130/SIDE``, so
+that the models, the corner and the kit's ngspice behaviour are those of
+every other bench. It prints the time per volt of cell 1's ramp between a
+quarter and three quarters of the way from the pedestal to the tap, and the
+ramp source's drain below VDD at both levels. If the ramp node were a fixed
+capacitance charged by a fixed current, the time per volt would be
+(C_mim + P)/I, a straight line against the MIM's capacitance at tt whose
+intercept over its slope is P, the node's capacitance outside the MIM.
+``benches/ramp_share.tcl`` fits that line and gives the share as P less the
+switch drains, over the pair gate, both taken from the characterisation
+tables as the sizer takes them.
+
+The figures of ``make ramp-share`` are given in the following table.
+
+=============================== ================ ================
+Figure                          SKY130           SG13G2
+=============================== ================ ================
+time per volt, side 3 um        212.17 ps/V      116.75 ps/V
+time per volt, side 4.3 um      337.93 ps/V      176.74 ps/V
+time per volt, side 6 um        626.94 ps/V      308.96 ps/V
+time per volt, side 8 um        1111.98 ps/V     577.20 ps/V
+worst miss of the line          9.0 %            13.0 %
+current from the slope          124.3 uA         179.3 uA
+sized ramp current              120 uA           80 uA
+P, outside the MIM              4.14 fF          4.27 fF
+switch and reset drains         1.21 fF          1.86 fF
+pair gate                       26.59 fF         37.83 fF
+share, measured                 0.110            0.064
+share, kit file                 0.74             0.74
+ramp source drain below VDD     0.066 V to       0.043 V to
+                                0.256 V          0.184 V
+=============================== ================ ================
+
+Neither measured share replaces 0.74, because the ramp is not the line that
+the fit assumes. The points miss the line by up to 9 % and 13 %, and on
+SG13G2 the slope stands for more than twice the sized current. The ramp
+source has only 0.04 V to 0.26 V across it while the ramp crosses the two
+levels, because the ramp switch in series drops the rest of the room above
+the ramp. Its current is therefore not fixed, and the fit cannot tell P
+apart from it. The sizer's headroom check of the ramp source (section 3)
+leaves the switch's drop out. The kit files keep 0.74 (section 8).
 
 3 Sizing
 --------
@@ -263,9 +311,11 @@ the design review table.
   schematic only.
 - The low-Vt devices are predicted with the regular devices' Reff, CD and
   CG, since the characterisation holds no low-Vt figures.
-- The share of the pair's gate on the ramp (0.74) was fitted on a scratch
-  run of a SKY130 cell with MIM sides of 3, 4.3, 6 and 8 um at tt, and
-  SG13G2 uses the same figure.
+- The share of the pair's gate on the ramp (0.74 in both kit files) has no
+  kept run behind it. ``make ramp-share`` measures 0.110 on SKY130 and
+  0.064 on SG13G2, from lines that miss their points by up to 9 % and 13 %,
+  because the ramp source keeps only 0.04 V to 0.26 V across it (section 2).
+  The sizer's ramp headroom check leaves out the ramp switch's drop.
 - The return model runs 51 % to 72 % short of the bench at tt.
 - The SG13G2 mismatch and stage-delay benches are not built, and CI does
   not run the SG13G2 configuration yet.

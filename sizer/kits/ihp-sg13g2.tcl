@@ -137,7 +137,9 @@ dict set kit resistor_scale   {reference {tt 1.0 ss 1.092 ff 0.873}
 dict set kit mim_ff_um2       {tt 1.5 ss 1.65 ff 1.35}
 dict set kit mim_dw           {tt 0.05 ss 0.05 ff 0.058}
 
-# Taken from SKY130 until the SG13G2 cell has a bench of its own.
+# Taken from SKY130, where no kept run backs it either. make ramp-share
+# measures 0.064 here, from a line that misses its points by up to 13 %
+# (Tunable delay cells and bias, section 2).
 dict set kit ramp_gate_share  0.74
 
 return $kit
