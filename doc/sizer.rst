@@ -92,23 +92,48 @@ and the p-side inverter is sized so that it turns its driver on in the same
 predicted time. Each gate drives its inverter at a fan-out of 1.5, and the
 NAND2 and NOR2 double the width of their series pair.
 
-The deratings are listed in the following table with the runs that gave
-them.
+The deratings of the kit files are listed in the following table beside the
+figures that ``make derating`` gives on the committed stages. The target
+runs the outstage and divider benches at ss, and ``benches/derating.tcl``
+divides each lobe's peak over the idle level by the drivers' saturation
+current at ss (the sizer's model of the characterisation table, at the
+drivers' own finger width) times 50 Ohm in parallel with the divider.
 
-======== ======= ======= ====================================================
-Kit      p       n       Run
-======== ======= ======= ====================================================
-SKY130   0.6699  0.8334  ``signoff sim signoff/pulsegen.toml outstage --corner
-                         ss`` and the divider bench, hand-sized stage (p 17.5
-                         um, n 6.3 um), extracted with wire resistance
-SG13G2   0.7719  0.9235  the same benches at ss on the SG13G2 schematic of a
-                         stage of p 20 um and n 8.4 um, through a scratch
-                         configuration holding the SG13G2 limits
-======== ======= ======= ====================================================
+======== ========= ========= ========= ========= ============================================
+Kit      p, kit    p,        n, kit    n,        Run
+         file      measured  file      measured
+======== ========= ========= ========= ========= ============================================
+SKY130   0.6699    0.6509    0.8334    0.8345    ``make derating``, which runs ``signoff sim
+                                                 signoff/pulsegen.toml outstage divider
+                                                 --corner ss --samples 0`` on the committed
+                                                 stage extracted with wire resistance
+SG13G2   0.7719    0.7883    0.9235    0.9310    ``make derating``, which runs ``signoff sim
+                                                 signoff/pulsegen_sg13g2.toml outstage
+                                                 divider --corner ss --schematic`` on the
+                                                 committed stage's schematic
+======== ========= ========= ========= ========= ============================================
 
-The sized SG13G2 stage of an earlier sizing (p 16.1 um, n 7.2 um, each lobe
-carrying half the amplitude) gave 204.4 mV at ss in the same scratch run,
-1.36 times the minimum.
+The inputs of the measured figures, from the same runs, are given in the
+following table.
+
+======== ==== ============= ========= ==================== ==========
+Kit      Lobe Drivers       Lobe peak Saturation current   Divider
+                                      at ss
+======== ==== ============= ========= ==================== ==========
+SKY130   p    18.4 um (8)   100.67 mV 3.1169 mA            6.604 kOhm
+SKY130   n    6.0 um (3)    96.51 mV  2.3304 mA            6.604 kOhm
+SG13G2   p    16.1 um (7)   101.59 mV 2.5991 mA            5.938 kOhm
+SG13G2   n    6.8 um (4)    96.73 mV  2.0953 mA            5.938 kOhm
+======== ==== ============= ========= ==================== ==========
+
+The kit files' figures came from the same benches on earlier stages, SKY130
+on a hand-sized stage of p 17.5 um and n 6.3 um extracted with wire
+resistance, and SG13G2 on the schematic of a stage of p 20 um and n 8.4 um
+through a configuration that was not kept. The tree holds neither run. The
+measured figures lie within 3 % of the kit files' (SKY130 p 2.8 % low,
+SG13G2 p 2.1 % high), and the kit files keep theirs. The same runs give a
+peak-to-peak amplitude at ss of 197.2 mV on SKY130 and 198.3 mV on SG13G2,
+1.31 and 1.32 times the specification's 150 mV.
 
 The lobe gains are the lobe peak at tt over the peak at ss, listed in the
 following table with the runs that gave them.

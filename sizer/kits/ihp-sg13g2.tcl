@@ -54,9 +54,11 @@ dict set kit inverter_fanout  2.0
 dict set kit gate_fanout      1.5
 
 # Output drivers. The derating is the lobe peak over the saturation current
-# times the load in parallel with the divider, from the outstage and divider
-# benches at ss on the schematic of a stage of p 20 um and n 8.4 um (123.4 mV,
-# 120.1 mV, divider 5.94 kOhm), as no SG13G2 layout exists yet.
+# times the load in parallel with the divider, at ss. These figures came from
+# the outstage and divider benches on the schematic of a stage of p 20 um and
+# n 8.4 um (123.4 mV, 120.1 mV, divider 5.94 kOhm), run through a
+# configuration that was not kept. make derating gives p 0.7883 and n 0.9310
+# on the committed stage's schematic (Sizer, section 3.1).
 dict set kit driver_finger    {n 2.1 p 2.5}
 dict set kit driver_step      0.1
 dict set kit lobe_derating    {n 0.9235 p 0.7719}

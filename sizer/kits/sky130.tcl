@@ -53,9 +53,11 @@ dict set kit inverter_fanout  2.0
 dict set kit gate_fanout      1.5
 
 # Output drivers. The derating is the lobe peak over the saturation current
-# times the load in parallel with the divider, from the outstage and divider
-# benches at ss on the hand-sized stage extracted with wire resistance (p
-# 17.5 um, 98.6 mV, n 6.3 um, 101.5 mV, divider 6.60 kOhm).
+# times the load in parallel with the divider, at ss. These figures came from
+# the outstage and divider benches on a hand-sized stage extracted with wire
+# resistance (p 17.5 um, 98.6 mV, n 6.3 um, 101.5 mV, divider 6.60 kOhm),
+# which the tree no longer holds. make derating gives p 0.6509 and n 0.8345
+# on the committed stage (Sizer, section 3.1).
 dict set kit driver_finger    {n 2.1 p 2.5}
 dict set kit driver_step      0.1
 dict set kit lobe_derating    {n 0.8334 p 0.6699}
