@@ -61,9 +61,11 @@ dict set kit inverter_fanout  2.0
 dict set kit gate_fanout      1.5
 
 # Output drivers. The derating is the lobe peak over the saturation current
-# times the load in parallel with the divider, from the outstage and divider
-# benches at ss on the schematic of a stage of p 20 um and n 8.4 um (123.4 mV,
-# 120.1 mV, divider 5.94 kOhm), as no SG13G2 layout exists yet.
+# times the load in parallel with the divider, at ss. These figures came from
+# the outstage and divider benches on the schematic of a stage of p 20 um and
+# n 8.4 um (123.4 mV, 120.1 mV, divider 5.94 kOhm), run through a
+# configuration that was not kept. make derating gives p 0.7883 and n 0.9310
+# on the committed stage's schematic (Sizer, section 3.1).
 dict set kit driver_finger    {n 2.1 p 2.5}
 dict set kit driver_step      0.1
 dict set kit lobe_derating    {n 0.9235 p 0.7719}
@@ -144,7 +146,9 @@ dict set kit resistor_scale   {reference {tt 1.0 ss 1.092 ff 0.873}
 dict set kit mim_ff_um2       {tt 1.5 ss 1.65 ff 1.35}
 dict set kit mim_dw           {tt 0.05 ss 0.05 ff 0.058}
 
-# Taken from SKY130 until the SG13G2 cell has a bench of its own.
+# Taken from SKY130, where no kept run backs it either. make ramp-share
+# measures 0.064 here, from a line that misses its points by up to 13 %
+# (Tunable delay cells and bias, section 2).
 dict set kit ramp_gate_share  0.74
 
 return $kit

@@ -60,9 +60,11 @@ dict set kit inverter_fanout  2.0
 dict set kit gate_fanout      1.5
 
 # Output drivers. The derating is the lobe peak over the saturation current
-# times the load in parallel with the divider, from the outstage and divider
-# benches at ss on the hand-sized stage extracted with wire resistance (p
-# 17.5 um, 98.6 mV, n 6.3 um, 101.5 mV, divider 6.60 kOhm).
+# times the load in parallel with the divider, at ss. These figures came from
+# the outstage and divider benches on a hand-sized stage extracted with wire
+# resistance (p 17.5 um, 98.6 mV, n 6.3 um, 101.5 mV, divider 6.60 kOhm),
+# which the tree no longer holds. make derating gives p 0.6509 and n 0.8345
+# on the committed stage (Sizer, section 3.1).
 dict set kit driver_finger    {n 2.1 p 2.5}
 dict set kit driver_step      0.1
 dict set kit lobe_derating    {n 0.8334 p 0.6699}
@@ -147,8 +149,10 @@ dict set kit mim_ff_um2       {tt 2.0 ss 2.23 ff 1.78}
 dict set kit mim_dw           {tt 0.15 ss 0.245 ff 0.055}
 
 # Share of the pair device's gate that the ramp charges, with the switch
-# drains taken apart, fitted on a scratch run of one cell at tt over MIM
-# sides of 3, 4.3, 6 and 8 um.
+# drains taken apart. No kept run backs 0.74. make ramp-share (cell 1's ramp
+# slope at tt over MIM sides of 3, 4.3, 6 and 8 um) measures 0.110, from a
+# line that misses its points by up to 9 %, because the ramp source has
+# little voltage across it (Tunable delay cells and bias, section 2).
 dict set kit ramp_gate_share  0.74
 
 return $kit
