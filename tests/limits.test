@@ -77,10 +77,26 @@ test limits-read-9 {one sample is read} {
     limits_test::fields one_sample upper
 } {max 1.5 false {} 1 {}}
 
+# The rows are counted a second way, as the [[spec]] headers of each
+# configuration and of the limits file it includes.
+proc limits_test::headers {args} {
+    variable root
+    set count 0
+    foreach name $args {
+        set handle [open [file join $root signoff $name]]
+        incr count [regexp -all -line {^\[\[spec\]\]\s*$} [read $handle]]
+        close $handle
+    }
+    return $count
+}
+
 test limits-read-10 {both sign-off configurations are read whole} {
-    list [dict size [limits::read [file join $limits_test::root signoff pulsegen.toml]]] \
-        [dict size [limits::read [file join $limits_test::root signoff pulsegen_sg13g2.toml]]]
-} {30 29}
+    list [expr {[dict size [limits::read [file join $limits_test::root signoff pulsegen.toml]]]
+                == [limits_test::headers pulsegen.toml pulsegen.limits.toml]}] \
+        [expr {[dict size [limits::read [file join $limits_test::root signoff pulsegen_sg13g2.toml]]]
+               == [limits_test::headers pulsegen_sg13g2.toml pulsegen_sg13g2.limits.toml]}] \
+        [expr {[limits_test::headers pulsegen.toml pulsegen.limits.toml] > 20}]
+} {1 1 1}
 
 test limits-read-11 {a relative path is taken from the folder given} {
     set rows [limits::read tests/cases/limits/rows.toml $limits_test::root]
