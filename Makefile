@@ -179,6 +179,7 @@ ramp-share: kits
 	        logs="$$logs $$side $$folder/signoff/spec/rampshare/tt/run.log"; \
 	    done; \
 	    tclsh benches/ramp_share.tcl fit sizer/$$kit.devices $$logs || exit 1; \
+	    tclsh benches/ramp_share.tcl fit -figure crossing_ps_per_v sizer/$$kit.devices $$logs || exit 1; \
 	done
 
 # Lobe derating at ss: the SKY130 stage extracted with wire resistance and

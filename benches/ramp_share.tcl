@@ -12,7 +12,8 @@ namespace eval ramp_share {
     # delay-cell key of the ramp capacitor's side
     variable side_key ramp_side
 
-    # figures of the bench, and the corner it runs at
+    # Figures of the bench and the corner it runs at. The slope is fitted
+    # unless the crossing is asked for.
     variable figure  ramp_ps_per_v
     variable headroom {headroom_low_v headroom_high_v}
     variable corner  tt
@@ -149,12 +150,14 @@ proc ramp_share::first_cell {table} {
 
 # Reads one run log a side, fits the line and takes the share. pairs is a
 # list of side and log path.
-proc ramp_share::measure {table_path pairs {chardir {}}} {
+proc ramp_share::measure {table_path pairs {chardir {}} {figure {}}} {
     variable root
-    variable figure
     variable headroom
     if {$chardir eq ""} {
         set chardir [file join $root char]
+    }
+    if {$figure eq ""} {
+        set figure $::ramp_share::figure
     }
     if {[llength $pairs] % 2} {
         error "every side needs its run log"
@@ -203,7 +206,7 @@ proc ramp_share::report {measured} {
 # ----------------------------------------------------------------------------
 
 proc ramp_share::usage {} {
-    return "usage: tclsh benches/ramp_share.tcl table SOURCE SIDE OUT | fit TABLE SIDE LOG ?SIDE LOG ...?"
+    return "usage: tclsh benches/ramp_share.tcl table SOURCE SIDE OUT | fit ?-figure NAME? TABLE SIDE LOG ?SIDE LOG ...?"
 }
 
 proc ramp_share::main {arguments} {
@@ -216,10 +219,17 @@ proc ramp_share::main {arguments} {
             write_table {*}$arguments
         }
         fit {
+            set figure {}
+            if {[lindex $arguments 0] eq "-figure"} {
+                set arguments [lassign $arguments -> figure]
+                if {$figure ni {ramp_ps_per_v crossing_ps_per_v}} {
+                    error "figure '$figure' is neither ramp_ps_per_v nor crossing_ps_per_v"
+                }
+            }
             if {[llength $arguments] < 1} {
                 error [usage]
             }
-            puts [report [measure [lindex $arguments 0] [lrange $arguments 1 end]]]
+            puts [report [measure [lindex $arguments 0] [lrange $arguments 1 end] {} $figure]]
         }
         default {
             error [usage]

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* rampshare.cir  cell 1 ramp slope at mid-span
+* rampshare.cir  cell 1 ramp slope and crossing at mid-span
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
@@ -50,4 +50,12 @@ let headroom_low_v  = supply_v - source_low_v
 let headroom_high_v = supply_v - source_high_v
 echo "headroom_low_v = $&headroom_low_v"
 echo "headroom_high_v = $&headroom_high_v"
+
+* Crossing from the switch gate's fall to the ramp reaching the tap, the
+* span that the sizer's crossing time covers, per volt of that span.
+let gate_level = supply_v / 2
+meas tran gate_s  when v(xcell1.inb)=$&gate_level fall=1 from=5n
+meas tran cross_s when v(xcell1.ramp)=v(vx) rise=1 from=5n
+let crossing_ps_per_v = 1e12 * (cross_s - gate_s) / (tap_v - pedestal_v)
+echo "crossing_ps_per_v = $&crossing_ps_per_v"
 .endc

@@ -79,13 +79,17 @@ rampshare --corner tt --schematic -D build=build/rampshare/sky130/SIDE``, so
 that the models, the corner and the kit's ngspice behaviour are those of
 every other bench. It prints the time per volt of cell 1's ramp between a
 quarter and three quarters of the way from the pedestal to the tap, and the
-ramp source's drain below VDD at both levels. If the ramp node were a fixed
+ramp source's drain below VDD at both levels. It also prints the crossing
+per volt, the time from the fall of the switch gate to the ramp reaching
+the tap, over the span from the pedestal to the tap, which is the interval
+that the sizer's crossing time covers. If the ramp node were a fixed
 capacitance charged by a fixed current, the time per volt would be
 (C_mim + P)/I, a straight line against the MIM's capacitance at tt whose
 intercept over its slope is P, the node's capacitance outside the MIM.
 ``benches/ramp_share.tcl`` fits that line and gives the share as P less the
 switch drains, over the pair gate, both taken from the characterisation
-tables as the sizer takes them.
+tables as the sizer takes them. The target fits both figures, the slope
+and the crossing.
 
 The figures of ``make ramp-share`` are given in the following table.
 
@@ -103,6 +107,14 @@ P, outside the MIM              4.14 fF          4.27 fF
 switch and reset drains         1.21 fF          1.86 fF
 pair gate                       26.59 fF         37.83 fF
 share, measured                 0.110            0.064
+crossing per volt, side 3 um    272.85 ps/V      172.09 ps/V
+crossing per volt, side 4.3 um  415.02 ps/V      240.00 ps/V
+crossing per volt, side 6 um    688.77 ps/V      386.44 ps/V
+crossing per volt, side 8 um    1122.07 ps/V     665.79 ps/V
+worst miss of the line          1.2 %            7.6 %
+current from the slope          132.7 uA         167.4 uA
+P, outside the MIM              15.92 fF         12.66 fF
+share from the crossing         0.553            0.285
 share, kit file                 0.74             0.74
 ramp source drain below VDD     0.066 V to       0.043 V to
                                 0.256 V          0.184 V
@@ -115,7 +127,18 @@ source has only 0.04 V to 0.26 V across it while the ramp crosses the two
 levels, because the ramp switch in series drops the rest of the room above
 the ramp. Its current is therefore not fixed, and the fit cannot tell P
 apart from it. The sizer's headroom check of the ramp source (section 3)
-leaves the switch's drop out. The kit files keep 0.74 (section 8).
+leaves the switch's drop out.
+
+The crossing integrates the whole ramp, and on SKY130 its line meets the
+four sides within 1.2 %. It gives a share of 0.553, and a ramp current of
+132.7 uA against the sized 120 uA, so that the kit's 0.74 stands partly for
+that current's error and for the fixed part's. The kit files keep 0.74. A
+copy of the SKY130 kit file with the share set to 0.553 (``tclsh
+sizer/sizer.tcl -kits DIR -out DIR sky130``) widens the ramp capacitor from
+4.735 um to 4.98 um, which lengthens every lobe, while the mid-span duration
+at tt already runs 6.7 % above its target on the bench (Monocycle generator,
+section 2). The share waits for a model of the ramp current, and stands in
+the pending list (section 8).
 
 3 Sizing
 --------
@@ -385,10 +408,11 @@ the design review table.
 - The low-Vt devices are predicted with the regular devices' Reff, CD and
   CG, since the characterisation holds no low-Vt figures.
 - The share of the pair's gate on the ramp (0.74 in both kit files) has no
-  kept run behind it. ``make ramp-share`` measures 0.110 on SKY130 and
-  0.064 on SG13G2, from lines that miss their points by up to 9 % and 13 %,
-  because the ramp source keeps only 0.04 V to 0.26 V across it (section 2).
-  The sizer's ramp headroom check leaves out the ramp switch's drop.
+  kept run that gives it. ``make ramp-share`` gives 0.553 on SKY130 and
+  0.285 on SG13G2 from the crossing, and 0.110 and 0.064 from the slope,
+  whose lines miss their points by up to 9 % and 13 % because the ramp
+  source keeps only 0.04 V to 0.26 V across it (section 2). The sizer's
+  ramp headroom check leaves out the ramp switch's drop.
 - The return model runs 51 % to 72 % short of the bench at tt.
 - The SG13G2 cells run in CI on their schematic only. The SG13G2
   pre-layout netlists with the sizer's wire estimate are not written, so

@@ -146,9 +146,9 @@ dict set kit resistor_scale   {reference {tt 1.0 ss 1.092 ff 0.873}
 dict set kit mim_ff_um2       {tt 1.5 ss 1.65 ff 1.35}
 dict set kit mim_dw           {tt 0.05 ss 0.05 ff 0.058}
 
-# Taken from SKY130, where no kept run backs it either. make ramp-share
-# measures 0.064 here, from a line that misses its points by up to 13 %
-# (Tunable delay cells and bias, section 2).
+# Taken from SKY130, where no kept run gives it either. make ramp-share gives
+# 0.285 here from the crossing and 0.064 from the slope (Tunable delay cells
+# and bias, section 2).
 dict set kit ramp_gate_share  0.74
 
 return $kit

@@ -149,10 +149,10 @@ dict set kit mim_ff_um2       {tt 2.0 ss 2.23 ff 1.78}
 dict set kit mim_dw           {tt 0.15 ss 0.245 ff 0.055}
 
 # Share of the pair device's gate that the ramp charges, with the switch
-# drains taken apart. No kept run backs 0.74. make ramp-share (cell 1's ramp
-# slope at tt over MIM sides of 3, 4.3, 6 and 8 um) measures 0.110, from a
-# line that misses its points by up to 9 %, because the ramp source has
-# little voltage across it (Tunable delay cells and bias, section 2).
+# drains taken apart. No kept run gives 0.74. make ramp-share (cell 1 at tt
+# over MIM sides of 3, 4.3, 6 and 8 um) gives 0.553 from the crossing and
+# 0.110 from the slope, and 0.74 is kept until the ramp current is modelled
+# (Tunable delay cells and bias, section 2).
 dict set kit ramp_gate_share  0.74
 
 return $kit
