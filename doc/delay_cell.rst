@@ -137,7 +137,7 @@ copy of the SKY130 kit file with the share set to 0.553 (``tclsh
 sizer/sizer.tcl -kits DIR -out DIR sky130``) widens the ramp capacitor from
 4.735 um to 4.98 um, which lengthens every lobe, while the mid-span duration
 at tt already runs 6.7 % above its target on the bench (Monocycle generator,
-section 2). The share waits for a model of the ramp current, and stands in
+section 6). The share waits for a model of the ramp current, and stands in
 the pending list (section 8).
 
 3 Sizing
