@@ -116,7 +116,7 @@ SKY130   0.6699    0.6509    0.8334    0.8345    ``make derating``, which runs `
                                                  signoff/pulsegen.toml outstage divider
                                                  --corner ss --samples 0`` on the committed
                                                  stage extracted with wire resistance
-SG13G2   0.7719    0.7883    0.9235    0.9310    ``make derating``, which runs ``signoff sim
+SG13G2   0.7883    0.7883    0.9310    0.9310    ``make derating``, which runs ``signoff sim
                                                  signoff/pulsegen_sg13g2.toml outstage
                                                  divider --corner ss --schematic`` on the
                                                  committed stage's schematic
@@ -135,14 +135,21 @@ SG13G2   p    16.1 um (7)   101.59 mV 2.5991 mA            5.938 kOhm
 SG13G2   n    6.8 um (4)    96.73 mV  2.0953 mA            5.938 kOhm
 ======== ==== ============= ========= ==================== ==========
 
-The kit files' figures came from the same benches on earlier stages, SKY130
-on a hand-sized stage of p 17.5 um and n 6.3 um extracted with wire
-resistance, and SG13G2 on the schematic of a stage of p 20 um and n 8.4 um
-through a configuration that was not kept. The tree holds neither run. The
-measured figures lie within 3 % of the kit files' (SKY130 p 2.8 % low,
-SG13G2 p 2.1 % high), and the kit files keep theirs. The same runs give a
-peak-to-peak amplitude at ss of 197.2 mV on SKY130 and 198.3 mV on SG13G2,
-1.31 and 1.32 times the specification's 150 mV.
+The SG13G2 kit file holds the figures of this run. They replaced 0.7719 and
+0.9235, which came from a stage of p 20 um and n 8.4 um through a
+configuration that was not kept, and the sizer gives the same SG13G2 stage
+with either pair, so the run stands on the stage it sizes. The SKY130 kit
+file keeps the figures of a hand-sized stage of p 17.5 um and n 6.3 um
+extracted with wire resistance, which the tree no longer holds. Its measured
+p figure is 2.8 % lower, and sized with the measured pair the drivers grow
+from p 18.4 um and n 6.0 um to p 19.2 um and n 5.7 um, so that figure
+stands in the pending list until the output stage is characterised again.
+The same runs give a peak-to-peak amplitude at ss of 197.2 mV on SKY130 and
+198.3 mV on SG13G2, 1.31 and 1.32 times the specification's 150 mV.
+
+As a hand check of the tool, the SKY130 p lobe's current of 3.1169 mA into
+50 Ohm in parallel with 6.604 kOhm (49.62 Ohm) would give 154.7 mV, and the
+measured 100.67 mV is 0.651 of it.
 
 The lobe gains are the lobe peak at tt over the peak at ss, listed in the
 following table with the runs that gave them.

@@ -61,14 +61,12 @@ dict set kit inverter_fanout  2.0
 dict set kit gate_fanout      1.5
 
 # Output drivers. The derating is the lobe peak over the saturation current
-# times the load in parallel with the divider, at ss. These figures came from
-# the outstage and divider benches on the schematic of a stage of p 20 um and
-# n 8.4 um (123.4 mV, 120.1 mV, divider 5.94 kOhm), run through a
-# configuration that was not kept. make derating gives p 0.7883 and n 0.9310
-# on the committed stage's schematic (Sizer, section 3.1).
+# times the load in parallel with the divider, at ss, from make derating on
+# the committed stage's schematic (Sizer, section 3.1). Sized with them, the
+# stage comes out as the one they were measured on.
 dict set kit driver_finger    {n 2.1 p 2.5}
 dict set kit driver_step      0.1
-dict set kit lobe_derating    {n 0.9235 p 0.7719}
+dict set kit lobe_derating    {n 0.9310 p 0.7883}
 
 # Lobe peak at tt over the peak at ss, from the monocycle bench at mid-span
 # on the schematic of the generator with p 16.1 um and n 7.2 um drivers (123.3
