@@ -1,6 +1,6 @@
 pulsegen mismatch bench, SKY130
 * ----------------------------------------------------------------------------
-* mismatch.sp  whole generator at the span ends, one sample a run, SKY130
+* mismatch.sp  generator at the span ends under mismatch, SKY130
 * ----------------------------------------------------------------------------
 
 * The deck's vdd serves runs by hand; signoff's corner value follows and wins.

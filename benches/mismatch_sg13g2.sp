@@ -1,6 +1,6 @@
 pulsegen mismatch bench, SG13G2
 * ----------------------------------------------------------------------------
-* mismatch_sg13g2.sp  whole generator at the span ends, one sample a run, SG13G2
+* mismatch_sg13g2.sp  generator at the span ends under mismatch, SG13G2
 * ----------------------------------------------------------------------------
 
 * The deck's vdd serves runs by hand; signoff's corner value follows and wins.
