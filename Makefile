@@ -48,7 +48,7 @@ char-check:
 NETLISTS_sky130 := $(BUILD)/netlist
 NETLISTS        := $(or $(NETLISTS_$(KIT)),$(BUILD)/netlist/$(KIT))
 
-# device table, stage predictions and the stage-delay bench include
+# device table, stage predictions, bench includes and the stimulus
 size:
 	tclsh sizer/sizer.tcl -target $(TARGET) -out $(SIZED) $(KIT)
 
@@ -67,7 +67,8 @@ kits:
 views: kits
 	$(foreach kit,$(KITS),rm -rf xschem/$(kit) && mkdir -p xschem/$(kit) \
 	    && cp $(BUILD)/xschem/$(kit)/*.sch $(BUILD)/xschem/$(kit)/*.sym xschem/$(kit)/ \
-	    && cp $(BUILD)/sizer/$(kit)/$(kit).devices $(BUILD)/sizer/$(kit)/$(kit).stages sizer/ &&) true
+	    && cp $(BUILD)/sizer/$(kit)/$(kit).devices $(BUILD)/sizer/$(kit)/$(kit).stages \
+	       $(BUILD)/sizer/$(kit)/$(kit).stimulus sizer/ &&) true
 
 # ----------------------------------------------------------------------------
 # Layout

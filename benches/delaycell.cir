@@ -14,10 +14,11 @@ Vbias    VDD   VDDB  0
 Vcell1   VDD   VDD1  0
 Vcell2   VDD   VDD2  0
 
-* VTUNE through the user's source resistance, and one sharp trigger edge.
+* VTUNE through the user's source resistance, and the reference trigger
+* with sharp edges.
 Vsource  VSRC  0     {vtune}
 Rsource  VSRC  VTUNE 10k
-Vin      IN    0     pulse(0 {vdd} {tstart} {tedge} {tedge} {thigh} {tperiod})
+Vin      IN    0     pulse(0 {vdd} {sharp_start} {sharp_edge} {sharp_edge} {trig_high} {trig_period})
 
 xbias    VTUNE VX NB PB V0 VDDB 0  pulsegen_bias
 xcell1   IN OUT1 VX NB PB V0 VDD1 0  pulsegen_delay1
@@ -34,23 +35,24 @@ Bdelay1  SIZER_D1 0  v='temper > 50 ? delay1_ss : (temper < -10 ? delay1_ff : de
 * Sweep and figures
 * ----------------------------------------------------------------------------
 
-* One trigger period from a rising edge at tstart and a falling one at
-* tstart + thigh, long enough for both cells to return.
-.param tstart   = 10n
-.param thigh    = 50n
-.param tperiod  = 100n
-.param tedge    = 20p
+* A run stops at 75 ns, 15 ns after the falling edge, when both cells have
+* returned.
+.csparam span_points = {span_points}
+.csparam trig_high   = {trig_high}
 
 .control
 set num_threads=1
 
-let delays1 = vector(5)
-let delays2 = vector(5)
-let dead1  = 0
-let dead2  = 0
+let top     = span_points - 1
+let middle  = top / 2
+let delays1 = vector(span_points)
+let delays2 = vector(span_points)
+let dead1   = 0
+let dead2   = 0
 
-foreach k 0 1 2 3 4
-  alterparam point = $k
+let k = 0
+while k < span_points
+  alterparam point = $&k
   reset
   tran 5p 75n
 
@@ -58,23 +60,23 @@ foreach k 0 1 2 3 4
   meas tran setting_v find v(vsrc) at=1n
   let half = supply_v / 2
 
-  * A cell that never switches keeps half the trigger period.
-  let d1 = 50e-9
-  let d2 = 50e-9
-  let r1 = 50e-9
-  let r2 = 50e-9
+  * A cell that never switches keeps the trigger's high time.
+  let d1 = trig_high
+  let d2 = trig_high
+  let r1 = trig_high
+  let r2 = trig_high
   meas tran d1 trig v(in) val=$&half rise=1 targ v(out1) val=$&half rise=1
   meas tran d2 trig v(in) val=$&half rise=1 targ v(out2) val=$&half rise=1
   meas tran r1 trig v(in) val=$&half fall=1 targ v(out1) val=$&half fall=1
   meas tran r2 trig v(in) val=$&half fall=1 targ v(out2) val=$&half fall=1
-  if d1 >= 50e-9
+  if d1 >= trig_high
     let dead1 = 1
   end
-  if d2 >= 50e-9
+  if d2 >= trig_high
     let dead2 = 1
   end
-  let delays1[$k] = d1
-  let delays2[$k] = d2
+  let delays1[$&k] = d1
+  let delays2[$&k] = d2
 
   * pin error over the whole run, kickback included
   meas tran pin_high max v(vtune) from=1n to=75n
@@ -102,6 +104,7 @@ foreach k 0 1 2 3 4
   echo "cell1_ua = $&cell1_ua"
   echo "cell2_ua = $&cell2_ua"
   echo "bias_ua = $&bias_ua"
+  let k = k + 1
 end
 
 * the sizer's fixed parts and mid-span delay at this corner
@@ -120,28 +123,28 @@ let low2  = delays2[0] - fixed_two
 let crossing_ratio1 = 0
 let crossing_ratio2 = 0
 if dead1 = 0 & low1 > 0
-  let crossing_ratio1 = (delays1[4] - fixed_one) / low1
+  let crossing_ratio1 = (delays1[$&top] - fixed_one) / low1
 end
 if dead2 = 0 & low2 > 0
-  let crossing_ratio2 = (delays2[4] - fixed_two) / low2
+  let crossing_ratio2 = (delays2[$&top] - fixed_two) / low2
 end
 let delay_ratio1 = 0
 let delay_ratio2 = 0
 if dead1 = 0
-  let delay_ratio1 = delays1[4] / delays1[0]
+  let delay_ratio1 = delays1[$&top] / delays1[0]
 end
 if dead2 = 0
-  let delay_ratio2 = delays2[4] / delays2[0]
+  let delay_ratio2 = delays2[$&top] / delays2[0]
 end
 
 * largest distance of a delay from the line through the span ends
-let line1 = delays1[0] + (delays1[4] - delays1[0]) * vector(5) / 4
-let line2 = delays2[0] + (delays2[4] - delays2[0]) * vector(5) / 4
-let nonlinearity1_pct = 100 * vecmax(abs(delays1 - line1)) / max(abs(delays1[4] - delays1[0]), 1e-15)
-let nonlinearity2_pct = 100 * vecmax(abs(delays2 - line2)) / max(abs(delays2[4] - delays2[0]), 1e-15)
+let line1 = delays1[0] + (delays1[$&top] - delays1[0]) * vector(span_points) / top
+let line2 = delays2[0] + (delays2[$&top] - delays2[0]) * vector(span_points) / top
+let nonlinearity1_pct = 100 * vecmax(abs(delays1 - line1)) / max(abs(delays1[$&top] - delays1[0]), 1e-15)
+let nonlinearity2_pct = 100 * vecmax(abs(delays2 - line2)) / max(abs(delays2[$&top] - delays2[0]), 1e-15)
 
 * cell 1 at mid-span against the sizer
-let prediction_error_pct = 100 * abs(delays1[2] - predicted) / predicted
+let prediction_error_pct = 100 * abs(delays1[$&middle] - predicted) / predicted
 let fixed1_ps = fixed1_s
 let predicted_ps = predicted_s
 echo "crossing_ratio1 = $&crossing_ratio1"

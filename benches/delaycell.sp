@@ -7,7 +7,8 @@ pulsegen delay-cell bench, SKY130
 .param vdd      = 1.8
 .param point    = 0
 
-* Span, cell loads and the sizer's predictions.
+* Span and sharp edge, then the cell loads and the sizer's predictions.
+.include $ROOT/build/sizer/sky130/sky130.stimulus
 .include $ROOT/build/sizer/sky130/delaycell.inc
 
 .include $ROOT/benches/delaycell.cir

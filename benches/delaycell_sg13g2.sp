@@ -7,7 +7,8 @@ pulsegen delay-cell bench, SG13G2
 .param vdd      = 1.2
 .param point    = 0
 
-* Span, cell loads and the sizer's predictions.
+* Span and sharp edge, then the cell loads and the sizer's predictions.
+.include $ROOT/build/sizer/ihp-sg13g2/ihp-sg13g2.stimulus
 .include $ROOT/build/sizer/ihp-sg13g2/delaycell.inc
 
 .include $ROOT/benches/delaycell.cir

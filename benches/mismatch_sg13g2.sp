@@ -7,10 +7,13 @@ pulsegen mismatch bench, SG13G2
 .param vdd      = 1.2
 .param point    = 0
 
+* Span and trigger as the sizer writes them.
+.include $ROOT/build/sizer/ihp-sg13g2/ihp-sg13g2.stimulus
+
 * Both span ends in one run, as a run keeps its sample across alterparam and
 * reset. The second method runs at the top of the span.
-.param span_step   = 4
-.param check_point = 4
+.param point_stride = 'span_points - 1'
+.param check_point  = 'span_points - 1'
 
 .include $ROOT/benches/monocycle.cir
 

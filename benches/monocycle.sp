@@ -7,9 +7,12 @@ pulsegen monocycle bench, SKY130
 .param vdd      = 1.8
 .param point    = 0
 
-* all five span points, the second method at mid-span
-.param span_step   = 1
-.param check_point = 2
+* Span and trigger as the sizer writes them.
+.include $ROOT/build/sizer/sky130/sky130.stimulus
+
+* every span point, the second method at mid-span
+.param point_stride = 1
+.param check_point  = '(span_points - 1) / 2'
 
 .include $ROOT/benches/monocycle.cir
 

@@ -7,9 +7,12 @@ pulsegen monocycle bench, SG13G2
 .param vdd      = 1.2
 .param point    = 0
 
-* all five span points, the second method at mid-span
-.param span_step   = 1
-.param check_point = 2
+* Span and trigger as the sizer writes them.
+.include $ROOT/build/sizer/ihp-sg13g2/ihp-sg13g2.stimulus
+
+* every span point, the second method at mid-span
+.param point_stride = 1
+.param check_point  = '(span_points - 1) / 2'
 
 .include $ROOT/benches/monocycle.cir
 

@@ -9,7 +9,7 @@
 * The reference trigger edge. D1 and D2 stand in for the restored outputs of
 * the two delay cells, each one fixed delay and one mid-span lobe later.
 Vsupply  VDD   0  {vdd}
-Vtrig    TRIG  0  pwl(0 0  {trig_at} 0  {trig_at+trig_ramp} {vdd})
+Vtrig    TRIG  0  pwl(0 0  {trig_start} 0  {trig_start+trig_edge} {vdd})
 Vd1      D1    0  pwl(0 0  {d1_at} 0    {d1_at+cell_edge} {vdd})
 Vd2      D2    0  pwl(0 0  {d2_at} 0    {d2_at+cell_edge} {vdd})
 
@@ -27,7 +27,7 @@ Cblock   OUT    LOAD   1n
 Rload    LOAD   0      50
 Cload    LOAD   0      1p
 
-.tran 1p {trig_at+trig_ramp+4n}
+.tran 1p {trig_start+trig_edge+4n}
 
 .control
 set num_threads=1

@@ -5,11 +5,10 @@ pulsegen_chains stage delay bench
 
 * The deck's vdd serves runs by hand; signoff's corner value follows and wins.
 .param vdd      = 1.8
-.param trig_at  = 2n
-.param trig_ramp = 5n
 
-* The sizer writes the stand-ins of the delay cells and one measure for the
-* edge of interest of every chain stage, with its prediction.
+* The sizer writes the trigger, the stand-ins of the delay cells and one
+* measure for the edge of interest of every chain stage, with its prediction.
+.include $ROOT/build/sizer/sky130/sky130.stimulus
 .include $ROOT/build/sizer/sky130/stagedelay.inc
 
 .include $ROOT/benches/stagedelay.cir

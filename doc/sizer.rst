@@ -22,9 +22,9 @@ the minimum sizes, the grid and VDD, and holds the sizing constants of
 section 3 with the run that gave each. ``make size`` runs the sizer into
 ``build/sizer/KIT``, and ``make kits`` sizes both kits and writes their
 schematics, symbols and netlists. The default-target views are committed
-(``sizer/KIT.devices``, ``sizer/KIT.stages`` and ``xschem/KIT``), each
-opening with the command that generated it, and sign-off compares them with
-the rebuilt ones.
+(``sizer/KIT.devices``, ``sizer/KIT.stages``, ``sizer/KIT.stimulus`` and
+``xschem/KIT``), each opening with the command that generated it, and
+sign-off compares them with the rebuilt ones.
 
 The sizer writes the files listed in the following table.
 
@@ -34,11 +34,40 @@ File               Contents
 KIT.devices        device table of every cell, read by both view generators
 KIT.stages         edge, input transition, load, delay and output transition
                    predicted for every chain stage at tt
+KIT.stimulus       the stimulus of every bench: the tuning span and its
+                   count of points, the reference trigger, the pulse window
+                   after the trigger edge, and the delay-cell bench's sharp
+                   edge and start
 stagedelay.inc     the stage-delay bench's stand-in sources and one measure
                    with its prediction for every chain stage
-delaycell.inc      the delay-cell bench's span, cell loads, and the predicted
-                   fixed parts and mid-span delay at every corner
+delaycell.inc      the delay-cell bench's cell loads, and the predicted fixed
+                   parts and mid-span delay at every corner
 ================== ===========================================================
+
+Each value of the stimulus is held once in the sizer, and the sizer takes
+what it predicts from the same value. The trigger edge and the sharp edge
+are written from 0 % to 100 % (5 ns and 20 ps), and the model sees 0.8 of
+each, their time from 10 % to 90 %. The span comes from the kit file. The
+stimulus is given in the following table, as ``make kits`` writes it
+(``sizer/sky130.stimulus`` and ``sizer/ihp-sg13g2.stimulus``).
+
+============ ======== ======== ============================================
+Parameter    SKY130   SG13G2   Meaning
+============ ======== ======== ============================================
+span_low     0.6 V    0.4 V    bottom of the tuning span
+span_high    1.2 V    0.8 V    top of the tuning span
+span_step    0.15 V   0.1 V    step between span points
+span_points  5        5        span points, an odd count so that one is
+                               mid-span
+trig_start   2 ns     2 ns     start of the reference trigger's rising edge
+trig_edge    5 ns     5 ns     reference trigger edges
+trig_high    50 ns    50 ns    reference trigger high time
+trig_period  100 ns   100 ns   reference trigger period
+pulse_window 20 ns    20 ns    window after the trigger edge that holds the
+                               pulse
+sharp_edge   20 ps    20 ps    edges of the delay-cell bench's input
+sharp_start  10 ns    10 ns    start of the delay-cell bench's rising edge
+============ ======== ======== ============================================
 
 2 Delay model
 -------------

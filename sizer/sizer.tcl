@@ -23,10 +23,21 @@ namespace eval sizer {
     # edge that each path delivers on the rising trigger
     variable path_edges {taper rise ffe fall fre rise sfe fall}
 
-    # the reference trigger edge, 0 % to 100 %, and the delay-cell bench's
-    # sharp edge, 10 % to 90 %
-    variable trigger_ps       5000.0
-    variable bench_edge_ps    16.0
+    # reference square wave and the pulse window after its edge, ps, edges
+    # from 0 % to 100 %
+    variable trigger_start_ps  2000.0
+    variable trigger_ps        5000.0
+    variable trigger_high_ps   50000.0
+    variable trigger_period_ps 100000.0
+    variable pulse_window_ps   20000.0
+
+    # the delay-cell bench's sharp edge, 0 % to 100 %, and its start
+    variable bench_edge_ps     20.0
+    variable bench_start_ps    10000.0
+
+    # An odd count keeps one point at mid-span, where the benches hold the
+    # second method and the prediction.
+    variable span_points       5
 }
 
 foreach part {outstage chains delaycell window views} {
@@ -293,12 +304,14 @@ proc sizer::main {arguments} {
         [file join $out $name.stages] [table::text $name.stages $command \
             {path instance edge tin_ps load_ff fanout delay_ps tout_ps} [stage_rows $design tt]] \
         [file join $out stagedelay.inc] [bench_include $design $table $command] \
-        [file join $out delaycell.inc] [cell_include $design $command]]
+        [file join $out delaycell.inc] [cell_include $design $command] \
+        [file join $out $name.stimulus] [stimulus_include $design $command]]
     return $design
 }
 
 proc sizer::report {design} {
     variable corners
+    variable span_points
     set kit  [dict get $design kit]
     set bias [dict get $design bias]
     set cell [dict get $design cell]
@@ -331,8 +344,8 @@ proc sizer::report {design} {
         set room [dict get $rooms $corner]
         set pin [tap_v $kit $bias $corner $bottom]
         set durations {}
-        for {set k 0} {$k < 5} {incr k} {
-            set vtune [expr {$bottom + $k * ($top - $bottom) / 4.0}]
+        for {set k 0} {$k < $span_points} {incr k} {
+            set vtune [expr {$bottom + $k * ($top - $bottom) / ($span_points - 1.0)}]
             lappend durations [format %.3f [expr {[dict get [lobes $design $corner $vtune $residual] duration] * 1e-3}]]
         }
         set spacing_low  [return_spacing $design $corner $bottom]
@@ -350,7 +363,7 @@ proc sizer::report {design} {
                  [dict get $low positive] [dict get $high positive] \
                  [dict get $low negative] [dict get $high negative] \
                  [expr {[dict get $low duration] * 1e-3}] [expr {[dict get $high duration] * 1e-3}]] \
-            [format "sizer: %s duration %s ns at the five span points" $corner [join $durations {, }]] \
+            [format "sizer: %s duration %s ns at the %d span points" $corner [join $durations {, }] $span_points] \
             [format "sizer: %s headroom %.3f V tail, %.3f V ramp, %.3f V pedestal" \
                  $corner [dict get $room tail] [dict get $room ramp] [dict get $room pedestal]] \
             [format "sizer: %s return spacing %.0f ps FFE to FRE, %.0f ps FRE to SFE (least over the span)" \

@@ -28,22 +28,25 @@ proc bench::scratch {} {
 }
 
 # Runs the bench's circuit and sweep on the ideal stand-ins, with the text
-# of the stand-ins changed by map, and returns every figure printed as a
-# dict of name to the list of its values.
+# of the stimulus and the stand-ins changed by map, and returns every figure
+# printed as a dict of name to the list of its values.
 proc bench::run {{map {}}} {
     variable root
     variable cases
     set folder [scratch]
-    set handle [open [file join $cases standins.sp]]
-    set standins [string map $map [read $handle]]
-    close $handle
-    set handle [open [file join $folder standins.sp] w]
-    puts -nonewline $handle $standins
-    close $handle
+    foreach name {stimulus.sp standins.sp} {
+        set handle [open [file join $cases $name]]
+        set text [string map $map [read $handle]]
+        close $handle
+        set handle [open [file join $folder $name] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
     set handle [open [file join $folder deck.sp] w]
     puts $handle "delay-cell bench on stand-ins"
     puts $handle ".param vdd = 1.8"
     puts $handle ".param point = 0"
+    puts $handle ".include [file join $folder stimulus.sp]"
     puts $handle ".include [file join $folder standins.sp]"
     puts $handle ".include [file join $root benches delaycell.cir]"
     puts $handle ".end"
@@ -116,6 +119,11 @@ test bench-span {the five span points from the sizer's span} -body {
     dict get [bench::run] vtune_v
 } -result {0.6 0.75 0.9 1.05 1.2}
 
+test bench-span-count {the stimulus's count of points sets the sweep} -body {
+    set figures [bench::run {{span_points  = 5} {span_points  = 3} {span_step    = 0.15} {span_step    = 0.3}}]
+    list [dict get $figures vtune_v] [bench::rounded [dict get $figures crossing_ratio2] 2]
+} -result {{0.6 0.9 1.2} 2.00}
+
 # ----------------------------------------------------------------------------
 # Broken inputs
 # ----------------------------------------------------------------------------
@@ -125,7 +133,11 @@ test bench-missing-cell {a deck without cell 2 stops with an ngspice error} -bod
 } -returnCodes error -match glob -result {ngspice*}
 
 test bench-missing-span {a deck without the span stops with an ngspice error} -body {
-    bench::run {{.param span_step = 0.15} {}}
+    bench::run {{.param span_step    = 0.15} {}}
+} -returnCodes error -match glob -result {ngspice*}
+
+test bench-missing-count {a deck without the count of points stops with an ngspice error} -body {
+    bench::run {{.param span_points  = 5} {}}
 } -returnCodes error -match glob -result {ngspice*}
 
 cleanupTests

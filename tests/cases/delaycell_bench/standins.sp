@@ -2,9 +2,7 @@
 * standins.sp  ideal stand-ins of the bias and both delay cells
 * ----------------------------------------------------------------------------
 
-* Span, loads and predictions as the sizer writes them, with no fixed part.
-.param span_low  = 0.6
-.param span_step = 0.15
+* Loads and predictions as the sizer writes them, with no fixed part.
 .param out1_ff   = 10f
 .param out2_ff   = 10f
 .param fixed1_tt = 0  fixed2_tt = 0  delay1_tt = 900
