@@ -17,7 +17,6 @@ import numpy as np
 # ----------------------------------------------------------------------------
 
 BASELINE_SPAN  = 1e-9
-PULSE_SPAN     = 20e-9
 RING_DELAY     = 2e-9
 HAT_MARGIN     = 2e-9
 RESAMPLE_STEP  = 1e-12
@@ -28,10 +27,10 @@ DURATION_LEVEL = 0.1
 EARLY_LEVEL    = 0.1
 PULSE_FLOOR    = 1e-3
 
-WAVE_COLUMNS = ("time", "v(load)", "i(vsupply)", "v(vtune)", "v(vsrc)",
-                "v(xdut.ffe)", "v(xdut.fre)", "v(xdut.sfe)", "v(out)",
-                "v(vdd)", "v(trig)")
-MEAS_COLUMNS = ("meas_point", "meas_duration", "meas_amplitude")
+WAVE_SIGNALS     = ("time", "load", "vsupply", "vtune", "vsrc", "ffe", "fre", "sfe",
+                    "out", "vdd", "trig")
+MEAS_COLUMNS     = ("meas_point", "meas_duration", "meas_amplitude")
+STIMULUS_COLUMNS = ("trig_period", "pulse_window", "span_points", "point_stride")
 
 
 class MetricsError(Exception):
@@ -78,6 +77,51 @@ def pick_columns(path, header, data, names, first=0):
             raise MetricsError(f"{path.name} has no column {name} in its header")
         columns[name] = data[:, header.index(name, first)]
     return columns
+
+
+# A column is known by its signal, the last part of its net or source name:
+# v(xdut.ffe) is ffe and i(vsupply) is vsupply.
+def signal_name(column):
+    match = re.fullmatch(r"[vi]\((.+)\)", column)
+    return (match.group(1) if match else column).rsplit(".", 1)[-1]
+
+
+def pick_signals(path, header, data, names):
+    signals = {}
+    for index, column in enumerate(header):
+        name = signal_name(column)
+        if name in signals:
+            raise MetricsError(f"{path.name} holds the signal {name} twice")
+        signals[name] = data[:, index]
+    for name in names:
+        if name not in signals:
+            raise MetricsError(f"{path.name} has no signal {name} in its header")
+    return signals
+
+
+def whole(value):
+    return float(value).is_integer()
+
+
+def read_stimulus(path):
+    header, data = read_table(path, single=True)
+    columns = pick_columns(path, header, data, STIMULUS_COLUMNS, first=1)
+    period, window, count, stride = (float(columns[name][0]) for name in STIMULUS_COLUMNS)
+    if not period > 0:
+        raise MetricsError(f"{path.name} gives a trigger period of {period:g} s, "
+                           "and the period must be positive")
+    if not 0 < window <= period:
+        raise MetricsError(f"{path.name} gives a pulse window of {window:g} s, "
+                           f"outside 0 to the period of {period:g} s")
+    if not whole(count) or count < 2:
+        raise MetricsError(f"{path.name} gives {count:g} span points, not a whole number of two or more")
+    if not whole(stride) or stride < 1:
+        raise MetricsError(f"{path.name} gives a point stride of {stride:g}, not a whole number of one or more")
+    points = list(range(0, int(count), int(stride)))
+    if len(points) < 2:
+        raise MetricsError(f"{path.name} gives a stride of {stride:g} over {count:g} span points, "
+                           "which names fewer than two span points")
+    return period, window, points
 
 
 def point_files(folder, points):
@@ -227,7 +271,7 @@ def correlation(t, x, start, stop):
 
 def load_point(path, period):
     header, data = read_table(path)
-    wave = pick_columns(path, header, data, WAVE_COLUMNS)
+    wave = pick_signals(path, header, data, WAVE_SIGNALS)
     t = wave["time"]
     rows = np.flatnonzero(np.diff(t) <= 0)
     if rows.size:
@@ -237,25 +281,26 @@ def load_point(path, period):
                            f"shorter than one period of {period * 1e9:.3f} ns")
 
     # trigger edges
-    wave["vdd"] = float(np.mean(wave["v(vdd)"]))
-    wave["edge"] = crossing(t, wave["v(trig)"], wave["vdd"] / 2, rising=True)
-    wave["early"] = crossing(t, wave["v(trig)"], EARLY_LEVEL * wave["vdd"], rising=True)
-    if wave["edge"] is None or wave["early"] is None:
+    vdd = float(np.mean(wave["vdd"]))
+    edge = crossing(t, wave["trig"], vdd / 2, rising=True)
+    early = crossing(t, wave["trig"], EARLY_LEVEL * vdd, rising=True)
+    if edge is None or early is None:
         raise MetricsError(f"{path.name} trigger never rises through VDD/2")
-    if wave["early"] - BASELINE_SPAN < t[0]:
+    if early - BASELINE_SPAN < t[0]:
         raise MetricsError(f"{path.name} starts less than 1 ns before the trigger")
-    return wave
+    return dict(wave=wave, vdd=vdd, edge=edge, early=early)
 
 
-def point_figures(wave, period):
-    t, vdd, edge, early = wave["time"], wave["vdd"], wave["edge"], wave["early"]
+def point_figures(point, period, window):
+    wave, vdd, edge, early = point["wave"], point["vdd"], point["edge"], point["early"]
+    t = wave["time"]
 
     # baseline
-    baseline = window_mean(t, wave["v(load)"], early - BASELINE_SPAN, early)
-    x = wave["v(load)"] - baseline
+    baseline = window_mean(t, wave["load"], early - BASELINE_SPAN, early)
+    x = wave["load"] - baseline
 
     # lobes and duration
-    window_t, window_x = clip(t, x, edge, edge + PULSE_SPAN)
+    window_t, window_x = clip(t, x, edge, edge + window)
     high, low = float(window_x.max()), float(window_x.min())
     positive, negative = max(high, 0.0), max(-low, 0.0)
     figures = dict(amplitude=high - low, high=high, low=low, duration=0.0,
@@ -283,20 +328,24 @@ def point_figures(wave, period):
         figures["correlation"] = correlation(t, x, start, stop)
 
     # supply, VTUNE and idle
-    times, current = clip(t, -wave["i(vsupply)"], t[-1] - period, t[-1])
+    times, current = clip(t, -wave["vsupply"], t[-1] - period, t[-1])
     figures["supply"] = float(np.trapezoid(current, times)) / period
-    figures["vtune"] = float(np.mean(wave["v(vsrc)"]))
-    figures["vtune_error"] = float(np.max(np.abs(wave["v(vtune)"] - wave["v(vsrc)"])))
-    figures["idle_error"] = window_mean(t, wave["v(out)"], early - BASELINE_SPAN, early) - vdd / 2
+    figures["vtune"] = float(np.mean(wave["vsrc"]))
+    figures["vtune_error"] = float(np.max(np.abs(wave["vtune"] - wave["vsrc"])))
+    figures["idle_error"] = window_mean(t, wave["out"], early - BASELINE_SPAN, early) - vdd / 2
 
     # return spacing after the falling trigger edge
-    fall = crossing(t, wave["v(trig)"], vdd / 2, rising=False, after=edge)
+    fall = crossing(t, wave["trig"], vdd / 2, rising=False, after=edge)
     if fall is None:
         ffe = fre = sfe = None
     else:
-        ffe = crossing(t, wave["v(xdut.ffe)"], vdd / 2, rising=True, after=fall)
-        fre = crossing(t, wave["v(xdut.fre)"], vdd / 2, rising=False, after=fall)
-        sfe = crossing(t, wave["v(xdut.sfe)"], vdd / 2, rising=True, after=fall)
+        ffe = crossing(t, wave["ffe"], vdd / 2, rising=True, after=fall)
+        fre = crossing(t, wave["fre"], vdd / 2, rising=False, after=fall)
+        sfe = crossing(t, wave["sfe"], vdd / 2, rising=True, after=fall)
+
+    # An edge that never returns gets a spacing of minus one trigger period,
+    # so that the return-spacing row fails on a figure instead of the script
+    # stopping without any.
     figures["spacing_ffe_fre"] = fre - ffe if None not in (ffe, fre) else -period
     figures["spacing_fre_sfe"] = sfe - fre if None not in (fre, sfe) else -period
     return figures
@@ -325,8 +374,9 @@ def read_measures(path, points):
     return points.index(int(point)), duration, amplitude
 
 
-# The deck leaves a measure at 0 when it finds no pulse of the expected
-# order, which counts as a full miss rather than a crash.
+# When the deck's measure found no pulse in the expected order it leaves 0,
+# and the check reads 100 % so that its row fails on a figure instead of the
+# script stopping without any.
 def check_pct(script, measured):
     if measured == 0:
         return 100.0
@@ -403,10 +453,13 @@ def point_line(index, point):
 # Main
 # ----------------------------------------------------------------------------
 
-def run(folder, period, span_points):
+def run(folder, override=None):
     if not folder.is_dir():
         raise MetricsError(f"run folder {folder} does not exist")
     # every input is checked before any figure is worked out
+    period, window, span_points = read_stimulus(folder / "stimulus.dat")
+    if override is not None:
+        span_points = override
     waves = [load_point(path, period) for path in point_files(folder, span_points)]
     excursions = [op_excursion(folder / f"op_{index}.dat") for index in span_points]
     measures = read_measures(folder / "measures.dat", span_points)
@@ -414,7 +467,7 @@ def run(folder, period, span_points):
     # figures
     points = []
     for wave, excursion in zip(waves, excursions):
-        points.append(point_figures(wave, period))
+        points.append(point_figures(wave, period, window))
         points[-1]["op_excursion"] = excursion
 
     # report
@@ -429,19 +482,16 @@ def run(folder, period, span_points):
 def main():
     parser = argparse.ArgumentParser(description="Waveform figures of the monocycle bench.")
     parser.add_argument("folder", nargs="?", help="run folder, SIGNOFF_DIR by default")
-    parser.add_argument("--period", type=float, default=100e-9,
-                        help="trigger period in seconds (100e-9)")
-    parser.add_argument("--points", default="0,1,2,3,4",
-                        help="span points that the deck ran, rising (0,1,2,3,4)")
+    parser.add_argument("--points",
+                        help="span points to read in place of those of stimulus.dat, rising")
     arguments = parser.parse_args()
 
     folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
     try:
         if not folder:
             raise MetricsError("no run folder given and SIGNOFF_DIR is not set")
-        if not arguments.period > 0:
-            raise MetricsError("the period must be positive")
-        run(Path(folder), arguments.period, parse_points(arguments.points))
+        override = None if arguments.points is None else parse_points(arguments.points)
+        run(Path(folder), override)
     except MetricsError as error:
         print(f"monocycle_metrics: {error}", file=sys.stderr)
         return 1

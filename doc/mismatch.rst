@@ -7,16 +7,18 @@ Mismatch
 The mismatch bench ``benches/mismatch.sp`` (SG13G2:
 ``benches/mismatch_sg13g2.sp``) runs the whole generator on the body of the
 monocycle bench, ``benches/monocycle.cir``, with the same trigger, the same
-10 kOhm VTUNE source and the same load. It steps over the two ends of the
-tuning span only (VDD/3 and 2 VDD/3, 0.6 V and 1.2 V on SKY130), both inside
-one ngspice process, because a run keeps its mismatch sample across
+10 kOhm VTUNE source and the same load, and reads the trigger and the span
+from the sizer's stimulus of the kit. It steps over the two ends of the
+tuning span only (0.6 V and 1.2 V on SKY130), with a stride of one less than
+the count of points, both inside one ngspice process, because a run keeps its mismatch sample across
 alterparam and reset, so both ends see the same devices. The deck's second
 method measures the duration and amplitude at the top of the span.
 
 Sign-off draws one sample a run with a fixed seed for each sample number,
 so sample N holds the same device offsets at every corner and in every run.
-The metrics script runs as the post step with ``--points 0,4`` and prints the
-figures of the monocycle bench for the two ends, each the worst of the two.
+The metrics script runs as the post step, reads the two points from the
+stimulus that the deck writes into its run folder, and prints the figures
+of the monocycle bench for the two ends, each the worst of the two.
 The nonlinearity is left out, since the line through two points meets both.
 
 The rows held on this bench are listed in the following table. Sign-off

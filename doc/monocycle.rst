@@ -70,24 +70,36 @@ rising edge at 2 ns) and VTUNE through 10 kOhm from an ideal source. OUT
 feeds a 1 nF DC block into 50 Ohm in parallel with 1 pF. These elements
 belong to the bench, never to the block.
 
-VTUNE steps over five points from VDD/3 to 2 VDD/3 inside one ngspice process
-with alterparam and reset. Each deck sets the step through the points and
-the point of the second method, so the mismatch bench runs the same body at
-the two span ends alone (Mismatch, section 1). At each point the deck writes the operating point
-of every node (``op_K.dat``) and one whole trigger period of v(load), the
-supply current, the VTUNE pin and its source, FFE, FRE and SFE at the gate
-inputs, OUT, VDD and TRIG (``monocycle_K.dat``) into its run folder. The time
-step is at most 20 ps.
+The trigger, the tuning span and its count of points are read from the
+sizer's stimulus of the kit (``build/sizer/KIT/KIT.stimulus``, Sizer,
+section 1), so the bench and the sizer's prediction share them. VTUNE steps
+over the five points from 0.6 V to 1.2 V on SKY130 (0.4 V to 0.8 V on
+SG13G2) inside one ngspice process with alterparam and reset. Each deck
+sets the stride through the points and the point of the second method, so
+the mismatch bench runs the same body at the two span ends alone (Mismatch,
+section 1). At each point the deck writes the operating point of every node
+(``op_K.dat``) and one whole trigger period of v(load), the supply current,
+the VTUNE pin and its source, FFE, FRE and SFE at the gate inputs, OUT, VDD
+and TRIG (``monocycle_K.dat``) into its run folder. Before the first point
+it writes the stimulus that it runs (trigger period, pulse window, count of
+points and stride) to ``stimulus.dat``. The time step is at most 20 ps.
 
 The metrics script ``benches/monocycle_metrics.py`` runs after the deck as
 the bench's post step and prints the figures of the architecture, section 6,
-each taken as the worst over the span. The operating-point excursion is
-taken by the script from ``op_K.dat`` and printed with the other figures.
+each taken as the worst over the span. It reads the period, the pulse window
+and the points from ``stimulus.dat``, and each waveform by its signal in the
+file's header (v(xdut.ffe) as ffe, i(vsupply) as vsupply). A missing or
+garbled stimulus, or a waveform file without a signal that the script needs,
+stops the script with a message naming the file. The pulse is sought in the
+pulse window after the trigger's VDD/2 crossing. The operating-point
+excursion is taken by the script from ``op_K.dat`` and printed with the
+other figures.
 
 As a second method the deck measures, at mid-span, the amplitude and the
-duration between 10 % points with its own .meas lines, the positive lobe
-taken to lead, and writes them to ``measures.dat``. The script prints the
-difference of its own figures from these as duration_check_pct and
+duration between 10 % points with its own .meas lines over a pulse window
+counted from the start of the trigger edge, the positive lobe taken to
+lead, and writes them to ``measures.dat``. The script prints the difference
+of its own figures from these as duration_check_pct and
 amplitude_check_pct. A measure that finds no pulse in the expected order
 leaves 0, which the script reports as a difference of 100 %.
 
@@ -201,7 +213,7 @@ of the 50 ps that the return order needs.
 
 The sizer predicts the duration at each corner and span point from the
 delay model (``tclsh sizer/sizer.tcl -target 0.7 -out build/sizer/sky130
-sky130``, the lines ``duration ... at the five span points``). The
+sky130``, the lines ``duration ... at the 5 span points``). The
 prediction beside the measured duration of section 5 is given in the
 following table. The error is the prediction less the measurement, over the
 measurement.

@@ -30,6 +30,7 @@ SPAN_END_FIGURES = tuple(name for name in FIGURES if name != "nonlinearity_pct")
 
 VDD        = 1.8
 PERIOD     = 100e-9
+WINDOW     = 20e-9
 RISE       = 10e-9
 TRIG_EDGE  = 5e-9
 TRIGGER    = RISE + TRIG_EDGE / 2
@@ -154,14 +155,24 @@ def write_point(folder, index, point):
     write_table(folder / f"op_{index}.dat", op_names, [[value] for value in op_values])
 
 
-# span points of each folder, handed to the script as --points
-RUN_POINTS = {}
+# The stimulus names the points that the deck ran, which are the points
+# written unless a case gives its own.
+def write_stimulus(folder, indices, stimulus=None):
+    if stimulus is None:
+        stride = indices[1] - indices[0] if len(indices) > 1 else 1
+        count = max(indices[-1] + 1, 2)
+        assert len(indices) < 2 or list(range(0, count, stride)) == indices
+        stimulus = (PERIOD, WINDOW, count, stride)
+    write_table(folder / "stimulus.dat",
+                ["yes", "trig_period", "pulse_window", "span_points", "point_stride"],
+                [[1.0], *[[value] for value in stimulus]])
 
 
-def build_run(folder, *points, measures=None, indices=None):
+def build_run(folder, *points, measures=None, indices=None, stimulus=None):
     folder.mkdir(parents=True, exist_ok=True)
     points = [{**DEFAULT, **point} for point in points]
     indices = list(indices or range(len(points)))
+    write_stimulus(folder, indices, stimulus)
     for index, point in zip(indices, points):
         write_point(folder, index, point)
     if measures is None:
@@ -172,7 +183,6 @@ def build_run(folder, *points, measures=None, indices=None):
     write_table(folder / "measures.dat",
                 ["time", "meas_point", "meas_duration", "meas_amplitude"],
                 [[0.0], [measures[0]], [measures[1]], [measures[2]]])
-    RUN_POINTS[folder] = ",".join(str(index) for index in indices)
     return folder
 
 
@@ -180,15 +190,11 @@ def build_run(folder, *points, measures=None, indices=None):
 # Running the script
 # ----------------------------------------------------------------------------
 
-# Without points of its own a run gets those of its folder, and a folder
-# not built here gets the script's default.
 def command(folder=None, signoff_dir=None, points=None):
     env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
     if signoff_dir is not None:
         env["SIGNOFF_DIR"] = str(signoff_dir)
     arguments = [] if folder is None else [str(folder)]
-    if points is None:
-        points = RUN_POINTS.get(folder or signoff_dir)
     if points is not None:
         arguments.append(f"--points={points}")
     return [sys.executable, str(SCRIPT), *arguments], env
@@ -565,6 +571,13 @@ def add_copy(name, copy):
     return apply
 
 
+def add_row(name):
+    def apply(folder):
+        lines = (folder / name).read_text().splitlines()
+        (folder / name).write_text("\n".join([*lines, lines[1]]) + "\n")
+    return apply
+
+
 TWO = [dict(), dict()]
 
 BROKEN = [
@@ -575,7 +588,13 @@ BROKEN = [
     ("gap",           [dict()] * 3,              remove("monocycle_1.dat"),             "monocycle_1.dat"),
     ("empty",         TWO,                       blank("monocycle_1.dat"),              "monocycle_1.dat"),
     ("column",        TWO,                       rename("monocycle_0.dat", "v(trig)", "v(trg)"),
-     "monocycle_0.dat"),
+     ("monocycle_0.dat", "signal trig")),
+    ("signal_inner",  TWO,                       rename("monocycle_1.dat", "v(xdut.fre)", "v(xdut.frx)"),
+     ("monocycle_1.dat", "signal fre")),
+    ("signal_source", TWO,                       rename("monocycle_0.dat", "i(vsupply)", "i(vsource)"),
+     ("monocycle_0.dat", "signal vsupply")),
+    ("signal_twice",  TWO,                       rename("monocycle_0.dat", "v(vdd)", "v(xdut.load)"),
+     ("monocycle_0.dat", "signal load twice")),
     ("fields",        TWO,                       drop_field("monocycle_1.dat", 40),     "monocycle_1.dat"),
     ("text",          TWO,                       put("monocycle_1.dat", 40, 3, "1.0e-0x"), "monocycle_1.dat"),
     ("nan",           TWO,                       put("monocycle_0.dat", 40, 1, "nan"),  "monocycle_0.dat"),
@@ -601,6 +620,14 @@ BROKEN = [
     ("points_minus",  TWO,                       with_points("-1,1"),                   "points '-1,1'"),
     ("points_text",   TWO,                       with_points("0;1"),                    "points '0;1'"),
     ("points_empty",  TWO,                       with_points(""),                       "points ''"),
+    ("stim_missing",  TWO,                       remove("stimulus.dat"),                "stimulus.dat"),
+    ("stim_empty",    TWO,                       blank("stimulus.dat"),                 "stimulus.dat"),
+    ("stim_text",     TWO,                       put("stimulus.dat", 1, 1, "1e-7x"),    "stimulus.dat"),
+    ("stim_nan",      TWO,                       put("stimulus.dat", 1, 2, "nan"),      "stimulus.dat"),
+    ("stim_fields",   TWO,                       drop_field("stimulus.dat", 1),         "stimulus.dat"),
+    ("stim_column",   TWO,                       rename("stimulus.dat", "point_stride", "stride"),
+     ("stimulus.dat", "point_stride")),
+    ("stim_rows",     TWO,                       add_row("stimulus.dat"),               "stimulus.dat"),
 ]
 
 
@@ -610,8 +637,69 @@ def test_broken_input(tmp_path, case, points, change, named):
     override = change(folder) if change else None
     result = run_script(folder, points=override)
     assert result.returncode != 0
-    assert named in result.stderr
+    for text in (named,) if isinstance(named, str) else named:
+        assert text in result.stderr
     assert " = " not in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Stimulus of the run
+# ----------------------------------------------------------------------------
+
+# Each limit of the stimulus, just past it: period, window, points, stride.
+STIMULUS_LIMITS = [
+    ("period_zero",    (0.0, WINDOW, 2, 1),              "trigger period"),
+    ("window_zero",    (PERIOD, 0.0, 2, 1),              "pulse window"),
+    ("window_long",    (PERIOD, 1.001 * PERIOD, 2, 1),   "pulse window"),
+    ("points_one",     (PERIOD, WINDOW, 1, 1),           "span points"),
+    ("points_part",    (PERIOD, WINDOW, 2.5, 1),         "span points"),
+    ("stride_zero",    (PERIOD, WINDOW, 2, 0),           "stride"),
+    ("stride_part",    (PERIOD, WINDOW, 2, 1.5),         "stride"),
+    ("stride_single",  (PERIOD, WINDOW, 5, 5),           "fewer than two"),
+]
+
+
+@pytest.mark.parametrize("case, stimulus, named", STIMULUS_LIMITS,
+                         ids=[row[0] for row in STIMULUS_LIMITS])
+def test_stimulus_limits(tmp_path, case, stimulus, named):
+    result = run_script(build_run(tmp_path / "run", *TWO, stimulus=stimulus))
+    assert result.returncode != 0
+    assert "stimulus.dat" in result.stderr and named in result.stderr
+    assert " = " not in result.stdout
+
+
+# A window as long as the period is the longest allowed, and one that ends
+# before the pulse, 2 ns after the trigger edge, finds none.
+def test_stimulus_window(tmp_path):
+    full = build_run(tmp_path / "full", *TWO, stimulus=(PERIOD, PERIOD, 2, 1))
+    short = build_run(tmp_path / "short", *TWO, stimulus=(PERIOD, 1e-9, 2, 1))
+    full, short = [figures(result) for result in run_together(full, short)]
+    assert full["duration_ns"] == pytest.approx(1e9 * derivative_duration(100e-12), abs=5e-4)
+    assert short["duration_ns"] == 0
+    assert short["amplitude_mv"] < 1
+
+
+# The period of the stimulus sets the span of the supply mean, which then
+# leaves out the spike at the pulse, and the spacing of an edge that never
+# returns.
+def test_stimulus_period(tmp_path):
+    folder = build_run(tmp_path / "run", dict(fre_flat=True), dict(),
+                       stimulus=(50e-9, WINDOW, 2, 1))
+    values = figures(run_script(folder))
+    assert values["supply_ma"] == pytest.approx(2.0, abs=1e-4)
+    assert values["return_spacing_ps"] == -50000
+
+
+# The deck's stride gives the span ends alone, and --points stands in for a
+# stimulus whose points do not match the files.
+def test_stimulus_points(tmp_path):
+    ends = [dict(gain=GAIN, width=width) for width in WIDTHS]
+    folder = build_run(tmp_path / "run", *ends, indices=(0, 4), stimulus=(PERIOD, WINDOW, 5, 1))
+    missing = run_script(folder)
+    assert missing.returncode != 0
+    assert "monocycle_1.dat" in missing.stderr
+    values = figures(run_script(folder, points="0,4"))
+    assert values["tuning_ratio"] == pytest.approx(1.5, abs=1e-3)
 
 
 def test_no_folder():

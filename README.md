@@ -30,7 +30,7 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the p
     make char    # runs the characterisation benches again and replaces the committed tables
     make views   # sizes both kits at the default target and replaces the committed device tables and xschem views
 
-`make` writes everything it builds under `build/`. `make kits` sizes both kits and writes their schematics, symbols and netlists, and `make size KIT=ihp-sg13g2 TARGET=0.6` runs the sizer alone for one kit and another target (`tclsh sizer/sizer.tcl -target 0.6 -out DIR ihp-sg13g2`). The stage-delay bench runs with `signoff sim signoff/pulsegen.toml stagedelay --corner tt`. The output-stage bench runs on the extracted cell with `signoff sim signoff/pulsegen.toml outstage --corner tt` (or ss, ff), with wire resistance by default and without it when `-D parasitics=c` is added. The delay-cell bench runs on the schematic with `signoff sim signoff/pulsegen.toml delaycell --corner tt,ss,ff --schematic`, and on SG13G2 with `signoff sim signoff/pulsegen_sg13g2.toml delaycell --corner tt --schematic`. The monocycle bench of the whole generator runs on the schematic with `signoff sim signoff/pulsegen.toml monocycle --corner tt,ss,ff --schematic` (SG13G2: `signoff/pulsegen_sg13g2.toml`). It writes its waveforms into its run folder, and `python3 benches/monocycle_metrics.py RUNFOLDER` prints the figures of such a folder again. The mismatch bench runs with `signoff sim signoff/pulsegen.toml mismatch --corner tt --samples 10` (its post step is the same script with `--points 0,4`), and `make mismatch-study` runs 200 samples at tt, ss and ff and writes their distribution into `doc/mismatch_study.rst`. `make test` runs sign-off on `signoff/pulsegen.toml` and then on `signoff/pulsegen_sg13g2.toml`.
+`make` writes everything it builds under `build/`. `make kits` sizes both kits and writes their schematics, symbols and netlists, and `make size KIT=ihp-sg13g2 TARGET=0.6` runs the sizer alone for one kit and another target (`tclsh sizer/sizer.tcl -target 0.6 -out DIR ihp-sg13g2`). The stage-delay bench runs with `signoff sim signoff/pulsegen.toml stagedelay --corner tt`. The output-stage bench runs on the extracted cell with `signoff sim signoff/pulsegen.toml outstage --corner tt` (or ss, ff), with wire resistance by default and without it when `-D parasitics=c` is added. The delay-cell bench runs on the schematic with `signoff sim signoff/pulsegen.toml delaycell --corner tt,ss,ff --schematic`, and on SG13G2 with `signoff sim signoff/pulsegen_sg13g2.toml delaycell --corner tt --schematic`. The monocycle bench of the whole generator runs on the schematic with `signoff sim signoff/pulsegen.toml monocycle --corner tt,ss,ff --schematic` (SG13G2: `signoff/pulsegen_sg13g2.toml`). It writes its waveforms into its run folder, and `python3 benches/monocycle_metrics.py RUNFOLDER` prints the figures of such a folder again. The mismatch bench runs with `signoff sim signoff/pulsegen.toml mismatch --corner tt --samples 10` (its post step is the same script, which reads the two span ends from the stimulus that the deck writes), and `make mismatch-study` runs 200 samples at tt, ss and ff and writes their distribution into `doc/mismatch_study.rst`. `make test` runs sign-off on `signoff/pulsegen.toml` and then on `signoff/pulsegen_sg13g2.toml`.
 
 ## 3 Tools
 
