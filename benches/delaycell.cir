@@ -27,9 +27,13 @@ Cout1    OUT1  0  {out1_ff}
 Cout2    OUT2  0  {out2_ff}
 
 * The sizer's figures of the corner that runs, picked by temperature.
+* Signoff hands a deck the parameters and the temperature of its corner but
+* not the corner's name, and every corner runs at a temperature of its own.
 Bfixed1  SIZER_F1 0  v='temper > 50 ? fixed1_ss : (temper < -10 ? fixed1_ff : fixed1_tt)'
 Bfixed2  SIZER_F2 0  v='temper > 50 ? fixed2_ss : (temper < -10 ? fixed2_ff : fixed2_tt)'
 Bdelay1  SIZER_D1 0  v='temper > 50 ? delay1_ss : (temper < -10 ? delay1_ff : delay1_tt)'
+Bpedest  SIZER_V0 0  v='temper > 50 ? pedestal_ss : (temper < -10 ? pedestal_ff : pedestal_tt)'
+Bcross1  SIZER_C1 0  v='temper > 50 ? crossing1_ss : (temper < -10 ? crossing1_ff : crossing1_tt)'
 
 * ----------------------------------------------------------------------------
 * Sweep and figures
@@ -49,6 +53,8 @@ let delays1 = vector(span_points)
 let delays2 = vector(span_points)
 let dead1   = 0
 let dead2   = 0
+let pedestal_s  = 0
+let crossing1_s = 0
 
 let k = 0
 while k < span_points
@@ -77,6 +83,18 @@ while k < span_points
   end
   let delays1[$&k] = d1
   let delays2[$&k] = d2
+
+  * Pedestal and cell 1's ramp crossing at mid-span. The crossing runs from
+  * the input edge until the ramp passes the tap, and a ramp that never
+  * gets there keeps the trigger's high time, as a dead cell does.
+  if k = middle
+    meas tran pedestal_v find v(v0) at=1n
+    let ramp_gap = v(xcell1.ramp) - v(vx)
+    let ramp1 = trig_high
+    meas tran ramp1 trig v(in) val=$&half rise=1 targ ramp_gap val=0 rise=1
+    let pedestal_s  = pedestal_v
+    let crossing1_s = ramp1
+  end
 
   * pin error over the whole run, kickback included
   meas tran pin_high max v(vtune) from=1n to=75n
@@ -107,10 +125,12 @@ while k < span_points
   let k = k + 1
 end
 
-* the sizer's fixed parts and mid-span delay at this corner
+* the sizer's fixed parts, mid-span delay, pedestal and crossing here
 meas tran fixed1_s find v(sizer_f1) at=1n
 meas tran fixed2_s find v(sizer_f2) at=1n
 meas tran predicted_s find v(sizer_d1) at=1n
+meas tran pedestal_sizer find v(sizer_v0) at=1n
+meas tran crossing1_sizer find v(sizer_c1) at=1n
 let fixed_one = fixed1_s * 1e-12
 let fixed_two = fixed2_s * 1e-12
 let predicted = predicted_s * 1e-12
@@ -156,4 +176,16 @@ echo "nonlinearity2_pct = $&nonlinearity2_pct"
 echo "fixed1_ps = $&fixed1_ps"
 echo "predicted_ps = $&predicted_ps"
 echo "prediction_error_pct = $&prediction_error_pct"
+
+* pedestal and cell 1's ramp crossing at mid-span against the sizer, each
+* error the simulated figure less the predicted one
+let pedestal_error_mv   = 1000 * (pedestal_s - pedestal_sizer)
+let crossing1_ps        = 1e12 * crossing1_s
+let crossing1_error_pct = 100 * (crossing1_ps - crossing1_sizer) / crossing1_sizer
+echo "pedestal_v = $&pedestal_s"
+echo "pedestal_sizer_v = $&pedestal_sizer"
+echo "pedestal_error_mv = $&pedestal_error_mv"
+echo "crossing1_ps = $&crossing1_ps"
+echo "crossing1_sizer_ps = $&crossing1_sizer"
+echo "crossing1_error_pct = $&crossing1_error_pct"
 .endc

@@ -156,13 +156,16 @@ Both cells are sized alike, so both lobes cross together.
 
 ``benches/delaycell.sp`` runs the bias and both cells on the schematic. One
 sharp edge of 20 ps starts both cells, each drives a capacitor equal to the
-load it has in the generator, and VTUNE is driven through 10 kOhm. The five
-span points are stepped inside one ngspice run (alterparam and reset), one
-trigger period each. A cell that never switches at a point keeps a delay of
-half the trigger period and gets a crossing ratio of 0, so that a dead cell
-is a failing figure and not a void run. The crossing ratio is the delay at
-the top of the span less the sizer's fixed part at that corner, over the same
-at the bottom.
+load it has in the generator, and VTUNE is driven through 10 kOhm. The
+edge, its start and the span points are read from the sizer's stimulus of
+the kit (Sizer, section 1). The five span points are stepped inside one
+ngspice run (alterparam and reset), one trigger period each. A cell that
+never switches at a point keeps a delay of half the trigger period and gets
+a crossing ratio of 0, so that a dead cell is a failing figure and not a
+void run. The crossing ratio is the delay at the top of the span less the
+sizer's fixed part at that corner, over the same at the bottom. At mid-span
+the bench also prints the pedestal V0 and the ramp crossing time of cell 1
+(section 6).
 
 The delays of cell 1 are listed in the following table, from ``signoff run
 signoff/pulsegen.toml`` (bench delaycell, schematic). Cell 2 was within 6 ps
@@ -216,12 +219,28 @@ Without the pedestal the predicted crossing at mid-span at tt would grow
 from 270 ps to about 700 ps, and a factor of 2 in the ramp current or the
 capacitor moves the delay by more than 50 %, so either shows in this row.
 
-A scratch ngspice run of the same cell at tt, from a hand-written netlist
-that is not kept, gave the pedestal 18 mV above the sizer's figure (0.768 V
-against 0.749 V), from channel-length modulation in the mirrors that the
-pair table does not hold, and a crossing about 8 % shorter than predicted,
-from the charge that the ramp source's drain shares with the ramp when the
-switch closes.
+The bench prints the pedestal (V0 at the bias port) and the ramp crossing
+of cell 1 at mid-span beside the sizer's figures, which the sizer writes
+into ``delaycell.inc`` for every corner. The simulated crossing runs from
+the input's VDD/2 crossing until the ramp node (xcell1.ramp) passes VX, so
+it holds the input inverter's delay, which the predicted crossing from V0
+to the tap does not. Each error is the simulated figure less the predicted
+one. The figures are given in the following table, from ``signoff sim
+signoff/pulsegen.toml delaycell --corner tt,ss,ff --schematic -j 2``.
+
+====== ========= ========= ======== ========= ========= ========
+Corner Pedestal  Pedestal  Error    Crossing  Crossing  Error
+       predicted simulated          predicted simulated
+====== ========= ========= ======== ========= ========= ========
+tt     0.749 V   0.763 V   +13.7 mV 269.7 ps  250.7 ps  -7.0 %
+ss     0.737 V   0.749 V   +12.5 mV 348.9 ps  340.2 ps  -2.5 %
+ff     0.771 V   0.784 V   +13.2 mV 200.2 ps  179.3 ps  -10.4 %
+====== ========= ========= ======== ========= ========= ========
+
+The pedestal sits 12 mV to 14 mV above its prediction at every corner, and
+the ramp reaches the tap 2.5 % to 10.4 % sooner than predicted although the
+simulated figure holds the input inverter as well. The model corrects
+neither yet, and the causes have not been separated by a run of their own.
 
 The returns on the bench at tt were 51 % to 72 % slower than the sizer's
 return figure (2.50 ns and 3.24 ns at the span ends), so its predicted
@@ -251,7 +270,16 @@ pin error, most                   6.1 mV
 supply, each cell                 66-72 uA
 supply, bias                      67 uA
 prediction error at mid-span      3.0 %
+pedestal, sizer / bench           0.444 V / 0.472 V
+mid-span crossing, sizer / bench  265.1 ps / 106.7 ps
 ================================= ==================
+
+The last two rows come from ``signoff sim signoff/pulsegen_sg13g2.toml
+delaycell --corner tt --schematic -j 2`` on the bench that prints them
+(section 6), which gave every other figure of the table again. The ramp of
+SG13G2 reaches the tap 60 % sooner than predicted, while the whole delay at
+mid-span stays within 3 % of its prediction. The cause has not been looked
+into yet.
 
 8 Open items
 ------------

@@ -41,7 +41,8 @@ KIT.stimulus       the stimulus of every bench: the tuning span and its
 stagedelay.inc     the stage-delay bench's stand-in sources and one measure
                    with its prediction for every chain stage
 delaycell.inc      the delay-cell bench's cell loads, and the predicted fixed
-                   parts and mid-span delay at every corner
+                   parts, mid-span delay, pedestal and mid-span ramp crossing
+                   of cell 1 at every corner
 ================== ===========================================================
 
 Each value of the stimulus is held once in the sizer, and the sizer takes

@@ -156,6 +156,12 @@ proc sizer::cell_include {design command} {
                            $corner [table::sig4 [dict get $fixed2 delay]] \
                            $corner [table::sig4 [expr {[dict get $fixed1 delay] + $crossing}]]]
     }
+    lappend lines "" "* pedestal, V, and mid-span ramp crossing of cell 1, ps"
+    foreach corner $corners {
+        lappend lines [format ".param pedestal_%s = %s  crossing1_%s = %s" \
+                           $corner [table::sig4 [pedestal_v $kit $bias $corner]] \
+                           $corner [table::sig4 [crossing_ps $kit $bias $cell $corner $middle]]]
+    }
     return "[join $lines \n]\n"
 }
 

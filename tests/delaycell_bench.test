@@ -125,6 +125,34 @@ test bench-span-count {the stimulus's count of points sets the sweep} -body {
 } -result {{0.6 0.9 1.2} 2.00}
 
 # ----------------------------------------------------------------------------
+# Pedestal and ramp crossing
+# ----------------------------------------------------------------------------
+
+# The stand-in pedestal is 0.7 V against a prediction of 0.65 V.
+test bench-pedestal {the pedestal from V0, against the sizer's} -body {
+    set figures [bench::run]
+    list [dict get $figures pedestal_v] [dict get $figures pedestal_sizer_v] \
+         [format %.1f [dict get $figures pedestal_error_mv]]
+} -result {0.7 0.65 50.0}
+
+test bench-crossing-dead {a ramp that never reaches the tap keeps the trigger's high time} -body {
+    dict get [bench::run] crossing1_ps
+} -result 50000
+
+# With the ideal cell in place of cell 1, its ramp of 1 V/ns from 0 V meets
+# the tap at mid-span, 0.9 V less 0.1 % across the 1 MOhm, 899.1 ps after
+# the edge by hand. The bench reads about 2 ps less, as the reset switch
+# leaves the ramp 1 mV up and the switch opens between time points. The
+# error is taken against the prediction of 1000 ps, so it is near -10 %.
+test bench-crossing-ideal {cell 1's mid-span crossing by hand} -body {
+    set figures [bench::run {{.subckt pulsegen_delay1} {.subckt pulsegen_delay2}
+                             {.subckt pulsegen_delay2} {.subckt pulsegen_delay1}}]
+    set crossing [dict get $figures crossing1_ps]
+    list [expr {abs($crossing - 899.1) < 5}] [dict get $figures crossing1_sizer_ps] \
+         [expr {abs([dict get $figures crossing1_error_pct] - ($crossing - 1000) / 10.0) < 0.001}]
+} -result {1 1000 1}
+
+# ----------------------------------------------------------------------------
 # Broken inputs
 # ----------------------------------------------------------------------------
 
@@ -138,6 +166,10 @@ test bench-missing-span {a deck without the span stops with an ngspice error} -b
 
 test bench-missing-count {a deck without the count of points stops with an ngspice error} -body {
     bench::run {{.param span_points  = 5} {}}
+} -returnCodes error -match glob -result {ngspice*}
+
+test bench-missing-pedestal {a deck without the sizer's pedestal stops with an ngspice error} -body {
+    bench::run {{pedestal_ss = 0.65} {}}
 } -returnCodes error -match glob -result {ngspice*}
 
 cleanupTests

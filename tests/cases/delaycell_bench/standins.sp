@@ -8,19 +8,25 @@
 .param fixed1_tt = 0  fixed2_tt = 0  delay1_tt = 900
 .param fixed1_ss = 0  fixed2_ss = 0  delay1_ss = 900
 .param fixed1_ff = 0  fixed2_ff = 0  delay1_ff = 900
+.param pedestal_tt = 0.65  crossing1_tt = 1000
+.param pedestal_ss = 0.65  crossing1_ss = 1000
+.param pedestal_ff = 0.65  crossing1_ff = 1000
 
-* The tap follows VTUNE through 1 MOhm and the bias outputs are idle.
+* The tap follows VTUNE through 1 MOhm, the pedestal is 0.7 V and the
+* other bias outputs are idle.
 .subckt pulsegen_bias VTUNE VX NB PB V0 VDD VSS
 Rtap   VTUNE VX   1meg
 Rleak  VX    VSS  1g
 Rnb    NB    VSS  1k
 Rpb    PB    VSS  1k
-Rv0    V0    VSS  1k
+Vv0    V0    VSS  0.7
 .ends
 
-* Cell 1 never switches, as a pair with a shorted tail.
+* Cell 1 never switches, as a pair with a shorted tail, and its ramp stays
+* at the pedestal.
 .subckt pulsegen_delay1 IN OUT VX NB PB V0 VDD VSS
 Rout   OUT   VSS  1k
+Rramp  RAMP  V0   1k
 .ends
 
 * Cell 2 is an ideal ramp of 1 V/ns from 0 V, reset while IN is low, that
