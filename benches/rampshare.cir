@@ -6,7 +6,7 @@
 * Sources, cells and loads
 * ----------------------------------------------------------------------------
 
-.param vtune    = 'span_low + 2 * span_step'
+.param vtune    = '(span_low + span_high) / 2'
 
 Vsupply  VDD   0     {vdd}
 Vsource  VSRC  0     {vtune}

@@ -7,6 +7,7 @@ pulsegen ramp-share bench, SKY130
 .param vdd      = 1.8
 
 * span and cell loads
+.include $ROOT/build/sizer/sky130/sky130.stimulus
 .include $ROOT/build/sizer/sky130/delaycell.inc
 
 .include $ROOT/benches/rampshare.cir

@@ -7,6 +7,7 @@ pulsegen ramp-share bench, SG13G2
 .param vdd      = 1.2
 
 * span and cell loads
+.include $ROOT/build/sizer/ihp-sg13g2/ihp-sg13g2.stimulus
 .include $ROOT/build/sizer/ihp-sg13g2/delaycell.inc
 
 .include $ROOT/benches/rampshare.cir

@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 
 .param vtune_low  = 'span_low'
-.param vtune_high = 'span_low + 4 * span_step'
+.param vtune_high = 'span_high'
 .param step_at    = 1u
 .param step_edge  = 1n
 

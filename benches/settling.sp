@@ -6,8 +6,8 @@ pulsegen tap settling bench, SKY130
 * The deck's vdd serves runs by hand; signoff's corner value follows and wins.
 .param vdd = 1.8
 
-* Span from the sizer's delay-cell include.
-.include $ROOT/build/sizer/sky130/delaycell.inc
+* span from the sizer's stimulus include
+.include $ROOT/build/sizer/sky130/sky130.stimulus
 
 .include $ROOT/benches/settling.cir
 

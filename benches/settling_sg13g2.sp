@@ -6,8 +6,8 @@ pulsegen tap settling bench, SG13G2
 * The deck's vdd serves runs by hand; signoff's corner value follows and wins.
 .param vdd = 1.2
 
-* Span from the sizer's delay-cell include.
-.include $ROOT/build/sizer/ihp-sg13g2/delaycell.inc
+* span from the sizer's stimulus include
+.include $ROOT/build/sizer/ihp-sg13g2/ihp-sg13g2.stimulus
 
 .include $ROOT/benches/settling.cir
 

@@ -181,11 +181,11 @@ test settling-missing-cell {a deck without the bias cell stops with an ngspice e
 } -returnCodes error -match glob -result {ngspice*}
 
 test settling-missing-span {a deck without the span stops with an ngspice error} -body {
-    settling::run standin.sp {{.param span_step = 0.15} {}}
+    settling::run standin.sp {{.param span_high = 1.2} {}}
 } -returnCodes error -match glob -result {ngspice*}
 
 test settling-garbled-span {a span that is not a number stops with an ngspice error} -body {
-    settling::run standin.sp {{span_step = 0.15} {span_step = fast}}
+    settling::run standin.sp {{span_high = 1.2} {span_high = fast}}
 } -returnCodes error -match glob -result {ngspice*}
 
 cleanupTests

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .param span_low  = 0.6
-.param span_step = 0.15
+.param span_high = 1.2
 
 * 700 kOhm from VTUNE to the tap and 1.3 MOhm on to VDD, with 1.5 pF, so the
 * tap ends 0.35 of the way from VTUNE to VDD and settles against the

@@ -2,9 +2,9 @@
 * standin.sp  resistor and capacitor stand-in of the bias cell's tap
 * ----------------------------------------------------------------------------
 
-* Span as the sizer writes it.
+* Span as the sizer writes it in its stimulus include.
 .param span_low  = 0.6
-.param span_step = 0.15
+.param span_high = 1.2
 
 * The tap follows VTUNE through Rtap onto Ctap, a time constant of 1 us
 * with the bench's 10 kOhm, and the bias outputs idle. Tests change Rtap,
