@@ -300,25 +300,29 @@ capacitor moves the delay by more than 50 %, so either shows in this row.
 The bench prints the pedestal (V0 at the bias port) and the ramp crossing
 of cell 1 at mid-span beside the sizer's figures, which the sizer writes
 into ``delaycell.inc`` for every corner. The simulated crossing runs from
-the input's VDD/2 crossing until the ramp node (xcell1.ramp) passes VX, so
-it holds the input inverter's delay, which the predicted crossing from V0
-to the tap does not. Each error is the simulated figure less the predicted
-one. The figures are given in the following table, from ``signoff sim
-signoff/pulsegen.toml delaycell --corner tt,ss,ff --schematic -j 2``.
+the VDD/2 fall of the switch gate (xcell1.inb) until the ramp node
+(xcell1.ramp) passes VX, the interval that the sizer's crossing covers,
+since the input inverter is counted in the fixed part. Each error is the
+simulated figure less the predicted one. The figures are given in the
+following table, from ``signoff sim signoff/pulsegen.toml delaycell
+--corner tt,ss,ff --schematic``.
 
 ====== ========= ========= ======== ========= ========= ========
 Corner Pedestal  Pedestal  Error    Crossing  Crossing  Error
        predicted simulated          predicted simulated
 ====== ========= ========= ======== ========= ========= ========
-tt     0.749 V   0.763 V   +13.7 mV 269.7 ps  250.7 ps  -7.0 %
-ss     0.737 V   0.749 V   +12.5 mV 348.9 ps  340.2 ps  -2.5 %
-ff     0.771 V   0.784 V   +13.2 mV 200.2 ps  179.3 ps  -10.4 %
+tt     0.749 V   0.763 V   +13.7 mV 269.7 ps  218.7 ps  -18.9 %
+ss     0.737 V   0.749 V   +12.5 mV 348.9 ps  297.3 ps  -14.8 %
+ff     0.771 V   0.784 V   +13.2 mV 200.2 ps  155.1 ps  -22.6 %
 ====== ========= ========= ======== ========= ========= ========
 
 The pedestal sits 12 mV to 14 mV above its prediction at every corner, and
-the ramp reaches the tap 2.5 % to 10.4 % sooner than predicted although the
-simulated figure holds the input inverter as well. The model corrects
-neither yet, and the causes have not been separated by a run of their own.
+the ramp reaches the tap 15 % to 23 % sooner than predicted, while the whole
+delay at mid-span is predicted within 8.3 %, so the fixed part is predicted
+short by about as much as the crossing is predicted long. The ramp-share
+runs of section 2 point at the ramp current, 132.7 uA from the crossing's
+slope against the sized 120 uA, and at a share of the pair gate below the
+kit's 0.74. The model corrects neither yet.
 
 The returns on the bench at tt were 51 % to 72 % slower than the sizer's
 return figure (2.50 ns and 3.24 ns at the span ends), so its predicted
@@ -415,15 +419,16 @@ supply, each cell                 66-72 uA
 supply, bias                      67 uA
 prediction error at mid-span      3.0 %
 pedestal, sizer / bench           0.444 V / 0.472 V
-mid-span crossing, sizer / bench  265.1 ps / 106.7 ps
+mid-span crossing, sizer / bench  265.1 ps / 81.6 ps
 ================================= ==================
 
-The last two rows come from ``signoff sim signoff/pulsegen_sg13g2.toml
-delaycell --corner tt --schematic -j 2`` on the bench that prints them
-(section 6), which gave every other figure of the table again. The ramp of
-SG13G2 reaches the tap 60 % sooner than predicted, while the whole delay at
-mid-span stays within 3 % of its prediction. The cause has not been looked
-into yet.
+The same command gave every figure of the table again with the bench of
+section 6, which prints the last two rows. The SG13G2 ramp reaches the tap
+69 % sooner than predicted at tt (63 % at ss, 74 % at ff, from ``signoff
+sim signoff/pulsegen_sg13g2.toml delaycell --corner tt,ss,ff
+--schematic``), while the whole delay at mid-span stays within 3 % of its
+prediction at tt, so the fixed part is predicted short by most of the
+crossing. The cause has not been looked into yet.
 
 9 Open items
 ------------
