@@ -446,6 +446,10 @@ the design review table.
   whose lines miss their points by up to 9 % and 13 % because the ramp
   source keeps only 0.04 V to 0.26 V across it (section 2). The sizer's
   ramp headroom check leaves out the ramp switch's drop.
+- The predicted crossing at mid-span runs 15 % to 23 % long on SKY130 and
+  63 % to 74 % long on SG13G2, and the pedestal 12 mV to 28 mV low
+  (sections 6 and 8). Both stand in the pending list with the ramp gate
+  share, as they wait for the same model of the ramp.
 - The return model runs 51 % to 72 % short of the bench at tt.
 - The SG13G2 cells run in CI on their schematic only. The SG13G2
   pre-layout netlists with the sizer's wire estimate are not written, so
