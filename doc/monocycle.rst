@@ -293,10 +293,14 @@ would count as a crash and not a catch.
 --------
 
 The SG13G2 configuration ``signoff/pulsegen_sg13g2.toml`` runs the stage-delay,
-delay-cell, monocycle and mismatch benches on the SG13G2 schematic at 1.2 V
-over the 0.4 V to 0.8 V span, and CI runs it beside the SKY130
-configuration. Every row of this kit is a stretch row, the own rows
-included. Its figures at each corner are given in the following table, from
+delay-cell, settling, monocycle and mismatch benches on the SG13G2 schematic
+at 1.2 V over the 0.4 V to 0.8 V span, and CI runs it beside the SKY130
+configuration. Every locked row of this kit is a stretch row, and so are its
+own rows but three. A fault can fail only a binding row, so the own rows
+duration_binding, amplitude_binding and tuning_ratio_binding hold the
+specification's duration, amplitude and tuning ratio on the monocycle bench
+as binding rows. They stand in the pending list while the kit has no
+layout. Its figures at each corner are given in the following table, from
 ``signoff run signoff/pulsegen_sg13g2.toml`` on the committed views.
 
 ===================== ========== ========== ========== ==================
@@ -324,6 +328,14 @@ currents set its net area. The sizer predicted 0.923 ns for that point
 (``tclsh sizer/sizer.tcl -target 0.7 -out DIR ihp-sg13g2``), 41 % short,
 and it predicts ss faster than tt at the bottom of the span on this kit. The
 cause was not looked into.
+
+Both faults of the SKY130 configuration that need no layout run on SG13G2
+as well, and ``signoff run signoff/pulsegen_sg13g2.toml`` catches both on the
+binding rows: tail_short gives a tuning ratio of 0 at every corner, and
+nmos_quarter an amplitude of 124.5 mV at ss (152.3 mV at tt and 186.2 mV at
+ff, from its hand run on a patched copy). The Reff swap waits for the
+stage-delay row to be met on this kit, and the opened OUT net for its
+layout, and both stand in the pending list.
 
 The stage-delay row misses by far more. The sizer predicts every SG13G2
 chain stage with the SKY130 wire estimate (wire capacitance on every net
