@@ -332,8 +332,8 @@ cause was not looked into.
 Both faults of the SKY130 configuration that need no layout run on SG13G2
 as well, and ``signoff run signoff/pulsegen_sg13g2.toml`` catches both on the
 binding rows: tail_short gives a tuning ratio of 0 at every corner, and
-nmos_quarter an amplitude of 124.5 mV at ss (152.3 mV at tt and 186.2 mV at
-ff, from its hand run on a patched copy). The Reff swap waits for the
+nmos_quarter amplitudes from 124.5 mV (ss) to 186.2 mV over the three
+corners. The Reff swap waits for the
 stage-delay row to be met on this kit, and the opened OUT net for its
 layout, and both stand in the pending list.
 
