@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] sizer limits.tcl]
+source [file join [file dirname [file normalize [info script]]] runlog.tcl]
 
 namespace eval study {
     # figure             unit  row
@@ -22,8 +23,6 @@ namespace eval study {
 
     # a sample past this figure is kept out of every other row
     variable operating_point op_excursion_v
-
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     # unit, kind, limit and weight of every figure, from the configuration
     variable criteria {}
@@ -120,20 +119,6 @@ proc study::decimals {value} {
 # Reading
 # ----------------------------------------------------------------------------
 
-# The value is converted with scan, because expr would read 010 as octal 8.
-# An exponent out of range comes back from scan as Inf.
-proc study::value {where name text} {
-    variable number
-    if {![regexp $number $text]} {
-        error "$where: $name '$text' is not a finite number"
-    }
-    set value [scan $text %f]
-    if {abs($value) == Inf} {
-        error "$where: $name '$text' is not a finite number"
-    }
-    return $value
-}
-
 proc study::read_log {path} {
     if {![file isfile $path]} {
         error "$path: no such file"
@@ -159,7 +144,7 @@ proc study::read_log {path} {
         if {[dict exists $values $name]} {
             error "$where: $name given twice"
         }
-        dict set values $name [value $where $name $text]
+        dict set values $name [runlog::value $where $name $text]
     }
 
     foreach name [names] {
