@@ -141,15 +141,15 @@ test study-read-2 {samples are taken in numeric order with their corner} {
 } {tt {1 2 3}}
 
 test study-read-3 {a leading zero is read as decimal} {
-    list [study::value post.log:1 duration_ns 010] [study::value post.log:1 duration_ns -.5]
+    list [runlog::value post.log:1 duration_ns 010] [runlog::value post.log:1 duration_ns -.5]
 } {10.0 -0.5}
 
 test study-read-4 {an exponent out of range is refused} -body {
-    study::value post.log:1 duration_ns 1e999
+    runlog::value post.log:1 duration_ns 1e999
 } -returnCodes error -result {post.log:1: duration_ns '1e999' is not a finite number}
 
 test study-read-5 {a hexadecimal value is refused} -body {
-    study::value post.log:1 duration_ns 0x1F
+    runlog::value post.log:1 duration_ns 0x1F
 } -returnCodes error -result {post.log:1: duration_ns '0x1F' is not a finite number}
 
 # ----------------------------------------------------------------------------
