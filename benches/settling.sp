@@ -1,6 +1,6 @@
 pulsegen tap settling bench, SKY130
 * ----------------------------------------------------------------------------
-* settling.sp  divider tap after a VTUNE step across the span, SKY130
+* settling.sp  divider tap after a VTUNE step, SKY130
 * ----------------------------------------------------------------------------
 
 * The deck's vdd serves runs by hand; signoff's corner value follows and wins.

@@ -1,6 +1,6 @@
 pulsegen tap settling bench, SG13G2
 * ----------------------------------------------------------------------------
-* settling_sg13g2.sp  divider tap after a VTUNE step across the span, SG13G2
+* settling_sg13g2.sp  divider tap after a VTUNE step, SG13G2
 * ----------------------------------------------------------------------------
 
 * The deck's vdd serves runs by hand; signoff's corner value follows and wins.

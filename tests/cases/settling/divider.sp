@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* divider.sp  divider stand-in of the bias cell's tap, sized as on SKY130
+* divider.sp  divider stand-in of the bias cell's tap
 * ----------------------------------------------------------------------------
 
 .param span_low  = 0.6

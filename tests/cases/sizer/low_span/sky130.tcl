@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# sky130.tcl  SKY130 kit whose span starts too low for the pair at ss
+# sky130.tcl  SKY130 kit whose span is too low at ss
 # ----------------------------------------------------------------------------
 
 # The tail headroom at the bottom of the span is least at ss, and a span from
