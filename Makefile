@@ -158,9 +158,10 @@ draws: kits
 # Made by hand, not in CI. Each prints its figures beside the kit file's and
 # writes no kit file.
 
-# Ramp gate share: the committed table with the ramp capacitor of both delay
-# cells at each side, drawn unsized, cell 1's ramp slope at tt, and the fit.
-# The bench reads its span and loads from $(BUILD)/sizer, hence kits first.
+# Ramp gate share. The committed table is drawn unsized with the ramp
+# capacitor of both delay cells at each side, cell 1's ramp is measured at
+# tt, and the line is fitted. The bench reads its span and loads from
+# $(BUILD)/sizer, so the kits come first.
 RAMPSHARE  := $(BUILD)/rampshare
 RAMP_SIDES := 3 4.3 6 8
 CONFIG_sky130     := signoff/pulsegen.toml
@@ -183,8 +184,8 @@ ramp-share: kits
 	    tclsh benches/ramp_share.tcl fit -figure crossing_ps_per_v sizer/$$kit.devices $$logs || exit 1; \
 	done
 
-# Lobe derating at ss: the SKY130 stage extracted with wire resistance and
-# the SG13G2 stage on its schematic, each as built from its sized table.
+# Lobe derating at ss, of the SKY130 stage extracted with wire resistance
+# and the SG13G2 stage on its schematic, each as built from its sized table.
 # The SKY130 run leaves out the mismatch samples of the stage's own rows.
 DERATING := $(BUILD)/derating
 

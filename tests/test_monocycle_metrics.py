@@ -646,7 +646,7 @@ def test_broken_input(tmp_path, case, points, change, named):
 # Stimulus of the run
 # ----------------------------------------------------------------------------
 
-# Each limit of the stimulus, just past it: period, window, points, stride.
+# each limit of the stimulus just past it
 STIMULUS_LIMITS = [
     ("period_zero",    (0.0, WINDOW, 2, 1),              "trigger period"),
     ("window_zero",    (PERIOD, 0.0, 2, 1),              "pulse window"),
