@@ -249,14 +249,14 @@ The delays of cell 1 are listed in the following table, from ``signoff run
 signoff/pulsegen.toml`` (bench delaycell, schematic). Cell 2 was within 6 ps
 of cell 1 at every point.
 
-====== ====== ====== ====== ====== ====== ======== ========== =============
-Corner 0.6 V  0.75 V 0.9 V  1.05 V 1.2 V  Crossing Whole      Nonlinearity
+====== ====== ====== ====== ====== ====== ======== =========== =============
+Corner 0.6 V  0.75 V 0.9 V  1.05 V 1.2 V  Crossing Whole       Nonlinearity
                                           ratio    delay ratio of span
-====== ====== ====== ====== ====== ====== ======== ========== =============
-tt     350 ps 412 ps 480 ps 558 ps 652 ps 2.87     1.86       6.9 %
-ss     449 ps 528 ps 616 ps 716 ps 835 ps 2.69     1.86       6.8 %
-ff     265 ps 313 ps 365 ps 424 ps 495 ps 3.27     1.87       6.8 %
-====== ====== ====== ====== ====== ====== ======== ========== =============
+====== ====== ====== ====== ====== ====== ======== =========== =============
+tt     350 ps 412 ps 480 ps 558 ps 652 ps 2.87     1.86        6.9 %
+ss     449 ps 528 ps 616 ps 716 ps 835 ps 2.69     1.86        6.8 %
+ff     265 ps 313 ps 365 ps 424 ps 495 ps 3.27     1.87        6.8 %
+====== ====== ====== ====== ====== ====== ======== =========== =============
 
 The other figures of the same run are given in the following table.
 

@@ -280,7 +280,7 @@ fingers.
 Cell               SKY130                     SG13G2
 ================== ========================== ==========================
 NOR2               0.8 / 3.2                  0.95 / 3.8
-NAND2              0.85 / 0.85               1.0 / 1.0
+NAND2              0.85 / 0.85                1.0 / 1.0
 p-side inverter    1.45 / 2.9                 2.0 / 4.0
 n-side inverter    0.9 / 1.8                  1.05 / 2.1
 drivers            n 6.0 (3), p 18.4 (8)      n 6.8 (4), p 16.1 (7)
