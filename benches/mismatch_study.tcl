@@ -120,14 +120,7 @@ proc study::decimals {value} {
 # ----------------------------------------------------------------------------
 
 proc study::read_log {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    if {[catch {open $path} handle]} {
-        error "$path: cannot be read: $handle"
-    }
-    set text [read $handle]
-    close $handle
+    set text [runlog::text $path]
 
     set values {}
     set line_number 0

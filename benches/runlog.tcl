@@ -20,10 +20,8 @@ proc runlog::value {where name text} {
     return $value
 }
 
-# Each wanted figure must be printed exactly once, as a measure ("name =
-# value", with or without a trailing at= or with=) or an echo. Every other
-# line of the log is passed over.
-proc runlog::figures {path names} {
+# The whole text of a log, or an error naming it.
+proc runlog::text {path} {
     if {![file isfile $path]} {
         error "$path: no such file"
     }
@@ -32,6 +30,14 @@ proc runlog::figures {path names} {
     }
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Each wanted figure must be printed exactly once, as a measure ("name =
+# value", with or without a trailing at= or with=) or an echo. Every other
+# line of the log is passed over.
+proc runlog::figures {path names} {
+    set text [text $path]
 
     set values [dict create]
     set line_number 0
