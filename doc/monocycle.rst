@@ -24,6 +24,9 @@ VDD    supply    1.8 V on SKY130, 1.2 V on SG13G2
 VSS    ground    substrate
 ====== ========= =============================================================
 
+The figures hold at VDD 1.8 V, and at 1.62 V the delay cells fail to reset at
+ss and -40 C, so no monocycle forms after the first trigger.
+
 The instances and their nets are listed in the following table.
 
 ========== ================== ==================================================
@@ -463,5 +466,8 @@ such row to name a case kept under ``tests/cases/draws``.
 Every figure here is on the schematic, which holds no wire. The SKY130
 generator is signed off on its extraction with wire resistance once it is laid
 out, and the output stage alone lost 12 % of its slow-corner amplitude to
-wire resistance (Output stage, section 8). The mismatch runs of the whole
-generator are given in Mismatch.
+wire resistance (Output stage, section 8). With the chains and output stage
+taken from their extraction and the rest on the schematic, the lobe windows
+narrow at the bottom of the span, and the amplitude fails there at tt and ff.
+At ff no monocycle forms. The mismatch runs of the whole generator are given
+in Mismatch.

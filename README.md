@@ -4,7 +4,7 @@ imaging-pulse-sizer is an on-chip impulse source for near-field ultra-wideband r
 
 ## 1 Status
 
-The characterisation benches measure the device figures of both kits at tt, ss and ff into committed tables under `char/`, which CI measures again and compares within 1 % (`doc/characterisation.rst`). From those tables the sizer sizes the output stage, the trigger taper, the three edge chains, the two tunable delay cells and their bias for SKY130 and SG13G2, and writes the device table, the xschem schematics and symbols and the netlists of both kits (`doc/sizer.rst`, `doc/delay_cell.rst`). The SKY130 output stage and the chains cell pass DRC, LVS and parasitic extraction under sign-off, both extracted with wire resistance. Every chain stage meets the specification's delay agreement with the sizer at tt (worst stage 14.7 %), and the output stage is held by own rows: the positive lobe comes first, OUT idles within 50 mV of VDD/2 (also at three sigma of ten mismatch samples), and edges that return in order 50 ps apart leave the load quiet (`doc/output_stage.rst`). The delay cells and their bias run on the schematic on their own bench, VTUNE driven through 10 kOhm, and meet own rows for the crossing-time ratio, the VTUNE pin error and the sizer's prediction at tt, ss and ff. The bias cell alone runs on a settling bench, where the divider's tap comes within 1 % of a VTUNE step across the span in 4.14 us at ss, under the 5 us of its own row. The sizer also writes the whole generator, `pulsegen`, for both kits. Its monocycle bench sweeps VTUNE over five span points at tt, ss and ff, and a waveform script computes every figure of the specification from the run (`doc/monocycle.rst`). On the SKY130 schematic every binding row and every own row is met. A mismatch bench runs the generator at both span ends with fixed seeds, ten samples in sign-off and 200 at each corner in a study made once (`doc/mismatch.rst`). Two planted faults act on the whole generator, a driver NMOS cut to a quarter and a shorted pair tail, and sign-off catches both. The SG13G2 configuration runs every row of that kit on its schematic beside the SKY130 one. Its locked rows are stretch rows, and three own binding rows hold the specification's duration, amplitude and tuning ratio, on which sign-off catches both faults. The layout of the delay cells, the bias and the whole generator is not built yet. Every part that is not built, and every specification row that is not met, is listed in `signoff/pending`.
+The characterisation benches measure the device figures of both kits at tt, ss and ff into committed tables under `char/`, which CI measures again and compares within 1 % (`doc/characterisation.rst`). From those tables the sizer sizes the output stage, the trigger taper, the three edge chains, the two tunable delay cells and their bias for SKY130 and SG13G2, and writes the device table, the xschem schematics and symbols and the netlists of both kits (`doc/sizer.rst`, `doc/delay_cell.rst`). The SKY130 output stage and the chains cell pass DRC, LVS and parasitic extraction under sign-off, both extracted with wire resistance. Every chain stage meets the specification's delay agreement with the sizer at tt (worst stage 14.7 %), and the output stage is held by own rows: the positive lobe comes first, OUT idles within 50 mV of VDD/2 (also at three sigma of ten mismatch samples), and edges that return in order 50 ps apart leave the load quiet (`doc/output_stage.rst`). The delay cells and their bias run on the schematic on their own bench, VTUNE driven through 10 kOhm, and meet own rows for the crossing-time ratio, the VTUNE pin error and the sizer's prediction at tt, ss and ff. The bias cell alone runs on a settling bench, where the divider's tap comes within 1 % of a VTUNE step across the span in 4.14 us at ss, under the 5 us of its own row. The sizer also writes the whole generator, `pulsegen`, for both kits. Its monocycle bench sweeps VTUNE over five span points at tt, ss and ff, and a waveform script computes every figure of the specification from the run (`doc/monocycle.rst`). On the SKY130 schematic every binding row and every own row is met. With the laid-out chains and output stage extracted, the amplitude fails at the bottom of the span at tt and ff. A mismatch bench runs the generator at both span ends with fixed seeds, ten samples in sign-off and 200 at each corner in a study made once (`doc/mismatch.rst`). Two planted faults act on the whole generator, a driver NMOS cut to a quarter and a shorted pair tail, and sign-off catches both. The SG13G2 configuration runs every row of that kit on its schematic beside the SKY130 one. Its locked rows are stretch rows, and three own binding rows hold the specification's duration, amplitude and tuning ratio, on which sign-off catches both faults. The layout of the delay cells, the bias and the whole generator is not built yet. Every part that is not built, and every specification row that is not met, is listed in `signoff/pending`.
 
 The cells that exist are listed in the following table.
 
